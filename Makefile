@@ -1,0 +1,28 @@
+# DEVIS receiver lane
+
+PYTHON ?= python3
+CONFIG := signoff/devis.toml
+CORNER ?= typ
+
+.PHONY: setup lane check test signoff plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+lane: setup
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+plots: setup
+	$(PYTHON) channel/plot_loss.py
+	$(PYTHON) devis/plot_eye.py
+
+clean:
+	rm -rf build

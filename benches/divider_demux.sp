@@ -1,0 +1,339 @@
+Divider and four demultiplexers
+
+* Supplies
+* The cell supply ramps up from zero so that every latch powers up in an arbitrary state.
+vbench vdd 0 {vdd}
+vcells vdd_cells 0 pwl(0 0 1n {vdd})
+
+* Drive the clocks as the clock buffer would
+vclock_src clock_src 0 pulse({vdd} 0 0.5n 40p 40p 0.46n 1n)
+vclockb_src clockb_src 0 pulse(0 {vdd} 0.5n 40p 40p 0.46n 1n)
+xclock_n clk clock_src 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+xclock_p clk clock_src vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1
+xclockb_n clkb clockb_src 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+xclockb_p clkb clockb_src vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1
+cclk_slicers clk 0 100f  $ two slicer clock inputs and the clock wire, estimate
+cclkb_slicers clkb 0 100f  $ two slicer clock inputs and the clock wire, estimate
+
+* Divider, with sense sources in its clock pins
+vsense_div_clk clk clk_div 0
+vsense_div_clkb clkb clkb_div 0
+xdiv clk_div clkb_div clk500 clk250 vdd_cells 0 divider
+chalf_wire clk500 0 20f  $ wire to the four demultiplexers, estimate
+cquarter_wire clk250 0 25f  $ wire to the demultiplexers and the logic clock input, estimate
+
+* Launch PRBS4 data td after the own clock edge, shifted per stream
+* Each source starts 35 ps after its clock source edge to make up for the clock driver, so td
+* holds at the pins, where it is measured.
+vd_even80 d_src_even80 0 pwl(
++ 0 0  40p {vdd}  1n {vdd}  1.04n {vdd}  2n {vdd}  2.04n {vdd}  3n {vdd}  3.04n 0
++ 4n 0  4.04n {vdd}  5n {vdd}  5.04n {vdd}  6n {vdd}  6.04n 0  7n 0  7.04n 0
++ 8n 0  8.04n {vdd}  9n {vdd}  9.04n 0  10n 0  10.04n {vdd}  11n {vdd}  11.04n 0
++ 12n 0  12.04n 0  13n 0  13.04n 0  14n 0  14.04n 0  15n 0
++ ) r=0 td={0.535n+80p}
+vd_even300 d_src_even300 0 pwl(
++ 0 0  40p {vdd}  1n {vdd}  1.04n {vdd}  2n {vdd}  2.04n 0  3n 0  3.04n 0
++ 4n 0  4.04n {vdd}  5n {vdd}  5.04n 0  6n 0  6.04n {vdd}  7n {vdd}  7.04n 0
++ 8n 0  8.04n 0  9n 0  9.04n 0  10n 0  10.04n 0  11n 0  11.04n {vdd}
++ 12n {vdd}  12.04n {vdd}  13n {vdd}  13.04n {vdd}  14n {vdd}  14.04n 0  15n 0
++ ) r=0 td={0.535n+300p}
+vd_odd80 d_src_odd80 0 pwl(
++ 0 0  40p {vdd}  1n {vdd}  1.04n 0  2n 0  2.04n {vdd}  3n {vdd}  3.04n 0
++ 4n 0  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 0  7n 0  7.04n {vdd}
++ 8n {vdd}  8.04n {vdd}  9n {vdd}  9.04n {vdd}  10n {vdd}  10.04n 0  11n 0  11.04n {vdd}
++ 12n {vdd}  12.04n {vdd}  13n {vdd}  13.04n 0  14n 0  14.04n 0  15n 0
++ ) r=0 td={1.035n+80p}
+vd_odd300 d_src_odd300 0 pwl(
++ 0 0  40p 0  1n 0  1.04n 0  2n 0  2.04n 0  3n 0  3.04n {vdd}
++ 4n {vdd}  4.04n {vdd}  5n {vdd}  5.04n {vdd}  6n {vdd}  6.04n 0  7n 0  7.04n {vdd}
++ 8n {vdd}  8.04n {vdd}  9n {vdd}  9.04n 0  10n 0  10.04n 0  11n 0  11.04n {vdd}
++ 12n {vdd}  12.04n 0  13n 0  13.04n {vdd}  14n {vdd}  14.04n 0  15n 0
++ ) r=0 td={1.035n+300p}
+
+* Demultiplexer on clk, td 80 ps
+xd_even80_n d_even80 d_src_even80 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xd_even80_p d_even80 d_src_even80 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+vsense_even80_d d_even80 d_pin_even80 0
+vsense_even80_clk clk clk_pin_even80 0
+vsense_even80_half clk500 clk500_pin_even80 0
+vsense_even80_quarter clk250 clk250_pin_even80 0
+xeven80 d_pin_even80 clk_pin_even80 clk500_pin_even80 clk250_pin_even80 q0_even80 q1_even80 q2_even80 q3_even80 vdd_cells 0 demux
+cq0_even80 q0_even80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq1_even80 q1_even80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq2_even80 q2_even80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq3_even80 q3_even80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+
+* Demultiplexer on clk, td 300 ps
+xd_even300_n d_even300 d_src_even300 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xd_even300_p d_even300 d_src_even300 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+vsense_even300_d d_even300 d_pin_even300 0
+vsense_even300_clk clk clk_pin_even300 0
+vsense_even300_half clk500 clk500_pin_even300 0
+vsense_even300_quarter clk250 clk250_pin_even300 0
+xeven300 d_pin_even300 clk_pin_even300 clk500_pin_even300 clk250_pin_even300 q0_even300 q1_even300 q2_even300 q3_even300 vdd_cells 0 demux
+cq0_even300 q0_even300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq1_even300 q1_even300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq2_even300 q2_even300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq3_even300 q3_even300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+
+* Demultiplexer on clkb, td 80 ps
+xd_odd80_n d_odd80 d_src_odd80 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xd_odd80_p d_odd80 d_src_odd80 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+vsense_odd80_d d_odd80 d_pin_odd80 0
+vsense_odd80_clk clkb clk_pin_odd80 0
+vsense_odd80_half clk500 clk500_pin_odd80 0
+vsense_odd80_quarter clk250 clk250_pin_odd80 0
+xodd80 d_pin_odd80 clk_pin_odd80 clk500_pin_odd80 clk250_pin_odd80 q0_odd80 q1_odd80 q2_odd80 q3_odd80 vdd_cells 0 demux
+cq0_odd80 q0_odd80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq1_odd80 q1_odd80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq2_odd80 q2_odd80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq3_odd80 q3_odd80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+
+* Demultiplexer on clkb, td 300 ps
+xd_odd300_n d_odd300 d_src_odd300 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xd_odd300_p d_odd300 d_src_odd300 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+vsense_odd300_d d_odd300 d_pin_odd300 0
+vsense_odd300_clk clkb clk_pin_odd300 0
+vsense_odd300_half clk500 clk500_pin_odd300 0
+vsense_odd300_quarter clk250 clk250_pin_odd300 0
+xodd300 d_pin_odd300 clk_pin_odd300 clk500_pin_odd300 clk250_pin_odd300 q0_odd300 q1_odd300 q2_odd300 q3_odd300 vdd_cells 0 demux
+cq0_odd300 q0_odd300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq1_odd300 q1_odd300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq2_odd300 q2_odd300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq3_odd300 q3_odd300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+
+.control
+set num_threads=1
+tran 20p 44n
+
+* Find the threshold and the first clock edges
+meas tran supply find v(vdd) at=5n
+let half_supply = supply/2
+meas tran clk_first when v(clk)=$&half_supply rise=1
+meas tran clkb_first when v(clkb)=$&half_supply rise=1
+let first_even80 = clk_first
+let first_even300 = clk_first
+let first_odd80 = clkb_first
+let first_odd300 = clkb_first
+let rot_even80 = 0
+let rot_even300 = 4
+let rot_odd80 = 8
+let rot_odd300 = 12
+compose pattern values 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1
+
+* Collect the clk250 rising edges after settling
+let edges = vector(10)*0
+let edge_count = 0
+let j = 1
+while j le 10
+  meas tran edge when v(clk250)=$&half_supply rise=$&j
+  if edge gt 12n
+    let edges[$&edge_count] = edge
+    let edge_count = edge_count + 1
+  end
+  let j = j + 1
+end
+
+* Check the words against the pattern
+* The divider starts in an arbitrary phase, so each stream is scored at every latency from
+* zero to seven bits and the best one counts. The latency is printed from the slicer edge of
+* the newest bit to the clk250 edge that samples it.
+let demux_errors = 0
+let words_checked = 0
+foreach tag even80 even300 odd80 odd300
+  echo "checking words of x{$tag}"
+  let first = first_{$tag}
+  let rot = rot_{$tag}
+  let bits = vector(4*edge_count)*0
+  let w = 0
+  while w lt edge_count
+    let at_edge = edges[w]
+    let i = 0
+    foreach bit 0 1 2 3
+      meas tran level find v(q{$bit}_{$tag}) at=$&at_edge
+      let bit_index = 4*w + i
+      let bits[$&bit_index] = level gt half_supply
+      let i = i + 1
+    end
+    let w = w + 1
+  end
+  let best_errors = 1000
+  let best_latency = 0
+  let latency = 0
+  while latency lt 8
+    let errors = 0
+    let w = 0
+    while w lt edge_count
+      let newest = floor((edges[w] - first)/1n) - latency
+      let i = 0
+      while i lt 4
+        let index = (newest - 3 + i + rot) % 15
+        let expected = pattern[index]
+        if bits[4*w+i] ne expected
+          let errors = errors + 1
+        end
+        let i = i + 1
+      end
+      let w = w + 1
+    end
+    if errors lt best_errors
+      let best_errors = errors
+      let best_latency = latency
+    end
+    let latency = latency + 1
+  end
+  let newest = floor((edges[0] - first)/1n) - best_latency
+  let latency_{$tag} = (edges[0] - first - newest*1n)/1p
+  let demux_errors = demux_errors + best_errors
+  let words_checked = words_checked + edge_count
+end
+
+* Measure every capture point from its data crossings
+* A margin is the time between a data crossing and the capture clock crossing, both at half
+* supply, with no setup or hold time of the flop taken off.
+compose setup_worst values 1 1 1 1 1 1 1
+compose hold_worst values 1 1 1 1 1 1 1
+foreach tag even80 even300 odd80 odd300
+  echo "measuring capture points of x{$tag}"
+  set data = ( d_pin_{$tag} x{$tag}.tap0 x{$tag}.tap1 x{$tag}.tap2 x{$tag}.tap3 x{$tag}.tap4 x{$tag}.tap5 clk250 x{$tag}.phase x{$tag}.tap6 x{$tag}.tap4 x{$tag}.tap2 x{$tag}.tap0 q0_{$tag} q1_{$tag} q2_{$tag} q3_{$tag} )
+  set capture = ( x{$tag}.clock_b x{$tag}.clock x{$tag}.clock_b x{$tag}.clock x{$tag}.clock_b x{$tag}.clock x{$tag}.clock_b clk500 x{$tag}.clock x{$tag}.load_clock x{$tag}.load_clock x{$tag}.load_clock x{$tag}.load_clock clk250 clk250 clk250 clk250 )
+  compose period values 1n 1n 1n 1n 1n 1n 1n 2n 1n 4n 4n 4n 4n 4n 4n 4n 4n
+  compose group values 0 1 1 1 1 1 1 2 3 4 4 4 4 5 5 5 5
+  compose crossings values 12 12 12 12 12 12 12 10 10 12 12 12 12 3 3 3 3
+  let point = 0
+  while point lt 17
+    let slot = point + 1
+    let g = group[point]
+    let c = 1
+    while c le crossings[point]
+      meas tran data_time when v($data[$&slot])=$&half_supply cross=$&c td=12n
+      let search_from = data_time - period[point]
+      meas tran capture_before when v($capture[$&slot])=$&half_supply rise=1 td=$&search_from
+      meas tran capture_after when v($capture[$&slot])=$&half_supply rise=1 td=$&data_time
+      let hold = data_time - capture_before
+      let setup = capture_after - data_time
+      if setup lt setup_worst[g]
+        let setup_worst[$&g] = setup
+      end
+      if hold lt hold_worst[g]
+        let hold_worst[$&g] = hold
+      end
+      let c = c + 1
+    end
+    let point = point + 1
+  end
+end
+
+* Measure the toggle loops in the divider
+set data = ( xdiv.half_late xdiv.quarter_late )
+let slot = 1
+while slot le 2
+  let c = 1
+  while c le 8
+    meas tran data_time when v($data[$&slot])=$&half_supply cross=$&c td=12n
+    let search_from = data_time - 1n
+    meas tran capture_before when v(clk_div)=$&half_supply rise=1 td=$&search_from
+    meas tran capture_after when v(clk_div)=$&half_supply rise=1 td=$&data_time
+    let hold = data_time - capture_before
+    let setup = capture_after - data_time
+    if setup lt setup_worst[6]
+      let setup_worst[6] = setup
+    end
+    if hold lt hold_worst[6]
+      let hold_worst[6] = hold
+    end
+    let c = c + 1
+  end
+  let slot = slot + 1
+end
+
+* Measure the launch delay of each stream
+foreach tag even80 even300 odd80 odd300
+  meas tran data_time when v(d_pin_{$tag})=$&half_supply cross=1 td=24n
+  let search_from = data_time - 1n
+  meas tran launch when v(clk_pin_{$tag})=$&half_supply rise=1 td=$&search_from
+  let td_{$tag} = (data_time - launch)/1p
+end
+
+* Take pin capacitance from the charge of one rising edge
+set pins = ( clk_pin_even80 clk_pin_odd80 clk_div clkb_div clk500_pin_even80 clk250_pin_even80 d_pin_even80 )
+set senses = ( vsense_even80_clk vsense_odd80_clk vsense_div_clk vsense_div_clkb vsense_even80_half vsense_even80_quarter vsense_even80_d )
+let pin_cap = vector(7)
+let slot = 1
+while slot le 7
+  meas tran pin_edge when v($pins[$&slot])=$&half_supply rise=1 td=30n
+  let window_start = pin_edge - 150p
+  let window_end = pin_edge + 350p
+  meas tran pin_charge integ i($senses[$&slot]) from=$&window_start to=$&window_end
+  let pin_index = slot - 1
+  let pin_cap[$&pin_index] = pin_charge/supply/1f
+  let slot = slot + 1
+end
+
+* Average the supply power of the divider and the demultiplexers
+meas tran cells_current avg i(vcells) from=12n to=44n
+let power_uw = -cells_current*supply/1u
+
+* Print the figures
+let setup_ps = setup_worst/1p
+let hold_ps = hold_worst/1p
+let demux_setup = vecmin(setup_ps[0,4])
+let demux_hold = vecmin(hold_ps[0,4])
+let sample_setup = setup_ps[0]
+let sample_hold = hold_ps[0]
+let shift_setup = setup_ps[1]
+let shift_hold = hold_ps[1]
+let retime_setup = setup_ps[2]
+let retime_hold = hold_ps[2]
+let load_setup = setup_ps[3]
+let load_hold = hold_ps[3]
+let word_setup = setup_ps[4]
+let word_hold = hold_ps[4]
+let output_setup = setup_ps[5]
+let output_hold = hold_ps[5]
+let divider_setup = setup_ps[6]
+let divider_hold = hold_ps[6]
+let demux_clk_cap = pin_cap[0]
+let demux_clkb_cap = pin_cap[1]
+let divider_clk_cap = pin_cap[2]
+let divider_clkb_cap = pin_cap[3]
+let demux_clk500_cap = pin_cap[4]
+let demux_clk250_cap = pin_cap[5]
+let demux_d_cap = pin_cap[6]
+echo "demux_errors = $&demux_errors"
+echo "words_checked = $&words_checked"
+echo "setup_margin_ps = $&demux_setup"
+echo "hold_margin_ps = $&demux_hold"
+echo "sample_setup_ps = $&sample_setup"
+echo "sample_hold_ps = $&sample_hold"
+echo "shift_setup_ps = $&shift_setup"
+echo "shift_hold_ps = $&shift_hold"
+echo "retime_setup_ps = $&retime_setup"
+echo "retime_hold_ps = $&retime_hold"
+echo "load_setup_ps = $&load_setup"
+echo "load_hold_ps = $&load_hold"
+echo "word_setup_ps = $&word_setup"
+echo "word_hold_ps = $&word_hold"
+echo "output_setup_ps = $&output_setup"
+echo "output_hold_ps = $&output_hold"
+echo "divider_setup_ps = $&divider_setup"
+echo "divider_hold_ps = $&divider_hold"
+echo "td_even80_ps = $&td_even80"
+echo "td_even300_ps = $&td_even300"
+echo "td_odd80_ps = $&td_odd80"
+echo "td_odd300_ps = $&td_odd300"
+echo "latency_even80_ps = $&latency_even80"
+echo "latency_even300_ps = $&latency_even300"
+echo "latency_odd80_ps = $&latency_odd80"
+echo "latency_odd300_ps = $&latency_odd300"
+echo "demux_clk_ff = $&demux_clk_cap"
+echo "demux_clkb_ff = $&demux_clkb_cap"
+echo "divider_clk_ff = $&divider_clk_cap"
+echo "divider_clkb_ff = $&divider_clkb_cap"
+echo "demux_clk500_ff = $&demux_clk500_cap"
+echo "demux_clk250_ff = $&demux_clk250_cap"
+echo "demux_d_ff = $&demux_d_cap"
+echo "power_uw = $&power_uw"
+.endc
+
+.end

@@ -1,0 +1,407 @@
+"""DEVIS lane bench"""
+
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from channel import drivers  # noqa: E402
+from devis import measure, spice_io  # noqa: E402
+from devis.prbs import prbs  # noqa: E402
+
+UI = 500e-12
+BIT_RATE = 1 / UI
+CLOCK_PERIOD = 2 * UI
+CODE_COUNT = 128
+DAC_STEP = 2.5e-3
+PAD_LIMIT = 5e-3
+IREF = 50e-6
+
+START = 2e-9
+CLOCK_START = 0.5e-9
+PRBS_BITS = 200
+TAIL = 12e-9
+SETTLE_WORDS = 4
+MAX_LATENCY = 48
+PULSE_SPAN = 20e-9
+PULSE_LEAD = 4
+APERTURE_CYCLES = 64
+APERTURE_SPAN = 400e-12
+
+CODE_PINS = [f"c{k}" for k in range(7)]
+SLICERS = ["d0", "e0", "d1", "e1"]
+DAC_PINS = [f"{s}{p}" for s in SLICERS for p in ["s"] + [f"m{k}" for k in range(7)]]
+WORD_PINS = [f"{s}q{k}" for s in SLICERS for k in range(4)]
+
+
+def say(text):
+    print(f"[lane] {text}", flush=True)
+
+
+class Setup:
+    """The corner's header, cells and run folder, as the sign-off tool hands them over."""
+
+    def __init__(self):
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(k)]
+        if missing:
+            raise SystemExit(f"lane: {', '.join(missing)} not set")
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "typ")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"lane: {path} is missing")
+
+    def preamble(self, title):
+        return [
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'lane' / 'rx_lane.sp'}",
+            f".include {ROOT / 'channel' / 'channel.sp'}",
+        ]
+
+
+def run_deck(setup, name, lines, vectors, stop, step):
+    """Run one transient in its own folder; return the vectors on a uniform time grid."""
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / "waves.txt"
+    control = [
+        f".tran {step:.3e} {stop:.4e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "run",
+        f"linearize {' '.join(vectors)}",
+        f"wrdata {data} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(lines + control) + "\n")
+    began = time.time()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+    failed = [line for line in text.splitlines() if "error" in line.lower() or "aborted" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed in {name}: {'; '.join(failed[:4]) or result.returncode}")
+    say(f"{name}: {time.time() - began:.0f} s")
+    return spice_io.read_wrdata(data, vectors)
+
+
+def static_pins(levels, prefix):
+    """Drive each control pin to a rail through 1 kohm, as a register output would."""
+    lines = [f"v{prefix}hi {prefix}hi 0 {{vdd}}", f"v{prefix}lo {prefix}lo 0 0"]
+    for pin, level in levels.items():
+        lines.append(f"r{prefix}{pin} {prefix}{'hi' if level else 'lo'} {pin} 1k")
+    return lines
+
+
+def clock_sources():
+    """Quadrature 1 GHz clocks, 40 ps ramps, 100 ohm each."""
+    lines = []
+    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        delay = CLOCK_START + k * CLOCK_PERIOD / 4
+        width = CLOCK_PERIOD / 2 - 40e-12
+        lines.append(f"v{name} {name}s 0 pulse(0 {{vdd}} {delay:.4e} 40p 40p {width:.4e} {CLOCK_PERIOD:.4e})")
+        lines.append(f"r{name} {name}s {name} 100")
+    return lines
+
+
+def code_levels(pi_code, dac_codes):
+    """Pin levels for a PI code and sign-magnitude DAC codes (negative sets the sign bit)."""
+    levels = {pin: (pi_code >> k) & 1 for k, pin in enumerate(CODE_PINS)}
+    for slicer in SLICERS:
+        code = int(dac_codes.get(slicer, 0))
+        levels[f"{slicer}s"] = 1 if code < 0 else 0
+        for k in range(7):
+            levels[f"{slicer}m{k}"] = (abs(code) >> k) & 1
+    levels["cal"] = 0
+    return levels
+
+
+def supply_lines():
+    """Lane supply, and the reference current from the bench's own supply."""
+    return ["vlane vdd 0 {vdd}", "vbench vbench 0 {vdd}", f"iiref vbench iref {IREF:.3e}"]
+
+
+def channel_lines(victim, aggressor):
+    """Drivers and channel up to the pads; the aggressor's far end is a terminated receiver."""
+    return victim + aggressor + [
+        "xchannel vin_p vin_n ain_p ain_n rxp rxn aout_p aout_n channel",
+        "raggp aout_p 0 50",
+        "raggn aout_n 0 50",
+        "caggp aout_p 0 200f",
+        "caggn aout_n 0 200f",
+    ]
+
+
+def lane_instance():
+    pins = ["rxp", "rxn", "ck0", "ck90", "ck180", "ck270", "iref", "cal"] + CODE_PINS + DAC_PINS + WORD_PINS
+    return [f"xlane {' '.join(pins)} clk250 vdd 0 rx_lane"]
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, by linear interpolation."""
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+# Pulse response and sampling delay
+
+def front_end_run(setup, name, bits):
+    """Differential CTLE output for a victim pattern, front end loaded by the four slicers."""
+    lines = setup.preamble(f"front end, {name}")
+    lines += channel_lines(drivers.driver_lines("vic", "vin_p", "vin_n", bits, ui=UI, start=START),
+                           drivers.driver_lines("agg", "ain_p", "ain_n", [], ui=UI, start=START))
+    lines += supply_lines()
+    lines += ["xfe rxp rxn cal iref ctlep ctlen dbias vdd 0 rx_frontend"]
+    lines += static_pins({pin: 0 for pin in DAC_PINS + ["cal", "slo"]}, "s")
+    for slicer in SLICERS:
+        pins = " ".join(f"{slicer}{p}" for p in ["s"] + [f"m{k}" for k in range(7)])
+        lines.append(f"x{slicer} ctlep ctlen slo {pins} dbias q{slicer} vdd 0 slicer")
+        lines.append(f"cq{slicer} q{slicer} 0 15f")
+    waves = run_deck(setup, name, lines, ["v(ctlep)", "v(ctlen)"], START + PULSE_SPAN, 10e-12)
+    return waves["time"] - START, waves["v(ctlep)"] - waves["v(ctlen)"]
+
+
+def pulse_response(setup):
+    """Symbol response at the CTLE output: half the difference between a lone 1 and all 0s."""
+    count = int(PULSE_SPAN / UI) - 2
+    lone = [0] * PULSE_LEAD + [1] + [0] * (count - PULSE_LEAD - 1)
+    t_one, one = front_end_run(setup, "pulse_one", lone)
+    t_zero, zero = front_end_run(setup, "pulse_zero", [0] * count)
+    pulse = (one - np.interp(t_one, t_zero, zero)) / 2
+    return t_one - PULSE_LEAD * UI, pulse
+
+
+def best_delay(t, pulse):
+    """Delay after launch at which the peak-distortion eye is widest open, with its main cursor."""
+    peak = t[np.argmax(pulse)]
+    best = None
+    for delay in np.arange(peak - UI / 2, peak + UI / 2, UI / 64):
+        times = delay + UI * np.arange(-int(delay // UI), int((t[-1] - delay) // UI))
+        cursors = np.interp(times, t, pulse)
+        main = float(np.interp(delay, t, pulse))
+        inner = 2 * (main - (np.abs(cursors).sum() - abs(main)))
+        if best is None or inner > best[1]:
+            best = (float(delay), float(inner), main)
+    return best
+
+
+# Slicer aperture
+
+def slicer_aperture(setup):
+    """Delay from the clock's mid-rail crossing at the slicer pin to the instant the slicer samples.
+
+    The input swaps sign once a cycle, ramp centred at a swept offset from the clock edge; a
+    decision that follows the new sign means the crossing came before the sampling instant.
+    """
+    offsets = np.linspace(-APERTURE_SPAN / 2, APERTURE_SPAN / 2, APERTURE_CYCLES)
+    edge0 = 1.2e-9
+    swing = 20e-3
+    points_p, points_n = ["0 0.95"], ["0 0.95"]
+    level = -1
+    for n, offset in enumerate(offsets):
+        centre = edge0 + n * CLOCK_PERIOD + offset
+        before, after = 0.95 + level * swing / 2, 0.95 - level * swing / 2
+        points_p += [f"{centre - 30e-12:.5e} {before:.5f}", f"{centre + 30e-12:.5e} {after:.5f}"]
+        points_n += [f"{centre - 30e-12:.5e} {2 * 0.95 - before:.5f}", f"{centre + 30e-12:.5e} {2 * 0.95 - after:.5f}"]
+        level = -level
+    lines = setup.preamble("slicer aperture")
+    lines += supply_lines()
+    lines += [f"vinp inps 0 pwl({' '.join(points_p)})", f"vinn inns 0 pwl({' '.join(points_n)})",
+              "rinp inps inp 300", "rinn inns inn 300"]
+    lines += [f"vck cks 0 pulse(0 {{vdd}} {edge0 - 0.12e-9:.4e} 40p 40p {CLOCK_PERIOD / 2 - 40e-12:.4e} {CLOCK_PERIOD:.4e})",
+              "rck cks ckin 100",
+              "xclkbuf ckin clk clkb vdd 0 clkbuf"]
+    lines += ["xbias iref nb1 nb2 dbias vdd 0 bias"]
+    lines += static_pins({pin: 0 for pin in ["sgn", "m0", "m1", "m2", "m3", "m4", "m5", "m6", "ctl5", "ctl2"]}, "s")
+    lines += ["xdut inp inn clk sgn m0 m1 m2 m3 m4 m5 m6 dbias q vdd 0 slicer",
+              "xodd inp inn clkb sgn m0 m1 m2 m3 m4 m5 m6 dbias qodd vdd 0 slicer",
+              "xdmx q clk ctl5 ctl2 w0 w1 w2 w3 vdd 0 demux",
+              "xdmxodd qodd clkb ctl5 ctl2 v0 v1 v2 v3 vdd 0 demux"]
+    stop = edge0 + (APERTURE_CYCLES + 0.5) * CLOCK_PERIOD
+    waves = run_deck(setup, "aperture", lines, ["v(clk)", "v(q)"], stop, 5e-12)
+    t = waves["time"]
+    edges = crossings(t, waves["v(clk)"], setup.vdd / 2)
+    edges = edges[edges > edge0 - CLOCK_PERIOD / 2][:APERTURE_CYCLES]
+    if len(edges) < APERTURE_CYCLES:
+        raise RuntimeError("aperture: too few clock edges")
+    decisions = np.interp(edges + 0.8 * CLOCK_PERIOD, t, waves["v(q)"]) > setup.vdd / 2
+    wanted = np.array([(n % 2) == 0 for n in range(APERTURE_CYCLES)])
+    follows = decisions == wanted
+    ramp_centres = edge0 + np.arange(APERTURE_CYCLES) * CLOCK_PERIOD + offsets
+    lead = ramp_centres - edges
+    if follows[0] != True or follows[-1] != False:  # noqa: E712
+        raise RuntimeError(f"aperture: decisions do not flip across the sweep ({follows.astype(int)})")
+    flip = int(np.argmin(follows))
+    return float((lead[flip - 1] + lead[flip]) / 2)
+
+
+# Clock path
+
+def clock_phase(setup, pi_code):
+    """Mid-rail rising edges of clk and clkb at the slicers for one PI code, modulo the clock period."""
+    lines = setup.preamble(f"clock path at code {pi_code}")
+    lines += channel_lines(drivers.driver_lines("vic", "vin_p", "vin_n", [], ui=UI, start=START),
+                           drivers.driver_lines("agg", "ain_p", "ain_n", [], ui=UI, start=START))
+    lines += supply_lines() + clock_sources()
+    lines += static_pins(code_levels(pi_code, {}), "s")
+    lines += lane_instance()
+    stop = 6e-9
+    waves = run_deck(setup, f"clock_{pi_code:03d}", lines, ["v(ck0)", "v(xlane.clk)", "v(xlane.clkb)"], stop, 5e-12)
+    t = waves["time"]
+    half = setup.vdd / 2
+    late = stop - 2.5 * CLOCK_PERIOD
+    even = crossings(t, waves["v(xlane.clk)"], half)
+    odd = crossings(t, waves["v(xlane.clkb)"], half)
+    if not (even > late).any() or not (odd > late).any():
+        raise RuntimeError(f"clock path: no clock at the slicers for code {pi_code}")
+    return (float(np.mod(even[even > late][0], CLOCK_PERIOD)), float(np.mod(odd[odd > late][0], CLOCK_PERIOD)))
+
+
+def wrap(x, period):
+    return (x + period / 2) % period - period / 2
+
+
+def choose_code(setup, target, aperture):
+    """PI code whose even sampling instant lands on target (modulo a UI), from a few measured codes."""
+    probes = [0, 32, 64, 96]
+    delays = {code: clock_phase(setup, code) for code in probes}
+    even = np.unwrap([delays[c][0] for c in probes], period=CLOCK_PERIOD)
+    slope, offset = np.polyfit(probes, even, 1)
+    if slope <= 0:
+        raise RuntimeError("clock path: phase does not rise with the PI code")
+    codes = np.arange(CODE_COUNT)
+    predicted = offset + slope * codes
+    error = np.abs(wrap(predicted + aperture - target, UI))
+    code = int(codes[np.argmin(error)])
+    misses = {}
+    for _ in range(3):
+        if code not in delays:
+            delays[code] = clock_phase(setup, code)
+        misses[code] = wrap(delays[code][0] + aperture - target, UI)
+        say(f"code {code}: sampling {misses[code] * 1e12:+.1f} ps from the eye centre")
+        step = int(round(-misses[code] / slope))
+        if step == 0 or (code + step) % CODE_COUNT in misses:
+            break
+        code = (code + step) % CODE_COUNT
+    code = min(misses, key=lambda c: abs(misses[c]))
+    return code, delays[code]
+
+
+# Lane with PRBS7 and the aggressor
+
+def run_prbs(setup, pi_code, dac_codes, bits, aggressor):
+    lines = setup.preamble("lane with PRBS7 and PRBS9 aggressor")
+    lines += channel_lines(drivers.driver_lines("vic", "vin_p", "vin_n", bits, ui=UI, start=START),
+                           drivers.driver_lines("agg", "ain_p", "ain_n", aggressor, ui=UI, start=START))
+    lines += supply_lines() + clock_sources()
+    lines += static_pins(code_levels(pi_code, dac_codes), "s")
+    lines += lane_instance()
+    stop = START + len(bits) * UI + TAIL
+    vectors = ["v(rxp)", "v(rxn)", "v(xlane.ctlep)", "v(xlane.ctlen)", "v(clk250)", "i(vlane)",
+               "v(xlane.clk)", "v(xlane.clkb)"] + [f"v({pin})" for pin in WORD_PINS]
+    return run_deck(setup, "prbs", lines, vectors, stop, 5e-12)
+
+
+def words(setup, waves):
+    """Each demultiplexer's bits, read at clk250's rising edges, oldest first."""
+    t = waves["time"]
+    edges = crossings(t, waves["v(clk250)"], setup.vdd / 2)
+    streams = {}
+    for slicer in SLICERS:
+        samples = [np.interp(edges, t, waves[f"v({slicer}q{k})"]) > setup.vdd / 2 for k in range(4)]
+        streams[slicer] = np.stack(samples, axis=1).reshape(-1).astype(np.uint8)
+    return streams, edges
+
+
+def main():
+    setup = Setup()
+    say(f"corner {setup.corner}, vdd {setup.vdd} V")
+    bits = prbs(7, PRBS_BITS)
+    aggressor = prbs(9, PRBS_BITS)
+
+    say("front-end pulse response")
+    t, pulse = pulse_response(setup)
+    delay, inner, main_cursor = best_delay(t, pulse)
+    say(f"pulse peak {pulse.max() * 1e3:.1f} mV, sampling delay {delay * 1e12:.0f} ps, main cursor {main_cursor * 1e3:.1f} mV")
+    error_code = int(np.clip(round(main_cursor / DAC_STEP), 0, 127))
+    dac_codes = {"d0": 0, "d1": 0, "e0": error_code, "e1": error_code}
+
+    say("slicer aperture")
+    aperture = slicer_aperture(setup)
+    say(f"aperture {aperture * 1e12:.1f} ps after the clock edge")
+
+    say("clock path")
+    pi_code, (even_edge, odd_edge) = choose_code(setup, START + delay, aperture)
+    say(f"even edge {even_edge * 1e12:.0f} ps, odd edge {odd_edge * 1e12:.0f} ps modulo the clock period")
+
+    say(f"lane at PI code {pi_code}, error-slicer code {error_code}")
+    waves = run_prbs(setup, pi_code, dac_codes, bits, aggressor)
+    t = waves["time"]
+
+    pad = abs(waves["v(rxp)"][0] - waves["v(rxn)"][0])
+    print(f"pad_offset_mv = {pad * 1e3:.3f}")
+
+    streams, edges = words(setup, waves)
+    settle = SETTLE_WORDS * 4
+    errors, checked, latencies = 0, 0, []
+    for slicer in ("d0", "d1"):
+        best = None
+        for parity in (0, 1):
+            result = measure.compare_bits(bits[parity::2], streams[slicer], MAX_LATENCY, settle=settle)
+            if best is None or result["bit_errors"] < best["bit_errors"]:
+                best = result
+        errors += best["bit_errors"]
+        checked += best["bits_checked"]
+        latencies.append(best["latency"])
+        say(f"{slicer}: {best['bit_errors']} errors in {best['bits_checked']} bits, latency {best['latency']}")
+
+    diff = waves["v(xlane.ctlep)"] - waves["v(xlane.ctlen)"]
+    first = measure.find_bit_delay(t, diff, bits, UI, (START, START + 6e-9))
+    eye = measure.eye(t, diff, bits, UI, first, phases=64, skip=16)
+    sample_times = crossings(t, waves["v(xlane.clk)"], setup.vdd / 2) + aperture
+    odd_times = crossings(t, waves["v(xlane.clkb)"], setup.vdd / 2) + aperture
+    margins = []
+    for times in (sample_times, odd_times):
+        phase = float(np.median(np.mod(times[times > first + 20 * UI] - first, UI)) / UI)
+        margins.append(measure.timing_margin(eye, phase))
+    window = (t > START + 20 * UI) & (t < START + len(bits) * UI)
+    current = -waves["i(vlane)"]
+    energy = measure.energy_per_bit_pj(t[window], current[window] + IREF, setup.vdd, BIT_RATE, t[window][0], t[window][-1])
+
+    print(f"bit_errors = {errors}")
+    print(f"bits_checked = {checked}")
+    print(f"ctle_eye_height_mv = {eye['height_max'] * 1e3:.2f}")
+    print(f"ctle_eye_width_ui = {eye['width_ui']:.4f}")
+    print(f"timing_margin_early_ui = {min(m[0] for m in margins):.4f}")
+    print(f"timing_margin_late_ui = {min(m[1] for m in margins):.4f}")
+    print(f"energy_pj_per_bit = {energy:.3f}")
+    print(f"pi_code = {pi_code}")
+    print(f"error_code = {error_code}")
+    print(f"aperture_ps = {aperture * 1e12:.2f}")
+    print(f"pulse_main_cursor_mv = {main_cursor * 1e3:.2f}")
+    print("codes_from_logic = 0")
+    if pad > PAD_LIMIT:
+        say(f"differential pad voltage at time zero is {pad * 1e3:.1f} mV, over {PAD_LIMIT * 1e3:.0f} mV")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each note records a design failure met while building the lane, with its cause and the fix. The
+figures come from the schematic unless a note says otherwise.
+
+Channel
+-------
+
+FEXT far below its target
+   The first channel gave -40 dB of far-end crosstalk at 1 GHz with a 1.2 nH package and a
+   coupling factor of 0.4, because its inductive and capacitive terms partly cancelled and all
+   the coupled signal then crossed the 14 dB loss. A 2 nH package with K = 0.67, K = 0.5 in the
+   vias, a small mutual capacitance and coupling on both victim legs gives -28.0 dB.
+
+Inverse-FFT pulse offset
+   The pulse predicted from the AC sweep sat 0.8 % of its peak below the transient everywhere.
+   The DC bin took the real part of the response at 25 MHz, which the 4 ns delay rotates. Taking
+   its magnitude brought the error to 0.04 %.
+
+Front end
+---------
+
+Termination 26 % high
+   The first termination (rppd 4 µm by 0.7 µm) measured 63 Ω, because the model adds about
+   8.75 Ω of head resistance at each end of a 4 µm wide resistor. At 0.5 µm long it gives 49.9 Ω.
+
+Calibration switch too resistive
+   Sized for 15 fF a side (24 µm wide), the switch measured 166 Ω at typical and 203 Ω at slow.
+   The on-resistance and off-capacitance product is about 52 Ω times 54 fF at slow, so the two
+   targets cannot both hold. The switch was widened to 112 µm, which meets 60 Ω at slow (52 Ω)
+   with 61 fF a side. Return loss stays above 24 dB at every corner with it.
+
+Switch measured at the wrong common mode
+   A 96 µm switch met 60 Ω at a 0.85 V bias but measured 60.7 Ω at slow, where the centre tap,
+   which follows the supply, sits at 0.81 V. The bench now measures at the tap's own voltage.
+
+Return-loss minimum on the wrong grid point
+   A ``meas ... min`` to 1 GHz stopped at the 947 MHz grid point and missed the worst value. The
+   bench now ends its sweep exactly at 1 GHz and takes the minimum of the whole vector.
+
+CTLE
+----
+
+Output pole too low
+   A 40 µm input pair left the second stage's output pole at 2.08 GHz at typical, from the slicer
+   load and the pair's own drain and Miller capacitance. A 28 µm pair gives 2.59 GHz.
+
+Tail out of saturation at slow
+   With a 4 µm by 0.5 µm tail unit the first stage's tail (0.21 V at slow) was below saturation.
+   A 12 µm unit with two fingers saturates at 0.19 V. The tail drain then sits about 0.2 V below
+   the reference diode, so each tail is eleven units to give 0.5 mA.
+
+Output common mode outside its window at the corners
+   A mirrored tail current into loads tied to the supply makes the output common mode follow the
+   supply, and the rppd corner adds about ±30 mV, so it spans 0.86 to 1.03 V over the corners
+   against a 0.90 to 1.0 V window. The slicers work across that span, and the fix, a tail
+   reference that tracks the supply across an rppd, waits for the corners work.
+
+Measurements
+------------
+
+Running integral on coarse samples
+   The bit-delay search integrated the waveform with straight-line steps, which moved the found
+   bit position by 5 to 10 ps when ngspice wrote samples 40 ps apart. Integrating each linear
+   segment exactly removed the error, and the 40 ps case is now a test.

@@ -1,0 +1,57 @@
+# DEVIS
+
+DEVIS is a 2 GBd NRZ receiver lane in IHP SG13G2 1.2 V CMOS. It takes data from a pad pair,
+through termination and a two-stage CTLE, to four half-rate StrongARM slicers and their 1:4
+demultiplexers, which hand 16 data and error bits a 250 MHz cycle to the logic. Every slicer
+carries a sign plus 7-bit current-mirror DAC that injects into the latch's internal nodes, so one
+DAC trims the slicer's offset, sets the error slicer's threshold for a baud-rate Mueller-Muller
+detector, and sweeps that threshold for an in-situ eye scan. The circuits are hand-written ngspice
+subcircuits on the PDK's own devices, and the benches and measurements are Python.
+
+```
+ bench driver ── channel ── rxp/rxn ─ pad_esd ─ term ─┬─ ctle_stage ─ ctle_stage ─┬─ slicer d0 ─ demux ─┐
+ (PRBS7)        (RLGC,       x2                  cal_switch  (stage 1)   (stage 2) ├─ slicer e0 ─ demux ─┤ 16 bits
+ aggressor ───  FEXT)                                                           ├─ slicer d1 ─ demux ─┤ at 250 MHz
+ (PRBS9)                                                                        └─ slicer e1 ─ demux ─┘
+ ck0 ck90 ck180 ck270 ── pi ── clkbuf ── clk, clkb ──► slicers, divider ── clk250
+ iref ── bias ──► CTLE tails, slicer DACs
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need the tools of this machine's image: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3.11 and the sign-off tool `signoff`. The project needs `signoff` to judge its figures, and
+only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means
+that every failing item is on the open list, `signoff/pending`.
+
+To set up and run the lane at the typical corner and print its figures:
+
+```
+make lane
+```
+
+To pass the tests, as CI does (pytest, then `signoff run signoff/devis.toml` at every corner):
+
+```
+make check
+```
+
+`make lane CORNER=slow` runs another corner. The Python packages that the project imports are in
+`requirements.txt`, and both targets install them.
+
+## Layout of the project
+
+| Folder | Holds |
+|---|---|
+| `cells/` | One leaf block a file, as an ngspice subcircuit |
+| `lane/` | The lane's top level, which instantiates the cells and defines none |
+| `channel/` | The channel model, the bench drivers and their measurements |
+| `benches/` | Block benches, as plain ngspice decks |
+| `devis/` | The lane bench and its measurements |
+| `signoff/` | The sign-off configuration, the locked limits and the open list |
+| `tests/` | pytest, with `cases/` for inputs the project writes |
+| `doc/` | The design review, design notes and plots |
