@@ -13,8 +13,8 @@ cclkb_load clkb 0 120f  $ slicers, demultiplexers and wire, estimate
 
 * Divider with the demultiplexer pins as capacitors
 xdiv clk clkb clk500 clk250 vdd 0 divider
-chalf_load clk500 0 36f  $ four demux pins of 4 fF and 20 fF of wire, estimate
-cquarter_load clk250 0 41f  $ four demux pins, the logic clock input and wire, estimate
+chalf_load clk500 0 25f  $ four demux pins of 1.2 fF and 20 fF of wire, estimate
+cquarter_load clk250 0 28f  $ four demux pins of 0.8 fF, the logic clock input and wire, estimate
 
 * Forced state of the four latches, a fraction of vdd each
 .param level_half_master=0 level_half_slave=0 level_quarter_master=0 level_quarter_slave=0

@@ -138,7 +138,10 @@ end
 * The divider starts in an arbitrary phase, so each stream is scored at every latency from
 * zero to seven bits and the best one counts. The latency is printed from the slicer edge of
 * the newest bit to the clk250 edge that samples it.
+* The outputs float while the load clock is low, so each one is also read 1.4 ns after the
+* edge, near the end of its float time, and the worst distance from a rail is printed.
 let demux_errors = 0
+let droop_worst = 0
 let words_checked = 0
 foreach tag even80 even300 odd80 odd300
   echo "checking words of x{$tag}"
@@ -148,11 +151,21 @@ foreach tag even80 even300 odd80 odd300
   let w = 0
   while w lt edge_count
     let at_edge = edges[w]
+    let late_edge = at_edge + 1.4n
     let i = 0
     foreach bit 0 1 2 3
       meas tran level find v(q{$bit}_{$tag}) at=$&at_edge
       let bit_index = 4*w + i
       let bits[$&bit_index] = level gt half_supply
+      let droop = abs(level - supply*(level gt half_supply))
+      if droop gt droop_worst
+        let droop_worst = droop
+      end
+      meas tran level_late find v(q{$bit}_{$tag}) at=$&late_edge
+      let droop = abs(level_late - supply*(level_late gt half_supply))
+      if droop gt droop_worst
+        let droop_worst = droop
+      end
       let i = i + 1
     end
     let w = w + 1
@@ -195,13 +208,13 @@ compose setup_worst values 1 1 1 1 1 1 1
 compose hold_worst values 1 1 1 1 1 1 1
 foreach tag even80 even300 odd80 odd300
   echo "measuring capture points of x{$tag}"
-  set data = ( d_pin_{$tag} x{$tag}.tap0 x{$tag}.tap1 x{$tag}.tap2 x{$tag}.tap3 x{$tag}.tap4 x{$tag}.tap5 clk250 x{$tag}.phase x{$tag}.tap6 x{$tag}.tap4 x{$tag}.tap2 x{$tag}.tap0 q0_{$tag} q1_{$tag} q2_{$tag} q3_{$tag} )
-  set capture = ( x{$tag}.clock_b x{$tag}.clock x{$tag}.clock_b x{$tag}.clock x{$tag}.clock_b x{$tag}.clock x{$tag}.clock_b clk500 x{$tag}.clock x{$tag}.load_clock x{$tag}.load_clock x{$tag}.load_clock x{$tag}.load_clock clk250 clk250 clk250 clk250 )
-  compose period values 1n 1n 1n 1n 1n 1n 1n 2n 1n 4n 4n 4n 4n 4n 4n 4n 4n
-  compose group values 0 1 1 1 1 1 1 2 3 4 4 4 4 5 5 5 5
-  compose crossings values 12 12 12 12 12 12 12 10 10 12 12 12 12 3 3 3 3
+  set data = ( d_pin_{$tag} x{$tag}.tap0 x{$tag}.tap1 x{$tag}.tap2 clk250 x{$tag}.phase x{$tag}.tap3 x{$tag}.tap2 x{$tag}.tap1 x{$tag}.tap0 q0_{$tag} q1_{$tag} q2_{$tag} q3_{$tag} )
+  set capture = ( x{$tag}.clock_b x{$tag}.clock_b x{$tag}.clock_b x{$tag}.clock_b clk500 clk_pin_{$tag} x{$tag}.load x{$tag}.load x{$tag}.load x{$tag}.load clk250 clk250 clk250 clk250 )
+  compose period values 1n 1n 1n 1n 2n 1n 4n 4n 4n 4n 4n 4n 4n 4n
+  compose group values 0 1 1 1 2 3 4 4 4 4 5 5 5 5
+  compose crossings values 12 12 12 12 10 10 12 12 12 12 3 3 3 3
   let point = 0
-  while point lt 17
+  while point lt 14
     let slot = point + 1
     let g = group[point]
     let c = 1
@@ -334,6 +347,8 @@ echo "demux_clk500_ff = $&demux_clk500_cap"
 echo "demux_clk250_ff = $&demux_clk250_cap"
 echo "demux_d_ff = $&demux_d_cap"
 echo "power_uw = $&power_uw"
+let output_droop_mv = droop_worst/1m
+echo "output_droop_mv = $&output_droop_mv"
 .endc
 
 .end

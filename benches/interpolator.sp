@@ -14,8 +14,8 @@ rck90 src90 ck90 100
 rck180 src180 ck180 100
 rck270 src270 ck270 100
 
-* code counter, one step every 2.5 ns from 4.5 ns, 200 ohm drivers
-.param start=2n window=2.5n
+* code counter, one step every 2.5 ns from 8.5 ns, 200 ohm drivers
+.param start=6n window=2.5n
 vc0 bit0 0 pulse(0 {vdd} {start+window-25p} 50p 50p {window-50p} {2*window})
 vc1 bit1 0 pulse(0 {vdd} {start+2*window-25p} 50p 50p {2*window-50p} {4*window})
 vc2 bit2 0 pulse(0 {vdd} {start+4*window-25p} 50p 50p {4*window-50p} {8*window})
@@ -48,10 +48,10 @@ cwire_clkb clkb 0 60f
 .control
 set num_threads=1
 
-tran 10p 325n 0 15p
+tran 10p 329n 0 15p
 
 let half = v(vdd)[0]/2
-let start = 2n
+let start = 6n
 let window = 2.5n
 let delay = vector(129)
 let k = 0

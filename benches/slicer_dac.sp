@@ -35,8 +35,7 @@ bneg sn 0 v = 0.95 - ({vbase} + v(track) + {offset})/2
 rp sp inp 300
 rn sn inn 300
 
-* Signed code and its sign-magnitude bits, with 10 ps edges. Each is a function of time only,
-* because bits taken from another source's node voltage stalled the time step.
+* signed code and its sign-magnitude bits, with 10 ps edges
 bs sgnx 0 v = ({sweep} ? min({smax}, {smin} + max(0, floor((time - 0.85n)/3n))) : {cfix}) < 0 ? {vdd} : 0
 b0 m0x 0 v = {vdd} * (floor((abs({sweep} ? min({smax}, {smin} + max(0, floor((time - 0.85n)/3n))) : {cfix}) + 0.25)/1) - 2*floor((abs({sweep} ? min({smax}, {smin} + max(0, floor((time - 0.85n)/3n))) : {cfix}) + 0.25)/2))
 b1 m1x 0 v = {vdd} * (floor((abs({sweep} ? min({smax}, {smin} + max(0, floor((time - 0.85n)/3n))) : {cfix}) + 0.25)/2) - 2*floor((abs({sweep} ? min({smax}, {smin} + max(0, floor((time - 0.85n)/3n))) : {cfix}) + 0.25)/4))
@@ -67,6 +66,7 @@ c6 m6 0 10f
 xdut inp inn ck sgn m0 m1 m2 m3 m4 m5 m6 dbias q vdd vss slicer
 cload q 0 15f
 
+* integration settings for the long sweep
 .option method=gear rshunt=1e10
 
 .control
@@ -106,9 +106,9 @@ set smin = "$&first"
 set smax = "$&last"
 echo "finding the threshold of code $smin"
 alterparam cfix = $smin
-set low = -600e-3
-set high = 600e-3
-repeat 12
+set low = -900e-3
+set high = 900e-3
+repeat 13
   let middle = ($low + $high)/2
   set mid = "$&middle"
   alterparam vbase = $mid

@@ -114,7 +114,8 @@ repeat 12
   end
 end
 
-* Refer the flip to the clock pin and to the zero crossing at the slicer inputs.
+* Refer the flip to the clock pin and to the zero crossing at the slicer inputs. A positive
+* aperture_ps means the slicer samples after the 50 % rising crossing of clk at its pin.
 let mid = ($early + $late)/2
 set tflip = "$&mid"
 alterparam mode = 1

@@ -156,9 +156,15 @@ xrmix mix mid vss rppd w=0.5u l=2.8u b=0  ; about 1.5 kohm, settles the mixing n
 xmmidn mid mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  ; twice the output inverter, holds mid against the resistor current
 xmmidp mid mid vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1  ; twice the output inverter, holds mid against the resistor current
 
+* couple the mixing node to the first output stage
+* The mixing node mean moves with the leg pull-up to pull-down ratio over corners, so it is
+* AC-coupled and the output stage input is biased at its own trip point to hold the duty cycle.
+xccouple mix coupled cap_cmim w=8u l=8u  ; about 100 fF, twenty times the inverter input
+xrcouple coupled mid vss rhigh w=0.5u l=8u b=0  ; about 20 kohm, a 2 ns bias time constant
+
 * square up the output
-xmo1n sharp1 mix vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  ; trip point set by the replica above
-xmo1p sharp1 mix vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  ; trip point set by the replica above
+xmo1n sharp1 coupled vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  ; trip point set by the replica above
+xmo1p sharp1 coupled vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  ; trip point set by the replica above
 xmo2n sharp2 sharp1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  ; restores fast edges
 xmo2p sharp2 sharp1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1  ; restores fast edges
 xmo3n out sharp2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  ; drives the clock buffer input

@@ -1,152 +1,122 @@
 * StrongARM slicer with threshold DAC
 
 .subckt slicer inp inn clk sgn m0 m1 m2 m3 m4 m5 m6 dbias q vdd vss
-* Threshold is +magnitude*step with sgn = 0 and -magnitude*step with sgn = 1 (m6 is the MSB).
-* dbias reference: the bias cell must force 24 uA into a diode-connected sg13_lv_nmos
-* w=1u l=1u m=8 with its source at vss. A DAC unit then carries 3 uA while clk is high.
-* This first cut is a plain mirror of that reference, not a replica of the input pair.
+* dbias reference: the bias cell forces 24 uA into a diode-connected sg13_lv_nmos w=1u l=1u m=8
+* with its source at vss. The DAC units have their sources on the tail node, so the tail switch
+* gates the DAC and no current flows while clk is low.
 
 * clocked tail and input pair
-xtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1 $ short integration for a fast decision
+xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 $ short integration, light clock load
 xinp dp inp tail vss sg13_lv_nmos w=6u l=0.2u ng=3 m=1 $ 1.2 um2 a side keeps the pair near 5 mV sigma
 xinn dn inn tail vss sg13_lv_nmos w=6u l=0.2u ng=3 m=1 $ matched to xinp
 
 * cross-coupled latch
-xlatn outn outp dp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ regeneration against the load on outn
-xlatp outp outn dn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ matched to xlatn
+xlatn outn outp dp vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 $ regeneration
+xlatp outp outn dn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 $ matched to xlatn
 xlpn outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ restores the losing output
 xlpp outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ matched to xlpn
 
 * precharge
 xrst1 outn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ resets outn within the 500 ps low phase
 xrst2 outp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ matched to xrst1
-xrst3 dp clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ also precharges the switch nodes of the DAC legs
-xrst4 dn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ matched to xrst3
+xrst3 dp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ resets dp and the open DAC legs
+xrst4 dn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ matched to xrst3
 
-* Buffer outp and outn before the set-reset latch. A NAND input loads its node by the state of
-* the latch, which gave 10 mV of hysteresis.
-xbsn setn outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ small load on outn
-xbsp setn outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ small load on outn
-xbrn rstn outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ matched to xbsn
-xbrp rstn outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ matched to xbsp
+* output stage
+* Buffer outn and outp by inverters, so that the latch state does not load them unequally.
+xbsn setn outn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ small load on outn
+xbsp setn outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ small load on outn
+xbrn rstn outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ matched to xbsn
+xbrp rstn outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ matched to xbsp
 
-* NOR set-reset latch
-xla1 qb setn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ sets the latch
-xla2 qb qh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ feedback, weak
-xla3 qb qh la1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ series pair
-xla4 la1 setn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ series pair
-xlb1 qh rstn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ resets the latch
-xlb2 qh qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ feedback, weak
-xlb3 qh qb lb1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ series pair
-xlb4 lb1 rstn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ series pair
+* set-reset stage
+* Each half-latch node is pulled down through its inverter and pulled up from the other side
+* directly, so both edges of q take about the same time.
+xsdn qb setn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ overrides the keeper
+xsup qb outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ overrides the keeper
+xrdn qh rstn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ matched to xsdn
+xrup qh outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ matched to xsup
+xkan qb qh vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 $ weak keeper
+xkap qb qh vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 $ weak keeper
+xkbn qh qb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 $ weak keeper
+xkbp qh qb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 $ weak keeper
 
-* output buffer and its dummy
-xqn q qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ one demux input and 10 fF of wire
-xqp q qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ balanced edges
-xdn qdummy qh vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ loads qh like qb
-xdp qdummy qh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ loads qh like qb
+* output buffer
+xqn q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ one demux input and 10 fF of wire
+xqp q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ balanced edges
+xdn qdummy qh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ loads qh like qb
+xdp qdummy qh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ loads qh like qb
+
 
 * sign buffers
-* Drive sgn and every bit through local buffers sized to their legs. The gates of the leg
-* switches bounce with dp and dn during evaluation, and an outside driver of fixed strength made
-* the MSB leg weaker than the six legs below it.
-xsgn1 sgnb sgn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ first stage
-xsgp1 sgnb sgn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ first stage
-xsgn2 sgnx sgnb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ 127 switch gates
-xsgp2 sgnx sgnb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ 127 switch gates
-xsgn3 sgnbx sgnx vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ 127 switch gates
-xsgp3 sgnbx sgnx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ 127 switch gates
+xsgn1 sgnb sgn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ light load on the pin
+xsgp1 sgnb sgn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ light load on the pin
+xsgn2 sgnx sgnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ static, drives the sign switch gates
+xsgp2 sgnx sgnb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ static, drives the sign switch gates
 
 * DAC legs
-* Every bit is built from identical units (m = 2^k), switches included, so each leg turns on
-* with the same dynamics and the low bits stay binary. At the clock edge the leg's node at vss
-* meets the precharged switch nodes, so part of each step comes from that charge, in proportion
-* to the units. The bit pair sits next to dp and dn, so a leg whose bit is low leaves the same
-* off drain on both sides whatever sgn is, and codes +0 and -0 are identical. Current into dn
-* raises the threshold, into dp lowers it.
 * bit 0
-xbfn0 mb0 m0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ first stage
-xbfp0 mb0 m0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ first stage
-xdrn0 mx0 mb0 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 $ 2 switch gates
-xdrp0 mx0 mb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 $ 2 switch gates
-xsrc0 src0 dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 $ 3 uA a unit, long for matching
-xclk0 tap0 clk src0 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 $ current only while clk is high
-xsip0 lowp0 sgnx tap0 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 $ toward dp for a negative threshold
-xsin0 lown0 sgnbx tap0 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 $ toward dn for a positive threshold
-xbip0 dp mx0 lowp0 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 $ leg off when the bit is low
-xbin0 dn mx0 lown0 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 $ leg off when the bit is low
+xbfn0 mb0 m0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static
+xbfp0 mb0 m0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static
+xsrc0 tap0 dbias tail vss sg13_lv_nmos w=1u l=1u ng=1 m=1 $ 1 units
+xsip0 lowp0 sgnx tap0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ toward dp, negative threshold
+xsin0 lown0 sgnb tap0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ toward dn, positive threshold
+xbip0 dp mb0 lowp0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 $ off when the bit is low
+xbin0 dn mb0 lown0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 $ off when the bit is low
 
 * bit 1
-xbfn1 mb1 m1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ first stage
-xbfp1 mb1 m1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ first stage
-xdrn1 mx1 mb1 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 $ 4 switch gates
-xdrp1 mx1 mb1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 $ 4 switch gates
-xsrc1 src1 dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2 $ 3 uA a unit, long for matching
-xclk1 tap1 clk src1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2 $ current only while clk is high
-xsip1 lowp1 sgnx tap1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2 $ toward dp for a negative threshold
-xsin1 lown1 sgnbx tap1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2 $ toward dn for a positive threshold
-xbip1 dp mx1 lowp1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2 $ leg off when the bit is low
-xbin1 dn mx1 lown1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=2 $ leg off when the bit is low
+xbfn1 mb1 m1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static
+xbfp1 mb1 m1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static
+xsrc1 tap1 dbias tail vss sg13_lv_nmos w=1u l=1u ng=1 m=2 $ 2 units
+xsip1 lowp1 sgnx tap1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ toward dp, negative threshold
+xsin1 lown1 sgnb tap1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ toward dn, positive threshold
+xbip1 dp mb1 lowp1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 $ off when the bit is low
+xbin1 dn mb1 lown1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 $ off when the bit is low
 
 * bit 2
-xbfn2 mb2 m2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ first stage
-xbfp2 mb2 m2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ first stage
-xdrn2 mx2 mb2 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=2 $ 8 switch gates
-xdrp2 mx2 mb2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 $ 8 switch gates
-xsrc2 src2 dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4 $ 3 uA a unit, long for matching
-xclk2 tap2 clk src2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4 $ current only while clk is high
-xsip2 lowp2 sgnx tap2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4 $ toward dp for a negative threshold
-xsin2 lown2 sgnbx tap2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4 $ toward dn for a positive threshold
-xbip2 dp mx2 lowp2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4 $ leg off when the bit is low
-xbin2 dn mx2 lown2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=4 $ leg off when the bit is low
+xbfn2 mb2 m2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static
+xbfp2 mb2 m2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static
+xsrc2 tap2 dbias tail vss sg13_lv_nmos w=1u l=1u ng=1 m=4 $ 4 units
+xsip2 lowp2 sgnx tap2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ toward dp, negative threshold
+xsin2 lown2 sgnb tap2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ toward dn, positive threshold
+xbip2 dp mb2 lowp2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 $ off when the bit is low
+xbin2 dn mb2 lown2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 $ off when the bit is low
 
 * bit 3
-xbfn3 mb3 m3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ first stage
-xbfp3 mb3 m3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ first stage
-xdrn3 mx3 mb3 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=4 $ 16 switch gates
-xdrp3 mx3 mb3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 $ 16 switch gates
-xsrc3 src3 dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=8 $ 3 uA a unit, long for matching
-xclk3 tap3 clk src3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8 $ current only while clk is high
-xsip3 lowp3 sgnx tap3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8 $ toward dp for a negative threshold
-xsin3 lown3 sgnbx tap3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8 $ toward dn for a positive threshold
-xbip3 dp mx3 lowp3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8 $ leg off when the bit is low
-xbin3 dn mx3 lown3 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=8 $ leg off when the bit is low
+xbfn3 mb3 m3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static
+xbfp3 mb3 m3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static
+xsrc3 tap3 dbias tail vss sg13_lv_nmos w=1u l=1u ng=1 m=8 $ 8 units
+xsip3 lowp3 sgnx tap3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ toward dp, negative threshold
+xsin3 lown3 sgnb tap3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ toward dn, positive threshold
+xbip3 dp mb3 lowp3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 $ off when the bit is low
+xbin3 dn mb3 lown3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 $ off when the bit is low
 
 * bit 4
-xbfn4 mb4 m4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ first stage
-xbfp4 mb4 m4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ first stage
-xdrn4 mx4 mb4 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=8 $ 32 switch gates
-xdrp4 mx4 mb4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 $ 32 switch gates
-xsrc4 src4 dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=16 $ 3 uA a unit, long for matching
-xclk4 tap4 clk src4 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16 $ current only while clk is high
-xsip4 lowp4 sgnx tap4 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16 $ toward dp for a negative threshold
-xsin4 lown4 sgnbx tap4 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16 $ toward dn for a positive threshold
-xbip4 dp mx4 lowp4 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16 $ leg off when the bit is low
-xbin4 dn mx4 lown4 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16 $ leg off when the bit is low
+xbfn4 mb4 m4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static
+xbfp4 mb4 m4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static
+xsrc4 tap4 dbias tail vss sg13_lv_nmos w=1u l=1u ng=1 m=16 $ 16 units
+xsip4 lowp4 sgnx tap4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ toward dp, negative threshold
+xsin4 lown4 sgnb tap4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ toward dn, positive threshold
+xbip4 dp mb4 lowp4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 $ off when the bit is low
+xbin4 dn mb4 lown4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 $ off when the bit is low
 
 * bit 5
-xbfn5 mb5 m5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ first stage
-xbfp5 mb5 m5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ first stage
-xdrn5 mx5 mb5 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=16 $ 64 switch gates
-xdrp5 mx5 mb5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 $ 64 switch gates
-xsrc5 src5 dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=32 $ 3 uA a unit, long for matching
-xclk5 tap5 clk src5 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32 $ current only while clk is high
-xsip5 lowp5 sgnx tap5 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32 $ toward dp for a negative threshold
-xsin5 lown5 sgnbx tap5 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32 $ toward dn for a positive threshold
-xbip5 dp mx5 lowp5 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32 $ leg off when the bit is low
-xbin5 dn mx5 lown5 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=32 $ leg off when the bit is low
+xbfn5 mb5 m5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static
+xbfp5 mb5 m5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static
+xsrc5 tap5 dbias tail vss sg13_lv_nmos w=1u l=1u ng=1 m=32 $ 32 units
+xsip5 lowp5 sgnx tap5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ toward dp, negative threshold
+xsin5 lown5 sgnb tap5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ toward dn, positive threshold
+xbip5 dp mb5 lowp5 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 $ off when the bit is low
+xbin5 dn mb5 lown5 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 $ off when the bit is low
 
 * bit 6
-xbfn6 mb6 m6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ first stage
-xbfp6 mb6 m6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ first stage
-xdrn6 mx6 mb6 vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=32 $ 128 switch gates
-xdrp6 mx6 mb6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=32 $ 128 switch gates
-xsrc6 src6 dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=64 $ 3 uA a unit, long for matching
-xclk6 tap6 clk src6 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=64 $ current only while clk is high
-xsip6 lowp6 sgnx tap6 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=64 $ toward dp for a negative threshold
-xsin6 lown6 sgnbx tap6 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=64 $ toward dn for a positive threshold
-xbip6 dp mx6 lowp6 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=64 $ leg off when the bit is low
-xbin6 dn mx6 lown6 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=64 $ leg off when the bit is low
+xbfn6 mb6 m6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static
+xbfp6 mb6 m6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static
+xsrc6 tap6 dbias tail vss sg13_lv_nmos w=1u l=1u ng=1 m=64 $ 64 units
+xsip6 lowp6 sgnx tap6 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ toward dp, negative threshold
+xsin6 lown6 sgnb tap6 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ toward dn, positive threshold
+xbip6 dp mb6 lowp6 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 $ off when the bit is low
+xbin6 dn mb6 lown6 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 $ off when the bit is low
 
 * wire loads
 cdp dp vss 2f $ wire load estimate

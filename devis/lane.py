@@ -31,8 +31,12 @@ SETTLE_WORDS = 4
 MAX_LATENCY = 48
 PULSE_SPAN = 20e-9
 PULSE_LEAD = 4
-APERTURE_CYCLES = 64
-APERTURE_SPAN = 400e-12
+APERTURE_COARSE = 19
+APERTURE_FINE = 25
+APERTURE_SPAN = 96e-12
+
+# Clock edges and the slicers bound the time step; a longer cap costs accuracy for little speed
+LONGEST_STEP = 25e-12
 
 CODE_PINS = [f"c{k}" for k in range(7)]
 SLICERS = ["d0", "e0", "d1", "e1"]
@@ -70,13 +74,13 @@ class Setup:
         ]
 
 
-def run_deck(setup, name, lines, vectors, stop, step):
+def run_deck(setup, name, lines, vectors, stop, step, longest=None):
     """Run one transient in its own folder; return the vectors on a uniform time grid."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "waves.txt"
     control = [
-        f".tran {step:.3e} {stop:.4e}",
+        f".tran {step:.3e} {stop:.4e} 0 {longest or step:.3e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -204,28 +208,29 @@ def best_delay(t, pulse):
 
 # Slicer aperture
 
-def slicer_aperture(setup):
-    """Delay from the clock's mid-rail crossing at the slicer pin to the instant the slicer samples.
+def aperture_sweep(setup, name, offsets):
+    """One transient of the slicer behind the clock buffer, its input swapping sign once a cycle.
 
-    The input swaps sign once a cycle, ramp centred at a swept offset from the clock edge; a
-    decision that follows the new sign means the crossing came before the sampling instant.
+    Cycle n's input ramp is centred offsets[n] after the bench clock's nominal edge. Returns the
+    ramp's lead on the clock's mid-rail crossing at the slicer pin, cycle by cycle, and whether
+    that cycle's decision followed the new sign.
     """
-    offsets = np.linspace(-APERTURE_SPAN / 2, APERTURE_SPAN / 2, APERTURE_CYCLES)
     edge0 = 1.2e-9
     swing = 20e-3
-    points_p, points_n = ["0 0.95"], ["0 0.95"]
+    common = 0.95
+    points_p, points_n = [f"0 {common}"], [f"0 {common}"]
     level = -1
-    for n, offset in enumerate(offsets):
-        centre = edge0 + n * CLOCK_PERIOD + offset
-        before, after = 0.95 + level * swing / 2, 0.95 - level * swing / 2
+    centres = edge0 + np.arange(len(offsets)) * CLOCK_PERIOD + np.asarray(offsets)
+    for centre in centres:
+        before, after = common + level * swing / 2, common - level * swing / 2
         points_p += [f"{centre - 30e-12:.5e} {before:.5f}", f"{centre + 30e-12:.5e} {after:.5f}"]
-        points_n += [f"{centre - 30e-12:.5e} {2 * 0.95 - before:.5f}", f"{centre + 30e-12:.5e} {2 * 0.95 - after:.5f}"]
+        points_n += [f"{centre - 30e-12:.5e} {2 * common - before:.5f}", f"{centre + 30e-12:.5e} {2 * common - after:.5f}"]
         level = -level
     lines = setup.preamble("slicer aperture")
     lines += supply_lines()
     lines += [f"vinp inps 0 pwl({' '.join(points_p)})", f"vinn inns 0 pwl({' '.join(points_n)})",
               "rinp inps inp 300", "rinn inns inn 300"]
-    lines += [f"vck cks 0 pulse(0 {{vdd}} {edge0 - 0.12e-9:.4e} 40p 40p {CLOCK_PERIOD / 2 - 40e-12:.4e} {CLOCK_PERIOD:.4e})",
+    lines += [f"vck cks 0 pulse(0 {{vdd}} {edge0 - 20e-12:.4e} 40p 40p {CLOCK_PERIOD / 2 - 40e-12:.4e} {CLOCK_PERIOD:.4e})",
               "rck cks ckin 100",
               "xclkbuf ckin clk clkb vdd 0 clkbuf"]
     lines += ["xbias iref nb1 nb2 dbias vdd 0 bias"]
@@ -234,44 +239,88 @@ def slicer_aperture(setup):
               "xodd inp inn clkb sgn m0 m1 m2 m3 m4 m5 m6 dbias qodd vdd 0 slicer",
               "xdmx q clk ctl5 ctl2 w0 w1 w2 w3 vdd 0 demux",
               "xdmxodd qodd clkb ctl5 ctl2 v0 v1 v2 v3 vdd 0 demux"]
-    stop = edge0 + (APERTURE_CYCLES + 0.5) * CLOCK_PERIOD
-    waves = run_deck(setup, "aperture", lines, ["v(clk)", "v(q)"], stop, 5e-12)
+    stop = centres[-1] + 0.9 * CLOCK_PERIOD
+    waves = run_deck(setup, name, lines, ["v(clk)", "v(q)"], stop, 5e-12, LONGEST_STEP)
     t = waves["time"]
     edges = crossings(t, waves["v(clk)"], setup.vdd / 2)
-    edges = edges[edges > edge0 - CLOCK_PERIOD / 2][:APERTURE_CYCLES]
-    if len(edges) < APERTURE_CYCLES:
-        raise RuntimeError("aperture: too few clock edges")
-    decisions = np.interp(edges + 0.8 * CLOCK_PERIOD, t, waves["v(q)"]) > setup.vdd / 2
-    wanted = np.array([(n % 2) == 0 for n in range(APERTURE_CYCLES)])
-    follows = decisions == wanted
-    ramp_centres = edge0 + np.arange(APERTURE_CYCLES) * CLOCK_PERIOD + offsets
-    lead = ramp_centres - edges
-    if follows[0] != True or follows[-1] != False:  # noqa: E712
+    nearest = np.array([edges[np.argmin(np.abs(edges - (edge0 + n * CLOCK_PERIOD)))] for n in range(len(offsets))])
+    if np.any(np.abs(nearest - edge0 - np.arange(len(offsets)) * CLOCK_PERIOD) > CLOCK_PERIOD / 2):
+        raise RuntimeError("aperture: clock edges missing at the slicer")
+    decisions = np.interp(nearest + 0.8 * CLOCK_PERIOD, t, waves["v(q)"]) > setup.vdd / 2
+    wanted = (np.arange(len(offsets)) % 2) == 0
+    return centres - nearest, decisions == wanted
+
+
+def aperture_from_sweep(lead, follows):
+    """Lead at which decisions stop following the input: the sampling instant after the clock edge."""
+    lead = np.asarray(lead, dtype=float)
+    follows = np.asarray(follows, dtype=bool)
+    order = np.argsort(lead)
+    lead, follows = lead[order], follows[order]
+    if len(lead) < 2 or not follows[0] or follows[-1]:
         raise RuntimeError(f"aperture: decisions do not flip across the sweep ({follows.astype(int)})")
     flip = int(np.argmin(follows))
+    if follows[flip:].any():
+        raise RuntimeError(f"aperture: decisions flip more than once ({follows.astype(int)})")
     return float((lead[flip - 1] + lead[flip]) / 2)
+
+
+def slicer_aperture(setup):
+    """Sampling instant after the clock's mid-rail crossing at the slicer pin, coarse sweep then fine."""
+    coarse = np.linspace(-450e-12, 450e-12, APERTURE_COARSE)
+    lead, follows = aperture_sweep(setup, "aperture_coarse", coarse)
+    rough = aperture_from_sweep(lead, follows)
+    skew = float(np.median(coarse - lead))
+    fine = rough + skew + np.linspace(-APERTURE_SPAN / 2, APERTURE_SPAN / 2, APERTURE_FINE)
+    lead, follows = aperture_sweep(setup, "aperture_fine", fine)
+    return aperture_from_sweep(lead, follows)
 
 
 # Clock path
 
-def clock_phase(setup, pi_code):
-    """Mid-rail rising edges of clk and clkb at the slicers for one PI code, modulo the clock period."""
-    lines = setup.preamble(f"clock path at code {pi_code}")
+def code_sources(codes, dwell, start):
+    """PI code pins stepping through `codes`, one every `dwell`, through 1 kohm with 50 ps edges."""
+    lines = []
+    for k, pin in enumerate(CODE_PINS):
+        level = (codes[0] >> k) & 1
+        points = [f"0 {level * 1.0:g}"]
+        for n, code in enumerate(codes[1:], start=1):
+            new = (code >> k) & 1
+            if new != level:
+                change = start + n * dwell
+                points += [f"{change:.4e} {level:g}", f"{change + 50e-12:.4e} {new:g}"]
+                level = new
+        lines.append(f"v{pin} {pin}u 0 pwl({' '.join(points)})")
+        lines.append(f"e{pin} {pin}s 0 {pin}u 0 {{vdd}}")
+        lines.append(f"r{pin} {pin}s {pin} 1k")
+    return lines
+
+
+def clock_sweep(setup, codes, dwell=2.5e-9):
+    """Mid-rail rising edges of clk and clkb at the slicers, modulo the clock period, for each code in turn."""
+    lead = 5e-9
+    lines = setup.preamble(f"clock path over {len(codes)} codes")
     lines += channel_lines(drivers.driver_lines("vic", "vin_p", "vin_n", [], ui=UI, start=START),
                            drivers.driver_lines("agg", "ain_p", "ain_n", [], ui=UI, start=START))
-    lines += supply_lines() + clock_sources()
-    lines += static_pins(code_levels(pi_code, {}), "s")
+    lines += supply_lines() + clock_sources() + code_sources(codes, dwell, lead - dwell)
+    levels = code_levels(0, {})
+    lines += static_pins({pin: level for pin, level in levels.items() if pin not in CODE_PINS}, "s")
     lines += lane_instance()
-    stop = 6e-9
-    waves = run_deck(setup, f"clock_{pi_code:03d}", lines, ["v(ck0)", "v(xlane.clk)", "v(xlane.clkb)"], stop, 5e-12)
+    stop = lead + (len(codes) - 1) * dwell
+    name = f"clock_{codes[0]:03d}_{len(codes)}"
+    waves = run_deck(setup, name, lines, ["v(xlane.clk)", "v(xlane.clkb)"], stop, 5e-12, LONGEST_STEP)
     t = waves["time"]
-    half = setup.vdd / 2
-    late = stop - 2.5 * CLOCK_PERIOD
-    even = crossings(t, waves["v(xlane.clk)"], half)
-    odd = crossings(t, waves["v(xlane.clkb)"], half)
-    if not (even > late).any() or not (odd > late).any():
-        raise RuntimeError(f"clock path: no clock at the slicers for code {pi_code}")
-    return (float(np.mod(even[even > late][0], CLOCK_PERIOD)), float(np.mod(odd[odd > late][0], CLOCK_PERIOD)))
+    even = crossings(t, waves["v(xlane.clk)"], setup.vdd / 2)
+    odd = crossings(t, waves["v(xlane.clkb)"], setup.vdd / 2)
+    phases = {}
+    for n, code in enumerate(codes):
+        end = lead + n * dwell
+        inside_even = even[(even > end - 1.2 * CLOCK_PERIOD) & (even <= end)]
+        inside_odd = odd[(odd > end - 1.2 * CLOCK_PERIOD) & (odd <= end)]
+        if not len(inside_even) or not len(inside_odd):
+            raise RuntimeError(f"clock path: no clock at the slicers for code {code}")
+        phases[code] = (float(np.mod(inside_even[-1], CLOCK_PERIOD)), float(np.mod(inside_odd[-1], CLOCK_PERIOD)))
+    return phases
 
 
 def wrap(x, period):
@@ -279,29 +328,22 @@ def wrap(x, period):
 
 
 def choose_code(setup, target, aperture):
-    """PI code whose even sampling instant lands on target (modulo a UI), from a few measured codes."""
-    probes = [0, 32, 64, 96]
-    delays = {code: clock_phase(setup, code) for code in probes}
-    even = np.unwrap([delays[c][0] for c in probes], period=CLOCK_PERIOD)
-    slope, offset = np.polyfit(probes, even, 1)
-    if slope <= 0:
+    """PI code whose even sampling instant lands nearest target, modulo a UI, on the transistor clock path."""
+    coarse = list(range(0, CODE_COUNT, 32))
+    phases = clock_sweep(setup, coarse)
+    even = np.unwrap([phases[c][0] for c in coarse], period=CLOCK_PERIOD)
+    if np.any(np.diff(even) <= 0):
         raise RuntimeError("clock path: phase does not rise with the PI code")
     codes = np.arange(CODE_COUNT)
-    predicted = offset + slope * codes
-    error = np.abs(wrap(predicted + aperture - target, UI))
-    code = int(codes[np.argmin(error)])
-    misses = {}
-    for _ in range(3):
-        if code not in delays:
-            delays[code] = clock_phase(setup, code)
-        misses[code] = wrap(delays[code][0] + aperture - target, UI)
+    predicted = np.interp(codes, coarse + [CODE_COUNT], list(even) + [even[0] + CLOCK_PERIOD])
+    guess = int(codes[np.argmin(np.abs(wrap(predicted + aperture - target, UI)))])
+    near = [(guess + k) % CODE_COUNT for k in range(-2, 3)]
+    phases.update(clock_sweep(setup, near))
+    misses = {code: wrap(phases[code][0] + aperture - target, UI) for code in near}
+    for code in near:
         say(f"code {code}: sampling {misses[code] * 1e12:+.1f} ps from the eye centre")
-        step = int(round(-misses[code] / slope))
-        if step == 0 or (code + step) % CODE_COUNT in misses:
-            break
-        code = (code + step) % CODE_COUNT
     code = min(misses, key=lambda c: abs(misses[c]))
-    return code, delays[code]
+    return code, phases[code]
 
 
 # Lane with PRBS7 and the aggressor
@@ -316,7 +358,7 @@ def run_prbs(setup, pi_code, dac_codes, bits, aggressor):
     stop = START + len(bits) * UI + TAIL
     vectors = ["v(rxp)", "v(rxn)", "v(xlane.ctlep)", "v(xlane.ctlen)", "v(clk250)", "i(vlane)",
                "v(xlane.clk)", "v(xlane.clkb)"] + [f"v({pin})" for pin in WORD_PINS]
-    return run_deck(setup, "prbs", lines, vectors, stop, 5e-12)
+    return run_deck(setup, "prbs", lines, vectors, stop, 5e-12, LONGEST_STEP)
 
 
 def words(setup, waves):

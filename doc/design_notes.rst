@@ -57,6 +57,55 @@ Output common mode outside its window at the corners
    against a 0.90 to 1.0 V window. The slicers work across that span, and the fix, a tail
    reference that tracks the supply across an rppd, waits for the corners work.
 
+Slicer
+------
+
+Hysteresis from the output latch
+   A NAND set-reset latch loaded the StrongARM outputs by its own state and gave 10 mV of
+   hysteresis. Inverters ahead of a NOR latch bring the offset at code 0 to 0.03 mV.
+
+DAC step set by edge charge
+   With the bit switches sized per bit, bit 1 came out 3.7 times bit 0 and code 8 read below
+   code 7, because the charge injected at the clock edge did not scale with the unit count. Each
+   leg is now built from 2^k identical units. Most of the step still came from edge charge rather
+   than the mirror current, so it grew at slow; see the current slicer notes.
+
+Bit switches bounced by the bench
+   Switch gates driven through the bench's 1 kΩ resistors bounced during evaluation, so code 64
+   read below code 63. Each leg has a local buffer in the cell.
+
+Interpolator and clock buffer
+-----------------------------
+
+Disabled legs sharing charge with the mixing node
+   With the input device next to the output, disabled legs shared charge with the mixing node
+   and gave a -14 ps step at the 31 to 32 quadrant edge. The enable device now sits at the
+   output and the input device at the rail.
+
+Select nodes kicked by the clock
+   Pass-gate XOR outputs drove the leg enables directly, and clock kickback on those weak nodes
+   moved the ck0 and ck180 paths apart by up to 75 ps. Each select is restored by two inverters.
+
+Interpolator duty drift at slow
+   The interpolator output sat at 42 % duty at slow and stuck for codes past about 70. The output
+   is now AC-coupled (100 fF of cap_cmim and 20 kΩ of rhigh to a trip-point replica).
+
+Keeper stronger than its driver
+   The clock buffer's keeper latch overpowered its driver at slow and the outputs stopped
+   toggling. The keepers are now 0.4 µm by 1.2 µm.
+
+Divider and demultiplexer
+-------------------------
+
+Load phase on an edge in one polarity
+   The first demultiplexer delayed the retimed load phase through an RC and two inverters, about
+   500 ps in all, which put it on an edge of its own clock when clkb drives the cell (3 ps of
+   hold). The RC was removed and the own-clock buffer made faster.
+
+Divider toggle hold
+   Each divide-by-two loop had 135 ps of hold at typical. It now closes through two minimum
+   inverters, which gives 184 ps.
+
 Measurements
 ------------
 

@@ -112,3 +112,38 @@ def test_words_read_each_demultiplexer_at_clk250_rising():
     assert len(found) == len(edges)
     for slicer in lane.SLICERS:
         assert np.array_equal(streams[slicer], pattern[slicer].reshape(-1))
+
+
+# Aperture
+
+def test_aperture_is_the_lead_where_decisions_stop_following():
+    print("aperture from a sweep of input leads")
+    lead = np.linspace(-60e-12, 60e-12, 13)
+    follows = lead < 25e-12
+    assert lane.aperture_from_sweep(lead, follows) == pytest.approx(25e-12, abs=5e-12)
+    shuffled = np.random.default_rng(3).permutation(13)
+    assert lane.aperture_from_sweep(lead[shuffled], follows[shuffled]) == pytest.approx(25e-12, abs=5e-12)
+
+
+def test_aperture_sign_follows_the_flip_side():
+    print("aperture before and after the clock edge")
+    lead = np.linspace(-60e-12, 60e-12, 13)
+    early = lane.aperture_from_sweep(lead, lead < -22e-12)
+    late = lane.aperture_from_sweep(lead, lead < 18e-12)
+    assert early == pytest.approx(-25e-12, abs=0.1e-12)
+    assert late == pytest.approx(15e-12, abs=0.1e-12)
+
+
+def test_aperture_rejects_a_sweep_that_never_flips_or_flips_twice():
+    print("aperture sweeps that can't be read")
+    lead = np.linspace(-60e-12, 60e-12, 13)
+    with pytest.raises(RuntimeError):
+        lane.aperture_from_sweep(lead, np.ones(13, dtype=bool))
+    with pytest.raises(RuntimeError):
+        lane.aperture_from_sweep(lead, np.zeros(13, dtype=bool))
+    twice = lead < 20e-12
+    twice[-1] = True
+    with pytest.raises(RuntimeError):
+        lane.aperture_from_sweep(lead, twice)
+    with pytest.raises(RuntimeError):
+        lane.aperture_from_sweep([], [])
