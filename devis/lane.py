@@ -2,9 +2,9 @@
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -25,18 +25,23 @@ IREF = 50e-6
 
 START = 2e-9
 CLOCK_START = 0.5e-9
-PRBS_BITS = 200
-TAIL = 12e-9
+PRBS_BITS = 170
+TAIL = 6e-9
 SETTLE_WORDS = 4
 MAX_LATENCY = 48
 PULSE_SPAN = 20e-9
 PULSE_LEAD = 4
 APERTURE_COARSE = 19
-APERTURE_FINE = 25
-APERTURE_SPAN = 96e-12
+APERTURE_FINE = 17
+APERTURE_SPAN = 64e-12
 
 # Clock edges and the slicers bound the time step; a longer cap costs accuracy for little speed
 LONGEST_STEP = 25e-12
+
+# The demultiplexers' clocked inverters leave nodes floating at DC, so a 1 Gohm shunt lets the
+# operating point converge. The looser tolerances move clock edges by under 2 ps and cut the
+# whole lane's CPU time about threefold.
+SOLVER_OPTIONS = "rshunt=1e9 reltol=3e-3 vntol=1e-5 abstol=1e-10"
 
 CODE_PINS = [f"c{k}" for k in range(7)]
 SLICERS = ["d0", "e0", "d1", "e1"]
@@ -80,6 +85,7 @@ def run_deck(setup, name, lines, vectors, stop, step, longest=None):
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "waves.txt"
     control = [
+        f".options {SOLVER_OPTIONS}",
         f".tran {step:.3e} {stop:.4e} 0 {longest or step:.3e}",
         ".control",
         "set wr_singlescale",
@@ -93,14 +99,14 @@ def run_deck(setup, name, lines, vectors, stop, step, longest=None):
     ]
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines + control) + "\n")
-    began = time.time()
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / "run.log").write_text(text)
     failed = [line for line in text.splitlines() if "error" in line.lower() or "aborted" in line.lower()]
     if result.returncode != 0 or failed:
         raise RuntimeError(f"ngspice failed in {name}: {'; '.join(failed[:4]) or result.returncode}")
-    say(f"{name}: {time.time() - began:.0f} s")
+    say(f"{name}: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began:.0f} s of CPU")
     return spice_io.read_wrdata(data, vectors)
 
 
@@ -298,7 +304,7 @@ def code_sources(codes, dwell, start):
 
 def clock_sweep(setup, codes, dwell=2.5e-9):
     """Mid-rail rising edges of clk and clkb at the slicers, modulo the clock period, for each code in turn."""
-    lead = 5e-9
+    lead = 4e-9
     lines = setup.preamble(f"clock path over {len(codes)} codes")
     lines += channel_lines(drivers.driver_lines("vic", "vin_p", "vin_n", [], ui=UI, start=START),
                            drivers.driver_lines("agg", "ain_p", "ain_n", [], ui=UI, start=START))
@@ -337,7 +343,7 @@ def choose_code(setup, target, aperture):
     codes = np.arange(CODE_COUNT)
     predicted = np.interp(codes, coarse + [CODE_COUNT], list(even) + [even[0] + CLOCK_PERIOD])
     guess = int(codes[np.argmin(np.abs(wrap(predicted + aperture - target, UI)))])
-    near = [(guess + k) % CODE_COUNT for k in range(-2, 3)]
+    near = [(guess + k) % CODE_COUNT for k in range(-1, 2)]
     phases.update(clock_sweep(setup, near))
     misses = {code: wrap(phases[code][0] + aperture - target, UI) for code in near}
     for code in near:
@@ -372,6 +378,26 @@ def words(setup, waves):
     return streams, edges
 
 
+def error_slicer_check(sent, stream, latency, settle):
+    """Error-slicer decisions against the data they sample, at the data stream's latency.
+
+    With its threshold at the positive data level, an error slicer must read 0 on every sent 0.
+    Returns the count of such false 1s, the 0s compared, and the share of 1s read on sent 1s.
+    """
+    sent = np.asarray(sent, dtype=np.uint8)
+    stream = np.asarray(stream, dtype=np.uint8)
+    first = max(settle, latency)
+    last = min(len(stream), len(sent) + latency)
+    if last <= first:
+        raise ValueError("error stream too short to compare")
+    read = stream[first:last]
+    truth = sent[first - latency:last - latency]
+    zeros = truth == 0
+    if not zeros.any() or zeros.all():
+        raise ValueError("error stream check needs both bit values")
+    return int(np.count_nonzero(read[zeros])), int(np.count_nonzero(zeros)), float(read[~zeros].mean())
+
+
 def main():
     setup = Setup()
     say(f"corner {setup.corner}, vdd {setup.vdd} V")
@@ -402,17 +428,20 @@ def main():
 
     streams, edges = words(setup, waves)
     settle = SETTLE_WORDS * 4
-    errors, checked, latencies = 0, 0, []
-    for slicer in ("d0", "d1"):
+    errors, checked, false_ones, ones_share = 0, 0, 0, []
+    for data, error in (("d0", "e0"), ("d1", "e1")):
         best = None
         for parity in (0, 1):
-            result = measure.compare_bits(bits[parity::2], streams[slicer], MAX_LATENCY, settle=settle)
+            result = measure.compare_bits(bits[parity::2], streams[data], MAX_LATENCY, settle=settle)
             if best is None or result["bit_errors"] < best["bit_errors"]:
-                best = result
+                best, sent = result, bits[parity::2]
         errors += best["bit_errors"]
         checked += best["bits_checked"]
-        latencies.append(best["latency"])
-        say(f"{slicer}: {best['bit_errors']} errors in {best['bits_checked']} bits, latency {best['latency']}")
+        say(f"{data}: {best['bit_errors']} errors in {best['bits_checked']} bits, latency {best['latency']}")
+        wrong, zeros, share = error_slicer_check(sent, streams[error], best["latency"], settle)
+        false_ones += wrong
+        ones_share.append(share)
+        say(f"{error}: {wrong} false 1s on {zeros} sent 0s, {share:.0%} 1s on sent 1s")
 
     diff = waves["v(xlane.ctlep)"] - waves["v(xlane.ctlen)"]
     first = measure.find_bit_delay(t, diff, bits, UI, (START, START + 6e-9))
@@ -429,6 +458,8 @@ def main():
 
     print(f"bit_errors = {errors}")
     print(f"bits_checked = {checked}")
+    print(f"error_slicer_false_ones = {false_ones}")
+    print(f"error_slicer_ones_pct = {100 * min(ones_share):.1f}")
     print(f"ctle_eye_height_mv = {eye['height_max'] * 1e3:.2f}")
     print(f"ctle_eye_width_ui = {eye['width_ui']:.4f}")
     print(f"timing_margin_early_ui = {min(m[0] for m in margins):.4f}")

@@ -147,3 +147,28 @@ def test_aperture_rejects_a_sweep_that_never_flips_or_flips_twice():
         lane.aperture_from_sweep(lead, twice)
     with pytest.raises(RuntimeError):
         lane.aperture_from_sweep([], [])
+
+
+# Error slicers
+
+def test_error_slicer_check_counts_false_ones_on_sent_zeros():
+    print("error-slicer stream against the sent bits")
+    sent = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 0] * 4, dtype=np.uint8)
+    stream = np.zeros(len(sent) + 3, dtype=np.uint8)
+    stream[3:] = sent & np.array([1, 0] * 20, dtype=np.uint8)
+    stream[3 + 3] = 1
+    wrong, zeros, share = lane.error_slicer_check(sent, stream, latency=3, settle=0)
+    assert zeros == np.count_nonzero(sent == 0)
+    assert wrong == 1
+    ones = sent == 1
+    assert share == pytest.approx((sent & np.array([1, 0] * 20))[ones].mean())
+
+
+def test_error_slicer_check_uses_the_latency_given():
+    print("error-slicer stream at a wrong latency")
+    sent = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 0] * 4, dtype=np.uint8)
+    stream = np.concatenate([np.zeros(2, dtype=np.uint8), sent])
+    assert lane.error_slicer_check(sent, stream, latency=2, settle=0)[0] == 0
+    assert lane.error_slicer_check(sent, stream, latency=3, settle=0)[0] > 0
+    with pytest.raises(ValueError):
+        lane.error_slicer_check(sent, stream[:2], latency=2, settle=0)
