@@ -25,18 +25,18 @@ IREF = 50e-6
 
 START = 2e-9
 CLOCK_START = 0.5e-9
-PRBS_BITS = 170
+PRBS_BITS = 160
 TAIL = 6e-9
-SETTLE_WORDS = 4
+SETTLE_WORDS = 3
 MAX_LATENCY = 48
-PULSE_SPAN = 20e-9
+PULSE_SPAN = 14e-9
 PULSE_LEAD = 4
 APERTURE_COARSE = 19
 APERTURE_FINE = 17
 APERTURE_SPAN = 64e-12
 
 # Clock edges and the slicers bound the time step; a longer cap costs accuracy for little speed
-LONGEST_STEP = 25e-12
+LONGEST_STEP = 40e-12
 
 # The demultiplexers' clocked inverters leave nodes floating at DC, so a 1 Gohm shunt lets the
 # operating point converge. The looser tolerances move clock edges by under 2 ps and cut the
@@ -344,7 +344,9 @@ def choose_code(setup, target, aperture):
     predicted = np.interp(codes, coarse + [CODE_COUNT], list(even) + [even[0] + CLOCK_PERIOD])
     guess = int(codes[np.argmin(np.abs(wrap(predicted + aperture - target, UI)))])
     near = [(guess + k) % CODE_COUNT for k in range(-1, 2)]
-    phases.update(clock_sweep(setup, near))
+
+    # Repeat the first code, because the AC-coupled interpolator is still settling at the end of the lead
+    phases.update(clock_sweep(setup, near[:1] + near))
     misses = {code: wrap(phases[code][0] + aperture - target, UI) for code in near}
     for code in near:
         say(f"code {code}: sampling {misses[code] * 1e12:+.1f} ps from the eye centre")
@@ -470,6 +472,7 @@ def main():
     print(f"aperture_ps = {aperture * 1e12:.2f}")
     print(f"pulse_main_cursor_mv = {main_cursor * 1e3:.2f}")
     print("codes_from_logic = 0")
+    print(f"lane_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
     if pad > PAD_LIMIT:
         say(f"differential pad voltage at time zero is {pad * 1e3:.1f} mV, over {PAD_LIMIT * 1e3:.0f} mV")
         return 1

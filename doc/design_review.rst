@@ -60,7 +60,8 @@ Findings
      - Moderate
      - PMOS-led transmission gate of at most 60 Ω at slow, a far-end-idle bit, a one-sided vote
        around the result, and flagged slicers left out.
-     - Switch: cal_switch on-resistance, see the block notes. Logic: not built yet.
+     - Switch: 37 Ω at typical and 52 Ω at slow (frontend measurements, schematic), at 61 fF a
+       side instead of about 15 fF, see the design notes. Logic: not built yet.
    * - R7
      - With no mismatch the threshold bench would print 127 steps of reach instead of the 107
        left after trim, and an idle sign leg could make codes −0 and +0 differ.
@@ -89,17 +90,22 @@ Findings
        through a distant code at a quadrant edge.
      - Serious
      - Retime the decoded selects inside the interpolator; the logic moves one code a step.
-     - See the interpolator notes.
+     - Bench ``pi_crossing`` crosses each quadrant edge both ways with skewed bits and counts
+       clock edges. See ``signoff/pending`` for its state.
    * - C2
      - Calibration can finish milliseconds before the input common mode has settled after
        power-up, and store trims for the wrong common mode.
      - Serious
      - A settling state of at least 10 ms before calibration, shortened by a parameter in
-       simulation.
-     - Bench ``cm_settling`` prints the settling time. Sequencer: not built yet.
+       simulation. The bench ``cm_settling`` shows 5.6 ms at typical (1.25 ms time constant
+       through the centre tap's 6.2 kΩ), so a 10 ms wait covers it.
+     - The project's own row ``cm_settle_before_cal`` holds the settling time under 10 ms at
+       every corner. Sequencer: not built yet, listed in ``signoff/pending``.
    * - C3
      - Calibration with the neighbouring pair active fails the 90 % one-sided vote at two codes
        from the result and flags all four slicers.
      - Moderate
-     - Vote about 16 codes either side of the result.
+     - Vote about 16 codes either side of the result: an alternating aggressor at -28 dB gives
+       about ±18 mV at the slicers, which averages out over that span, while victim data
+       through the closed switch (about ±90 mV) is still caught.
      - Not built yet (logic). Listed in ``signoff/pending``.
