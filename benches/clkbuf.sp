@@ -33,13 +33,13 @@ xslicer_even1 inp inn clk vss vss vss vss vss vss vss vss vss qeven1 vdd vss sli
 xslicer_odd0 inp inn clkb vss vss vss vss vss vss vss vss vss qodd0 vdd vss slicer
 xslicer_odd1 inp inn clkb vss vss vss vss vss vss vss vss vss qodd1 vdd vss slicer
 
-* demux and divider pins and wire, estimates until the cells are placed
+* demux and divider pins, and wire beyond the 30 fF in the cell, estimates
 cdemux_clk clk 0 20f
 cdivider_clk clk 0 10f
-cwire_clk clk 0 60f
+cwire_clk clk 0 30f
 cdemux_clkb clkb 0 20f
 cdivider_clkb clkb 0 10f
-cwire_clkb clkb 0 60f
+cwire_clkb clkb 0 30f
 
 .control
 set num_threads=1

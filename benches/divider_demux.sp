@@ -19,8 +19,8 @@ cclkb_slicers clkb 0 100f  $ two slicer clock inputs and the clock wire, estimat
 vsense_div_clk clk clk_div 0
 vsense_div_clkb clkb clkb_div 0
 xdiv clk_div clkb_div clk500 clk250 vdd_cells 0 divider
-chalf_wire clk500 0 20f  $ wire to the four demultiplexers, estimate
-cquarter_wire clk250 0 25f  $ wire to the demultiplexers and the logic clock input, estimate
+chalf_wire clk500 0 10f  $ wire to the four demultiplexers beyond the cell's own, estimate
+cquarter_wire clk250 0 15f  $ logic clock input and wire beyond the cell's own, estimate
 
 * Launch PRBS4 data td after the own clock edge, shifted per stream
 * Each source starts 35 ps after its clock source edge to make up for the clock driver, so td
@@ -58,10 +58,10 @@ vsense_even80_clk clk clk_pin_even80 0
 vsense_even80_half clk500 clk500_pin_even80 0
 vsense_even80_quarter clk250 clk250_pin_even80 0
 xeven80 d_pin_even80 clk_pin_even80 clk500_pin_even80 clk250_pin_even80 q0_even80 q1_even80 q2_even80 q3_even80 vdd_cells 0 demux
-cq0_even80 q0_even80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq1_even80 q1_even80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq2_even80 q2_even80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq3_even80 q3_even80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq0_even80 q0_even80 0 5f  $ logic input, estimate; the wire is in the cell
+cq1_even80 q1_even80 0 5f  $ logic input, estimate; the wire is in the cell
+cq2_even80 q2_even80 0 5f  $ logic input, estimate; the wire is in the cell
+cq3_even80 q3_even80 0 5f  $ logic input, estimate; the wire is in the cell
 
 * Demultiplexer on clk, td 300 ps
 xd_even300_n d_even300 d_src_even300 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -71,10 +71,10 @@ vsense_even300_clk clk clk_pin_even300 0
 vsense_even300_half clk500 clk500_pin_even300 0
 vsense_even300_quarter clk250 clk250_pin_even300 0
 xeven300 d_pin_even300 clk_pin_even300 clk500_pin_even300 clk250_pin_even300 q0_even300 q1_even300 q2_even300 q3_even300 vdd_cells 0 demux
-cq0_even300 q0_even300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq1_even300 q1_even300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq2_even300 q2_even300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq3_even300 q3_even300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq0_even300 q0_even300 0 5f  $ logic input, estimate; the wire is in the cell
+cq1_even300 q1_even300 0 5f  $ logic input, estimate; the wire is in the cell
+cq2_even300 q2_even300 0 5f  $ logic input, estimate; the wire is in the cell
+cq3_even300 q3_even300 0 5f  $ logic input, estimate; the wire is in the cell
 
 * Demultiplexer on clkb, td 80 ps
 xd_odd80_n d_odd80 d_src_odd80 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -84,10 +84,10 @@ vsense_odd80_clk clkb clk_pin_odd80 0
 vsense_odd80_half clk500 clk500_pin_odd80 0
 vsense_odd80_quarter clk250 clk250_pin_odd80 0
 xodd80 d_pin_odd80 clk_pin_odd80 clk500_pin_odd80 clk250_pin_odd80 q0_odd80 q1_odd80 q2_odd80 q3_odd80 vdd_cells 0 demux
-cq0_odd80 q0_odd80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq1_odd80 q1_odd80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq2_odd80 q2_odd80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq3_odd80 q3_odd80 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq0_odd80 q0_odd80 0 5f  $ logic input, estimate; the wire is in the cell
+cq1_odd80 q1_odd80 0 5f  $ logic input, estimate; the wire is in the cell
+cq2_odd80 q2_odd80 0 5f  $ logic input, estimate; the wire is in the cell
+cq3_odd80 q3_odd80 0 5f  $ logic input, estimate; the wire is in the cell
 
 * Demultiplexer on clkb, td 300 ps
 xd_odd300_n d_odd300 d_src_odd300 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -97,10 +97,10 @@ vsense_odd300_clk clkb clk_pin_odd300 0
 vsense_odd300_half clk500 clk500_pin_odd300 0
 vsense_odd300_quarter clk250 clk250_pin_odd300 0
 xodd300 d_pin_odd300 clk_pin_odd300 clk500_pin_odd300 clk250_pin_odd300 q0_odd300 q1_odd300 q2_odd300 q3_odd300 vdd_cells 0 demux
-cq0_odd300 q0_odd300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq1_odd300 q1_odd300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq2_odd300 q2_odd300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
-cq3_odd300 q3_odd300 0 25f  $ 5 fF logic input and 20 fF wire, estimate
+cq0_odd300 q0_odd300 0 5f  $ logic input, estimate; the wire is in the cell
+cq1_odd300 q1_odd300 0 5f  $ logic input, estimate; the wire is in the cell
+cq2_odd300 q2_odd300 0 5f  $ logic input, estimate; the wire is in the cell
+cq3_odd300 q3_odd300 0 5f  $ logic input, estimate; the wire is in the cell
 
 .control
 set num_threads=1

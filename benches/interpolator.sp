@@ -35,15 +35,15 @@ rc6 bit6 c6 200
 xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 piout vdd vss pi
 xbuf piout clk clkb vdd vss clkbuf
 
-* slicer clock loads, estimates until the cells are placed
+* slicer clock loads, and wire beyond the 30 fF in the cell, estimates
 cslicer_clk clk 0 50f
 cdemux_clk clk 0 20f
 cdivider_clk clk 0 10f
-cwire_clk clk 0 60f
+cwire_clk clk 0 30f
 cslicer_clkb clkb 0 50f
 cdemux_clkb clkb 0 20f
 cdivider_clkb clkb 0 10f
-cwire_clkb clkb 0 60f
+cwire_clkb clkb 0 30f
 
 .control
 set num_threads=1

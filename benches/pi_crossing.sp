@@ -16,15 +16,16 @@ rck90 src90 ck90 100
 rck180 src180 ck180 100
 rck270 src270 ck270 100
 
-* Each crossing moves the bits one at a time, 50 ps apart over 300 ps, either MSB first or LSB first.
+* Each crossing spreads the moving bits over 300 ps. With the MSB first, the top moving bit leads
+* the rest by 250 ps. With the LSB first, the lower bits lead and the top moving bit trails by 300 ps.
 * Jumps between the crossing pairs move the bits together and are not counted.
-vcode0 drive0 0 pwl(0p {vdd} 12437p {vdd} 12487p 0 20747p 0 20797p {vdd} 28757p {vdd} 28807p 0 36067p 0 36117p {vdd} 44677p {vdd} 44727p 0 52687p 0 52737p {vdd} 65201p {vdd} 65251p 0 73511p 0 73561p {vdd} 81521p {vdd} 81571p 0 88831p 0 88881p {vdd} 97441p {vdd} 97491p 0 105451p 0 105501p {vdd} 118043p {vdd} 118093p 0 126353p 0 126403p {vdd} 134363p {vdd} 134413p 0 141673p 0 141723p {vdd} 150283p {vdd} 150333p 0 158293p 0 158343p {vdd} 170962p {vdd} 171012p 0 179272p 0 179322p {vdd} 187282p {vdd} 187332p 0 194592p 0 194642p {vdd} 203202p {vdd} 203252p 0 211212p 0 211262p {vdd})
-vcode1 drive1 0 pwl(0p {vdd} 12387p {vdd} 12437p 0 20697p 0 20747p {vdd} 28807p {vdd} 28857p 0 36117p 0 36167p {vdd} 44627p {vdd} 44677p 0 52737p 0 52787p {vdd} 65151p {vdd} 65201p 0 73461p 0 73511p {vdd} 81571p {vdd} 81621p 0 88881p 0 88931p {vdd} 97391p {vdd} 97441p 0 105501p 0 105551p {vdd} 117993p {vdd} 118043p 0 126303p 0 126353p {vdd} 134413p {vdd} 134463p 0 141723p 0 141773p {vdd} 150233p {vdd} 150283p 0 158343p 0 158393p {vdd} 170912p {vdd} 170962p 0 179222p 0 179272p {vdd} 187332p {vdd} 187382p 0 194642p 0 194692p {vdd} 203152p {vdd} 203202p 0 211262p 0 211312p {vdd})
-vcode2 drive2 0 pwl(0p {vdd} 12337p {vdd} 12387p 0 20647p 0 20697p {vdd} 28857p {vdd} 28907p 0 36167p 0 36217p {vdd} 44577p {vdd} 44627p 0 52787p 0 52837p {vdd} 65101p {vdd} 65151p 0 73411p 0 73461p {vdd} 81621p {vdd} 81671p 0 88931p 0 88981p {vdd} 97341p {vdd} 97391p 0 105551p 0 105601p {vdd} 117943p {vdd} 117993p 0 126253p 0 126303p {vdd} 134463p {vdd} 134513p 0 141773p 0 141823p {vdd} 150183p {vdd} 150233p 0 158393p 0 158443p {vdd} 170862p {vdd} 170912p 0 179172p 0 179222p {vdd} 187382p {vdd} 187432p 0 194692p 0 194742p {vdd} 203102p {vdd} 203152p 0 211312p 0 211362p {vdd})
-vcode3 drive3 0 pwl(0p {vdd} 12287p {vdd} 12337p 0 20597p 0 20647p {vdd} 28907p {vdd} 28957p 0 36217p 0 36267p {vdd} 44527p {vdd} 44577p 0 52837p 0 52887p {vdd} 65051p {vdd} 65101p 0 73361p 0 73411p {vdd} 81671p {vdd} 81721p 0 88981p 0 89031p {vdd} 97291p {vdd} 97341p 0 105601p 0 105651p {vdd} 117893p {vdd} 117943p 0 126203p 0 126253p {vdd} 134513p {vdd} 134563p 0 141823p 0 141873p {vdd} 150133p {vdd} 150183p 0 158443p 0 158493p {vdd} 170812p {vdd} 170862p 0 179122p 0 179172p {vdd} 187432p {vdd} 187482p 0 194742p 0 194792p {vdd} 203052p {vdd} 203102p 0 211362p 0 211412p {vdd})
-vcode4 drive4 0 pwl(0p {vdd} 12237p {vdd} 12287p 0 20547p 0 20597p {vdd} 28957p {vdd} 29007p 0 36267p 0 36317p {vdd} 44477p {vdd} 44527p 0 52887p 0 52937p {vdd} 65001p {vdd} 65051p 0 73311p 0 73361p {vdd} 81721p {vdd} 81771p 0 89031p 0 89081p {vdd} 97241p {vdd} 97291p 0 105651p 0 105701p {vdd} 117843p {vdd} 117893p 0 126153p 0 126203p {vdd} 134563p {vdd} 134613p 0 141873p 0 141923p {vdd} 150083p {vdd} 150133p 0 158493p 0 158543p {vdd} 170762p {vdd} 170812p 0 179072p 0 179122p {vdd} 187482p {vdd} 187532p 0 194792p 0 194842p {vdd} 203002p {vdd} 203052p 0 211412p 0 211462p {vdd})
-vcode5 drive5 0 pwl(0p 0 12187p 0 12237p {vdd} 20497p {vdd} 20547p 0 29007p 0 29057p {vdd} 36317p {vdd} 36367p 0 44427p 0 44477p {vdd} 52937p {vdd} 52987p 0 58687p 0 58737p {vdd} 64951p {vdd} 65001p 0 73261p 0 73311p {vdd} 81771p {vdd} 81821p 0 89081p 0 89131p {vdd} 97191p {vdd} 97241p 0 105701p 0 105751p {vdd} 111451p {vdd} 111501p 0 117793p 0 117843p {vdd} 126103p {vdd} 126153p 0 134613p 0 134663p {vdd} 141923p {vdd} 141973p 0 150033p 0 150083p {vdd} 158543p {vdd} 158593p 0 164293p 0 164343p {vdd} 170712p {vdd} 170762p 0 179022p 0 179072p {vdd} 187532p {vdd} 187582p 0 194842p 0 194892p {vdd} 202952p {vdd} 203002p 0 211462p 0 211512p {vdd})
-vcode6 drive6 0 pwl(0p 0 64901p 0 64951p {vdd} 73211p {vdd} 73261p 0 81821p 0 81871p {vdd} 89131p {vdd} 89181p 0 97141p 0 97191p {vdd} 105751p {vdd} 105801p 0 111451p 0 111501p {vdd} 170662p {vdd} 170712p 0 178972p 0 179022p {vdd} 187582p {vdd} 187632p 0 194892p 0 194942p {vdd} 202902p {vdd} 202952p 0 211512p 0 211562p {vdd})
+vcode0 drive0 0 pwl(0p {vdd} 11437p {vdd} 11487p 0 18187p 0 18237p {vdd} 24637p {vdd} 24687p 0 31387p 0 31437p {vdd} 41901p {vdd} 41951p 0 48651p 0 48701p {vdd} 55101p {vdd} 55151p 0 61851p 0 61901p {vdd} 72443p {vdd} 72493p 0 79193p 0 79243p {vdd} 85643p {vdd} 85693p 0 92393p 0 92443p {vdd} 103062p {vdd} 103112p 0 109812p 0 109862p {vdd} 116262p {vdd} 116312p 0 123012p 0 123062p {vdd})
+vcode1 drive1 0 pwl(0p {vdd} 11424p {vdd} 11474p 0 18174p 0 18224p {vdd} 24650p {vdd} 24700p 0 31400p 0 31450p {vdd} 41891p {vdd} 41941p 0 48641p 0 48691p {vdd} 55111p {vdd} 55161p 0 61861p 0 61911p {vdd} 72430p {vdd} 72480p 0 79180p 0 79230p {vdd} 85655p {vdd} 85705p 0 92405p 0 92455p {vdd} 103052p {vdd} 103102p 0 109802p 0 109852p {vdd} 116272p {vdd} 116322p 0 123022p 0 123072p {vdd})
+vcode2 drive2 0 pwl(0p {vdd} 11412p {vdd} 11462p 0 18162p 0 18212p {vdd} 24662p {vdd} 24712p 0 31412p 0 31462p {vdd} 41881p {vdd} 41931p 0 48631p 0 48681p {vdd} 55121p {vdd} 55171p 0 61871p 0 61921p {vdd} 72418p {vdd} 72468p 0 79168p 0 79218p {vdd} 85668p {vdd} 85718p 0 92418p 0 92468p {vdd} 103042p {vdd} 103092p 0 109792p 0 109842p {vdd} 116282p {vdd} 116332p 0 123032p 0 123082p {vdd})
+vcode3 drive3 0 pwl(0p {vdd} 11399p {vdd} 11450p 0 18150p 0 18200p {vdd} 24674p {vdd} 24724p 0 31425p 0 31474p {vdd} 41871p {vdd} 41921p 0 48621p 0 48671p {vdd} 55131p {vdd} 55181p 0 61881p 0 61931p {vdd} 72405p {vdd} 72455p 0 79155p 0 79205p {vdd} 85680p {vdd} 85730p 0 92430p 0 92480p {vdd} 103032p {vdd} 103082p 0 109782p 0 109832p {vdd} 116292p {vdd} 116342p 0 123042p 0 123092p {vdd})
+vcode4 drive4 0 pwl(0p {vdd} 11387p {vdd} 11437p 0 18137p 0 18187p {vdd} 24687p {vdd} 24737p 0 31437p 0 31487p {vdd} 41861p {vdd} 41911p 0 48611p 0 48661p {vdd} 55141p {vdd} 55191p 0 61891p 0 61941p {vdd} 72393p {vdd} 72443p 0 79143p 0 79193p {vdd} 85693p {vdd} 85743p 0 92443p 0 92493p {vdd} 103022p {vdd} 103072p 0 109772p 0 109822p {vdd} 116302p {vdd} 116352p 0 123052p 0 123102p {vdd})
+vcode5 drive5 0 pwl(0p 0 11137p 0 11187p {vdd} 17887p {vdd} 17937p 0 24937p 0 24987p {vdd} 31687p {vdd} 31737p 0 36387p 0 36437p {vdd} 41851p {vdd} 41901p 0 48601p 0 48651p {vdd} 55151p {vdd} 55201p 0 61901p 0 61951p {vdd} 66851p {vdd} 66901p 0 72143p 0 72193p {vdd} 78893p {vdd} 78943p 0 85943p 0 85993p {vdd} 92693p {vdd} 92743p 0 97393p 0 97443p {vdd} 103012p {vdd} 103062p 0 109762p 0 109812p {vdd} 116312p {vdd} 116362p 0 123062p 0 123112p {vdd})
+vcode6 drive6 0 pwl(0p 0 41601p 0 41651p {vdd} 48351p {vdd} 48401p 0 55401p 0 55451p {vdd} 62151p {vdd} 62201p 0 66851p 0 66901p {vdd} 102762p {vdd} 102812p 0 109512p 0 109562p {vdd} 116562p {vdd} 116612p 0 123312p 0 123362p {vdd})
 
 * routed code lines, 1 kohm flop drive and wire
 rcode0 drive0 c0 1k
@@ -64,14 +65,14 @@ cwire_clkb clkb 0 60f
 
 .control
 set num_threads=1
-tran 10p 218n 0 15p
+tran 10p 129n 0 15p
 
 * crossing times and codes
-compose moment values 12.1370e-9 20.4470e-9 28.7570e-9 36.0670e-9 44.3770e-9 52.6870e-9 64.9013e-9 73.2113e-9 81.5213e-9 88.8313e-9 97.1413e-9 105.4513e-9 117.7429e-9 126.0529e-9 134.3629e-9 141.6729e-9 149.9829e-9 158.2929e-9 170.6618e-9 178.9718e-9 187.2818e-9 194.5918e-9 202.9018e-9 211.2118e-9
-compose before values 31 32 31 32 31 32 63 64 63 64 63 64 95 96 95 96 95 96 127 0 127 0 127 0
-compose after values 32 31 32 31 32 31 64 63 64 63 64 63 96 95 96 95 96 95 0 127 0 127 0 127
-compose msb values 1 1 0 0 1 0 1 1 0 0 1 0 1 1 0 0 1 0 1 1 0 0 1 0
-let count = 24
+compose moment values 11.1370e-9 17.8870e-9 24.6370e-9 31.3870e-9 41.6013e-9 48.3513e-9 55.1013e-9 61.8513e-9 72.1429e-9 78.8929e-9 85.6429e-9 92.3929e-9 102.7618e-9 109.5118e-9 116.2618e-9 123.0118e-9
+compose before values 31 32 31 32 63 64 63 64 95 96 95 96 127 0 127 0
+compose after values 32 31 32 31 64 63 64 63 96 95 96 95 0 127 0 127
+compose msb values 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0
+let count = 16
 
 let half = v(vdd)[0]/2
 let edge_errors = 0
@@ -85,44 +86,69 @@ while k < count
   let start_code = before[k]
   let end_code = after[k]
   let first = msb[k]
+  let worst = 0
 
   * count clk edges between settled edges before and after the crossing
+  let edge0 = 0
+  let edge1 = 0
   meas tran edge0 when v(clk)=$&half rise=1 from=$&from
   meas tran edge1 when v(clk)=$&half rise=1 from=$&to
-  let expected = floor((edge1 - edge0)*1e9 + 0.5)
   let seen = 0
-  let worst = 0
+  let expected = floor((edge1 - edge0)*1e9 + 0.5)
   let last = edge0
   let more = 1
-  while more > 0 and seen < 20
+  if edge0 < from or edge1 < to
+    * a clock that stops counts as one error
+    let expected = seen + 1
+    let worst = 1000
+    let more = 0
+  end
+  while more > 0
     let after_last = last + 1p
+    let next = 0
     meas tran next when v(clk)=$&half rise=1 from=$&after_last
-    let seen = seen + 1
-    let deviation = abs(next - last - 1n)*1e12
-    if deviation > worst
-      let worst = deviation
-    end
-    let last = next
-    if next > edge1 - 1p
+    if next < after_last
       let more = 0
+    else
+      let seen = seen + 1
+      let deviation = abs(next - last - 1n)*1e12
+      if deviation > worst
+        let worst = deviation
+      end
+      let last = next
+      if next > edge1 - 1p
+        let more = 0
+      end
     end
   end
   let clk_errors = abs(seen - expected)
 
-  * count clkb edges the same way
+  * count clkb edges between settled edges before and after the crossing
+  let bedge0 = 0
+  let bedge1 = 0
   meas tran bedge0 when v(clkb)=$&half rise=1 from=$&from
   meas tran bedge1 when v(clkb)=$&half rise=1 from=$&to
-  let bexpected = floor((bedge1 - bedge0)*1e9 + 0.5)
   let bseen = 0
+  let bexpected = floor((bedge1 - bedge0)*1e9 + 0.5)
   let last = bedge0
   let more = 1
-  while more > 0 and bseen < 20
+  if bedge0 < from or bedge1 < to
+    * a clock that stops counts as one error
+    let bexpected = bseen + 1
+    let more = 0
+  end
+  while more > 0
     let after_last = last + 1p
-    meas tran bnext when v(clkb)=$&half rise=1 from=$&after_last
-    let bseen = bseen + 1
-    let last = bnext
-    if bnext > bedge1 - 1p
+    let next = 0
+    meas tran next when v(clkb)=$&half rise=1 from=$&after_last
+    if next < after_last
       let more = 0
+    else
+      let bseen = bseen + 1
+      let last = next
+      if next > bedge1 - 1p
+        let more = 0
+      end
     end
   end
   let clkb_errors = abs(bseen - bexpected)

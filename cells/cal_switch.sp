@@ -10,4 +10,8 @@ xmpinv calb cal vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ cal is static, so 
 xmpass inp calb inn vdd sg13_lv_pmos w=112u l=0.13u ng=16 m=1  $ 52 ohm at slow with the tap at 0.81 V
 xmnpass inp cal inn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  $ conducts only with the common mode low, as at power-up
 
+* wire loads
+cwp inp vss 3f $ wire load estimate
+cwn inn vss 3f $ wire load estimate
+
 .ends cal_switch

@@ -28,4 +28,8 @@ xm8p comp2 comp1 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=1 m=1  ; fan-out of about
 xm9n clkb comp2 vss vss sg13_lv_nmos w=9u l=0.13u ng=1 m=1  ; 60 ps edges into four slicers and the estimated wire
 xm9p clkb comp2 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=1 m=1  ; wide because the slicer tails load the rising edge
 
+* wire loads
+cwc clk vss 30f $ wire load estimate, clock route to the slicers, divider and demultiplexers
+cwb clkb vss 30f $ wire load estimate, clock route to the slicers, divider and demultiplexers
+
 .ends clkbuf

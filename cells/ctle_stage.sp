@@ -21,4 +21,10 @@ xcs srcp srcn cap_cmim w=28u l=28u $ 1.2 pF puts the zero at 250 MHz with xrs
 xtailp srcp nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=11 $ 0.5 mA, one unit more than the ratio because the drain sits 0.2 V below the reference
 xtailn srcn nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=11 $ matched to xtailp
 
+* wire loads
+cwop outp vss 10f $ wire load estimate, route to the next stage
+cwon outn vss 10f $ wire load estimate, route to the next stage
+cwsp srcp vss 2f $ wire load estimate
+cwsn srcn vss 2f $ wire load estimate
+
 .ends ctle_stage

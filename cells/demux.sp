@@ -124,4 +124,10 @@ xword3_out_p2 q3 load_b word3_sp vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1  $ 25 
 xword3_out_n2 q3 load word3_sn vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  $ 25 fF output load
 xword3_out_n1 word3_sn word3_m vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  $ 25 fF output load
 
+* wire loads
+cwq0 q0 vss 10f $ wire load estimate, route to the logic
+cwq1 q1 vss 10f $ wire load estimate, route to the logic
+cwq2 q2 vss 10f $ wire load estimate, route to the logic
+cwq3 q3 vss 10f $ wire load estimate, route to the logic
+
 .ends demux

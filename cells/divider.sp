@@ -65,4 +65,8 @@ xout500_p clk500 half_next vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ four de
 xout250_n clk250 quarter_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ four demux pins and 40 fF of wire
 xout250_p clk250 quarter_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  $ four demux pins and 40 fF of wire
 
+* wire loads
+cw5 clk500 vss 10f $ wire load estimate, route to four demultiplexers
+cw2 clk250 vss 10f $ wire load estimate, route to four demultiplexers
+
 .ends divider

@@ -13,4 +13,7 @@ xrbottom tap vss vss rhigh w=1u l=14.3u b=0  $ 21.25 kohm, 0.85 V at 40 uA
 * The tap is a virtual ground for the differential signal, so this capacitor only filters common-mode noise.
 xctap tap vss cap_cmim w=45u l=45u  $ 3 pF
 
+* wire loads
+cwt tap vss 5f $ wire load estimate, tap to its decoupling
+
 .ends term

@@ -348,7 +348,20 @@ def choose_code(setup, target, aperture):
     # Repeat the first code, because the AC-coupled interpolator is still settling at the end of the lead
     phases.update(clock_sweep(setup, near[:1] + near))
     misses = {code: wrap(phases[code][0] + aperture - target, UI) for code in near}
-    for code in near:
+
+    # Step past an end of the window while the best code sits on it
+    low, high = near[0], near[-1]
+    for _ in range(2):
+        code = min(misses, key=lambda c: abs(misses[c]))
+        if code == low:
+            low = beyond = (low - 1) % CODE_COUNT
+        elif code == high:
+            high = beyond = (high + 1) % CODE_COUNT
+        else:
+            break
+        phases.update(clock_sweep(setup, [beyond, beyond]))
+        misses[beyond] = wrap(phases[beyond][0] + aperture - target, UI)
+    for code in sorted(misses):
         say(f"code {code}: sampling {misses[code] * 1e12:+.1f} ps from the eye centre")
     code = min(misses, key=lambda c: abs(misses[c]))
     return code, phases[code]

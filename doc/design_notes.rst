@@ -74,6 +74,29 @@ Bit switches bounced by the bench
    Switch gates driven through the bench's 1 kΩ resistors bounced during evaluation, so code 64
    read below code 63. Each leg has a local buffer in the cell.
 
+Slow decisions
+   The first slicer took 464 ps from clock to q for a 2 mV input at typical and loaded its clock
+   pin with 71 fF, so the demultiplexer, which samples q half a clock period after the edge, had
+   about 40 ps of setup. One shared clocked switch for the DAC in place of 127 per-leg switches,
+   a 4 µm tail, 3 µm latch devices and a set-reset stage that takes one gate on either edge of q
+   brought it to 246 ps at 50 mV and 347 ps at 2 mV, with 19 fF on the clock pin.
+
+Incomplete reset
+   Shrinking the output precharge devices to 0.6 µm left about ±5 mV of hysteresis, because the
+   outputs did not reset within the 500 ps low phase. They stay at 1 µm.
+
+DAC on the tail node
+   Returning the DAC units to the tail node raised the tail and starved the input pair, so the
+   threshold grew superlinearly and code 1 stepped the wrong way. The units return through their
+   own clocked switch.
+
+DAC threshold superlinear in the code
+   A ±127 code range of 2.5 mV steps asks the StrongARM to stay linear to about ±320 mV. Near the
+   end codes the DAC current becomes comparable to the pair current and the input-referred
+   threshold runs away: at typical it moves about 1.25 mV a code near zero and over 4 mV near the
+   ends. The threshold rows stay open until the DAC and input pair are reworked (a higher
+   overdrive pair, or injection at another node).
+
 Interpolator and clock buffer
 -----------------------------
 

@@ -19,7 +19,23 @@ subcircuits on the PDK's own devices, and the benches and measurements are Pytho
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written netlists with the PDK's junction areas
+and estimated wire loads); nothing is extracted or drawn yet, and the model is not built. The
+run that made each figure is named beside it: `signoff run` is CI's whole run of
+`signoff/devis.toml`, and a bench name is that bench run with `signoff sim` at the corner given.
+The lane bench carries 160 PRBS7 bits with the PRBS9 aggressor running, which proves no low error
+rate: a rate would come from the model, which is not built.
+
+| Row | Limit | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+RESULT_ROWS
+
+Open items, including every row, cell and fault not yet built, are in `signoff/pending`, which CI
+prints. The design review and its coverage are in `doc/design_review.rst`, and the design failures
+met on the way, with their causes and fixes, in `doc/design_notes.rst`.
+
+![Channel loss and FEXT](doc/channel_loss.png)
+![CTLE output eye at typical](doc/eye_ctle_typ.png)
 
 ## Running it
 
