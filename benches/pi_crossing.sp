@@ -104,7 +104,7 @@ while k < count
     let more = 0
   end
   while more > 0
-    let after_last = last + 1p
+    let after_last = last + 20p
     let next = 0
     meas tran next when v(clk)=$&half rise=1 from=$&after_last
     if next < after_last
@@ -138,7 +138,7 @@ while k < count
     let more = 0
   end
   while more > 0
-    let after_last = last + 1p
+    let after_last = last + 20p
     let next = 0
     meas tran next when v(clkb)=$&half rise=1 from=$&after_last
     if next < after_last

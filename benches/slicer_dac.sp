@@ -170,9 +170,24 @@ let reach_up_mv = 1e3*highest
 let reach_down_mv = -1e3*lowest
 let step_max_mv = 1e3*step_max
 let step_min_mv = 1e3*step_min
-echo "reach_up_mv = $&reach_up_mv"
-echo "reach_down_mv = $&reach_down_mv"
-echo "step_max_mv = $&step_max_mv"
-echo "step_min_mv = $&step_min_mv"
+
+* Refuse the figures when a step hit the tracker's range, because the track then lags the threshold
+* The tracker reads steps of 2.3 +- 2.1 mV only.
+let saturated = 0
+if step_min < 0.25e-3
+  let saturated = 1
+end
+if step_max > 4.35e-3
+  let saturated = 1
+end
+echo "tracker_saturated = $&saturated"
+if saturated eq 0
+  echo "reach_up_mv = $&reach_up_mv"
+  echo "reach_down_mv = $&reach_down_mv"
+  echo "step_max_mv = $&step_max_mv"
+  echo "step_min_mv = $&step_min_mv"
+else
+  echo "tracked steps ran from $&step_min_mv to $&step_max_mv mV, outside what the tracker resolves"
+end
 .endc
 .end

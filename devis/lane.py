@@ -31,7 +31,7 @@ SETTLE_WORDS = 3
 MAX_LATENCY = 48
 PULSE_SPAN = 14e-9
 PULSE_LEAD = 4
-APERTURE_COARSE = 19
+APERTURE_COARSE = 25
 APERTURE_FINE = 17
 APERTURE_SPAN = 64e-12
 
@@ -39,7 +39,8 @@ APERTURE_SPAN = 64e-12
 LONGEST_STEP = 40e-12
 
 # The demultiplexers' clocked inverters leave nodes floating at DC, so a 1 Gohm shunt lets the
-# operating point converge. The looser tolerances move clock edges by under 2 ps and cut the
+# operating point converge, and a plain op ahead of each transient gives its operating point a start
+# that converges where the transient's own search failed. The looser tolerances move clock edges by under 2 ps and cut the
 # whole lane's CPU time about threefold.
 SOLVER_OPTIONS = "rshunt=1e9 reltol=3e-3 vntol=1e-5 abstol=1e-10"
 
@@ -91,6 +92,7 @@ def run_deck(setup, name, lines, vectors, stop, step, longest=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
+        "op",
         "run",
         f"linearize {' '.join(vectors)}",
         f"wrdata {data} {' '.join(vectors)}",
@@ -273,7 +275,9 @@ def aperture_from_sweep(lead, follows):
 
 def slicer_aperture(setup):
     """Sampling instant after the clock's mid-rail crossing at the slicer pin, coarse sweep then fine."""
-    coarse = np.linspace(-450e-12, 450e-12, APERTURE_COARSE)
+    # Start the sweep well before the bench edge and end it late, so that the clock buffer's delay
+    # at any corner leaves the sampling instant inside
+    coarse = np.linspace(-300e-12, 900e-12, APERTURE_COARSE)
     lead, follows = aperture_sweep(setup, "aperture_coarse", coarse)
     rough = aperture_from_sweep(lead, follows)
     skew = float(np.median(coarse - lead))
@@ -336,10 +340,14 @@ def wrap(x, period):
 def choose_code(setup, target, aperture):
     """PI code whose even sampling instant lands nearest target, modulo a UI, on the transistor clock path."""
     coarse = list(range(0, CODE_COUNT, 32))
-    phases = clock_sweep(setup, coarse)
-    even = np.unwrap([phases[c][0] for c in coarse], period=CLOCK_PERIOD)
-    if np.any(np.diff(even) <= 0):
-        raise RuntimeError("clock path: phase does not rise with the PI code")
+    phases = clock_sweep(setup, coarse, dwell=4e-9)
+    even = [phases[coarse[0]][0]]
+    for previous, code in zip(coarse, coarse[1:]):
+        nominal = (code - previous) * CLOCK_PERIOD / CODE_COUNT
+        step = nominal + wrap(phases[code][0] - phases[previous][0] - nominal, CLOCK_PERIOD)
+        if step <= 0:
+            raise RuntimeError(f"clock path: phase falls from code {previous} to {code}")
+        even.append(even[-1] + step)
     codes = np.arange(CODE_COUNT)
     predicted = np.interp(codes, coarse + [CODE_COUNT], list(even) + [even[0] + CLOCK_PERIOD])
     guess = int(codes[np.argmin(np.abs(wrap(predicted + aperture - target, UI)))])

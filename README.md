@@ -28,7 +28,30 @@ rate: a rate would come from the model, which is not built.
 
 | Row | Limit | typ | slow | fast | Run |
 |---|---|---|---|---|---|
-RESULT_ROWS
+| PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 | 0 | 0 | lane |
+| PRBS7 bits compared (`prbs_bits`) | ≥ 127 | 144 | 144 | 152 | lane |
+| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 290 mV | 271 mV | 285 mV | lane |
+| CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.79 UI | 0.75 UI | 0.81 UI | lane |
+| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 2.97 pJ/bit | (2.52) | (3.64) | lane |
+| Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.1 dB | 24.5 dB | 24.8 dB | return_loss |
+| Interpolator largest step (`pi_step`) | ≤ 20 ps | 13.4 ps | 17.1 ps | 13.7 ps | interpolator |
+| Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 0.9 ps | −10.4 ps, open | 2.9 ps | interpolator |
+| Threshold reach, step and monotonicity (`threshold_*`) | ±150 mV, ≤ 4 mV, ≥ 0 | not measured, open | not measured | not measured | slicer_dac |
+| Data-slicer offset after trim (`slicer_offset`) | ≤ 12 mV | bench not built, open | | | |
+| Statistical eye, jitter and model agreement (`stat_eye_*`, `model_agreement`) | see the specification | model not built, open | | | |
+| Codes from the logic (`lane_codes_from_logic`) | 1 | 0, open | 0 | 0 | lane |
+| Pad common mode settled after power-up (own row `cm_settle_before_cal`) | ≤ 10 ms | 5.57 ms | 5.43 ms | 4.92 ms | cm_settling |
+| Clock edges lost in quadrant crossings (own row `pi_crossing_edges`) | 0 | 15, open | | | pi_crossing |
+
+The lane bench runs the channel, pads, termination, both CTLE stages, four slicers with their
+DACs, the interpolator, the clock buffer, the divider and four demultiplexers, all as
+transistors, and compares the two data demultiplexers' outputs with the bits sent after finding
+their latency. Its interpolator code is chosen from the eye centre of the front end's simulated
+pulse, placed by the sampling instant measured at that corner on the transistor interpolator,
+loaded clock buffer and slicer; its error-slicer codes come from the pulse's main cursor. These
+codes are not yet the logic's, which is not built. The rows are met with schematic slicers; the
+specification's rows call for extracted ones once the slicer is drawn. Energy is a row at
+typical only; the slow and fast figures are shown in brackets.
 
 Open items, including every row, cell and fault not yet built, are in `signoff/pending`, which CI
 prints. The design review and its coverage are in `doc/design_review.rst`, and the design failures
