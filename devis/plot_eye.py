@@ -34,7 +34,7 @@ def main():
     first = measure.find_bit_delay(t, diff, bits, lane.UI, (lane.START, lane.START + 6e-9))
     eye = measure.eye(t, diff, bits, lane.UI, first, phases=64, skip=16)
     phase = np.linspace(0, 2, 257)
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     for k in range(16, len(bits) - 2):
         start = first + k * lane.UI
         axes.plot(phase, 1e3 * np.interp(start + phase * lane.UI, t, diff), color="tab:blue", lw=0.5, alpha=0.35)

@@ -129,6 +129,32 @@ Divider toggle hold
    Each divide-by-two loop had 135 ps of hold at typical. It now closes through two minimum
    inverters, which gives 184 ps.
 
+Lane bench
+----------
+
+Whole-lane CPU time
+   The first whole-lane runs cost about 100 ms of CPU a time step, 872 of the lane's 1,500
+   transistors being the four demultiplexers. A demultiplexer of C2MOS flops (96 transistors in
+   place of 218), a 40 ps cap on the time step, looser tolerances (which move clock edges by
+   under 2 ps) and 160 PRBS bits in place of 200 brought the bench from about 33 to 9 to 12 CPU
+   minutes a corner.
+
+Operating point of the whole lane
+   The demultiplexers' clocked inverters float at DC, and the transient's own operating-point
+   search failed on the PRBS deck at typical. A 1 GΩ shunt on every node and a plain operating
+   point ahead of each transient let it converge.
+
+Aperture sweep missing the sampling instant
+   The coarse aperture sweep was centred on the bench clock, and at slow the clock buffer's
+   420 ps delay left the sampling instant outside it. The sweep now runs from 300 ps before to
+   900 ps after the bench edge.
+
+Interpolator phase read before it settled
+   The AC-coupled interpolator takes several cycles to settle after a large code change at slow,
+   so four coarse codes read 2.5 ns apart did not rise in phase. The coarse codes now dwell 4 ns,
+   steps are unwrapped against the nominal 7.8 ps a code, and the first code of each fine sweep is
+   read twice.
+
 Measurements
 ------------
 

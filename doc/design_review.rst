@@ -91,7 +91,9 @@ Findings
      - Serious
      - Retime the decoded selects inside the interpolator; the logic moves one code a step.
      - Bench ``pi_crossing`` crosses each quadrant edge both ways with skewed bits and counts
-       clock edges. See ``signoff/pending`` for its state.
+       clock edges. The first-cut interpolator loses 15 edges in 16 crossings at typical, and
+       a version retimed on one edge still lost 4, so the project's own row
+       ``pi_crossing_edges`` is open in ``signoff/pending``.
    * - C2
      - Calibration can finish milliseconds before the input common mode has settled after
        power-up, and store trims for the wrong common mode.

@@ -20,9 +20,9 @@ subcircuits on the PDK's own devices, and the benches and measurements are Pytho
 ## Results
 
 Every figure below is from the schematic (hand-written netlists with the PDK's junction areas
-and estimated wire loads); nothing is extracted or drawn yet, and the model is not built. The
-run that made each figure is named beside it: `signoff run` is CI's whole run of
-`signoff/devis.toml`, and a bench name is that bench run with `signoff sim` at the corner given.
+and estimated wire loads); nothing is extracted or drawn yet, and the model is not built. Each
+figure comes from CI's run of `signoff run signoff/devis.toml` (through `make check`) on a clean
+clone, and the last column names the bench in that run that printed it.
 The lane bench carries 160 PRBS7 bits with the PRBS9 aggressor running, which proves no low error
 rate: a rate would come from the model, which is not built.
 
@@ -30,10 +30,10 @@ rate: a rate would come from the model, which is not built.
 |---|---|---|---|---|---|
 | PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 | 0 | 0 | lane |
 | PRBS7 bits compared (`prbs_bits`) | ≥ 127 | 144 | 144 | 152 | lane |
-| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 290 mV | 271 mV | 285 mV | lane |
+| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 286 mV | 271 mV | 285 mV | lane |
 | CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.79 UI | 0.75 UI | 0.81 UI | lane |
-| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 2.97 pJ/bit | (2.52) | (3.64) | lane |
-| Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.1 dB | 24.5 dB | 24.8 dB | return_loss |
+| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.03 pJ/bit | (2.52) | (3.64) | lane |
+| Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | return_loss |
 | Interpolator largest step (`pi_step`) | ≤ 20 ps | 13.4 ps | 17.1 ps | 13.7 ps | interpolator |
 | Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 0.9 ps | −10.4 ps, open | 2.9 ps | interpolator |
 | Threshold reach, step and monotonicity (`threshold_*`) | ±150 mV, ≤ 4 mV, ≥ 0 | not measured, open | not measured | not measured | slicer_dac |
@@ -51,7 +51,11 @@ pulse, placed by the sampling instant measured at that corner on the transistor 
 loaded clock buffer and slicer; its error-slicer codes come from the pulse's main cursor. These
 codes are not yet the logic's, which is not built. The rows are met with schematic slicers; the
 specification's rows call for extracted ones once the slicer is drawn. Energy is a row at
-typical only; the slow and fast figures are shown in brackets.
+typical only; the slow and fast figures are shown in brackets. The lane bench takes 9 to 12
+CPU minutes a corner, and the whole of CI about 20 minutes on 8 cores.
+
+The eye below is the CTLE output of the same typical lane run, folded over the bits after
+settling.
 
 Open items, including every row, cell and fault not yet built, are in `signoff/pending`, which CI
 prints. The design review and its coverage are in `doc/design_review.rst`, and the design failures
