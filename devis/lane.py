@@ -353,7 +353,7 @@ def choose_code(setup, target, aperture):
     guess = int(codes[np.argmin(np.abs(wrap(predicted + aperture - target, UI)))])
     near = [(guess + k) % CODE_COUNT for k in range(-1, 2)]
 
-    # Repeat the first code, because the AC-coupled interpolator is still settling at the end of the lead
+    # Repeat the first code, because the AC-coupled interpolator is still settling when a sweep starts
     phases.update(clock_sweep(setup, near[:1] + near))
     misses = {code: wrap(phases[code][0] + aperture - target, UI) for code in near}
 
@@ -452,12 +452,16 @@ def main():
     streams, edges = words(setup, waves)
     settle = SETTLE_WORDS * 4
     errors, checked, false_ones, ones_share = 0, 0, 0, []
-    for data, error in (("d0", "e0"), ("d1", "e1")):
-        best = None
-        for parity in (0, 1):
-            result = measure.compare_bits(bits[parity::2], streams[data], MAX_LATENCY, settle=settle)
-            if best is None or result["bit_errors"] < best["bit_errors"]:
-                best, sent = result, bits[parity::2]
+
+    # The even and odd slicers must carry opposite halves of the bits
+    pairs = []
+    for even_parity in (0, 1):
+        results = [measure.compare_bits(bits[parity::2], streams[data], MAX_LATENCY, settle=settle)
+                   for data, parity in (("d0", even_parity), ("d1", 1 - even_parity))]
+        pairs.append((sum(r["bit_errors"] for r in results), even_parity, results))
+    _, even_parity, results = min(pairs, key=lambda pair: pair[0])
+    for (data, error), best, parity in zip((("d0", "e0"), ("d1", "e1")), results, (even_parity, 1 - even_parity)):
+        sent = bits[parity::2]
         errors += best["bit_errors"]
         checked += best["bits_checked"]
         say(f"{data}: {best['bit_errors']} errors in {best['bits_checked']} bits, latency {best['latency']}")
