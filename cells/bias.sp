@@ -15,7 +15,7 @@ xp3 dbias pgate vdd vdd sg13_lv_pmos w=3.84u l=1u ng=2 m=1 $ 24 uA for the slice
 * references the cells mirror from
 xr1 nb1 nb1 vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=1 $ reference of the CTLE tails, stage 1
 xr2 nb2 nb2 vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=1 $ reference of the CTLE tails, stage 2
-xr3 dbias dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=8 $ reference of the DAC units, 3 uA each
+xr3 dbias dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=8 $ reference of the DAC units; the slicer's shorter units carry about 6 uA each
 
 * decoupling against clock kickback through the DAC and tail gates
 xc1 nb1 vss cap_cmim w=20u l=20u $ 0.6 pF

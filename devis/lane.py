@@ -39,9 +39,9 @@ APERTURE_SPAN = 64e-12
 LONGEST_STEP = 40e-12
 
 # The demultiplexers' clocked inverters leave nodes floating at DC, so a 1 Gohm shunt lets the
-# operating point converge, and a plain op ahead of each transient gives its operating point a start
-# that converges where the transient's own search failed. The looser tolerances move clock edges by under 2 ps and cut the
-# whole lane's CPU time about threefold.
+# operating point converge, and a plain op ahead of each transient gives the transient a start
+# where its own operating-point search failed. The looser tolerances move clock edges by under
+# 2 ps and cut the whole lane's CPU time about threefold.
 SOLVER_OPTIONS = "rshunt=1e9 reltol=3e-3 vntol=1e-5 abstol=1e-10"
 
 CODE_PINS = [f"c{k}" for k in range(7)]
@@ -182,6 +182,7 @@ def front_end_run(setup, name, bits):
     lines += supply_lines()
     lines += ["xfe rxp rxn cal iref ctlep ctlen dbias vdd 0 rx_frontend"]
     lines += static_pins({pin: 0 for pin in DAC_PINS + ["cal", "slo"]}, "s")
+    # Hold the slicers in reset as the CTLE's load; 15 fF on q stands in for a demultiplexer input and its wire
     for slicer in SLICERS:
         pins = " ".join(f"{slicer}{p}" for p in ["s"] + [f"m{k}" for k in range(7)])
         lines.append(f"x{slicer} ctlep ctlen slo {pins} dbias q{slicer} vdd 0 slicer")
