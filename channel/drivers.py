@@ -18,6 +18,19 @@ SOURCE_RESISTANCE = 50.0
 COUPLING_CAPACITANCE = 100e-9
 PAD_CAPACITANCE = 200e-15
 
+# Aggressor far end: a terminated receiver like the victim's
+AGGRESSOR_LOAD_RESISTANCE = 50.0
+AGGRESSOR_LOAD_CAPACITANCE = 200e-15
+
+
+def aggressor_load_lines(out_p, out_n, prefix="ragg"):
+    """Resistor and pad capacitance from each leg of the aggressor's far end to ground."""
+    lines = []
+    for leg, node in (("p", out_p), ("n", out_n)):
+        lines.append(f"r{prefix}{leg} {node} 0 {AGGRESSOR_LOAD_RESISTANCE:g}")
+        lines.append(f"c{prefix}{leg} {node} 0 {AGGRESSOR_LOAD_CAPACITANCE:g}")
+    return lines
+
 
 def bit_levels(bits, amplitude):
     """Differential open-circuit level of each bit."""

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from channel import analysis, drivers  # noqa: E402
-from devis.prbs import prbs  # noqa: E402
+from channel.prbs import prbs  # noqa: E402
 
 UI = 500e-12
 

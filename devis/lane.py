@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from channel import drivers  # noqa: E402
 from devis import measure, spice_io  # noqa: E402
-from devis.prbs import prbs  # noqa: E402
+from channel.prbs import prbs  # noqa: E402
 
 UI = 500e-12
 BIT_RATE = 1 / UI
@@ -152,11 +152,7 @@ def channel_lines(victim, aggressor):
     """Drivers and channel up to the pads; the aggressor's far end is a terminated receiver."""
     return victim + aggressor + [
         "xchannel vin_p vin_n ain_p ain_n rxp rxn aout_p aout_n channel",
-        "raggp aout_p 0 50",
-        "raggn aout_n 0 50",
-        "caggp aout_p 0 200f",
-        "caggn aout_n 0 200f",
-    ]
+    ] + drivers.aggressor_load_lines("aout_p", "aout_n")
 
 
 def lane_instance():

@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from devis import lane, measure, spice_io  # noqa: E402
-from devis.prbs import prbs  # noqa: E402
+from channel.prbs import prbs  # noqa: E402
 
 DEFAULT_RUN = ROOT / "build/signoff/devis.sim.lane/spec/lane/typ"
 OUTPUT = ROOT / "doc/eye_ctle_typ.png"

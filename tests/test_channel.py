@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from channel import analysis, drivers
-from devis.prbs import prbs
+from channel.prbs import prbs
 
 UI = 500e-12
 START = 1e-9

@@ -13,7 +13,7 @@ from devis.measure import (
     find_bit_delay,
     timing_margin,
 )
-from devis.prbs import prbs
+from channel.prbs import prbs
 from devis.spice_io import read_measures, read_wrdata
 
 CASES = Path(__file__).parent / "cases"

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from devis.prbs import prbs
+from channel.prbs import prbs
 
 
 def longest_run(bits, level):
