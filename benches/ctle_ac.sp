@@ -5,13 +5,9 @@ vsupply vdd 0 {vdd}
 vstage1 vdd1 0 {vdd}
 vstage2 vdd2 0 {vdd}
 
-* tail reference standing in for the bias cell
-ibias vdd nbias 50u
-xbias nbias nbias 0 0 sg13_lv_nmos w=12u l=0.5u ng=2 m=1
-
-* slicer DAC reference standing in for the bias cell
-idac vdd dbias 48u
-xdac dbias dbias 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=8
+* bias cell fed by the bench's reference current
+iref vdd iref 50u
+xbias iref nb1 nb2 dbias vdd 0 bias
 
 * driver, 50 ohm a side behind the board coupling capacitors
 vdrivep drivep 0 dc 0 ac 0.5
@@ -27,8 +23,8 @@ vsensep padp in1p 0
 vsensen padn in1n 0
 
 * stages
-x1 in1p in1n out1p out1n nbias vdd1 0 ctle_stage
-x2 out1p out1n out2p out2n nbias vdd2 0 ctle_stage
+x1 in1p in1n out1p out1n nb1 vdd1 0 ctle_stage
+x2 out1p out1n out2p out2n nb2 vdd2 0 ctle_stage
 
 * four slicers, two evaluating and two in reset, DAC at code 0
 vclockhigh clockhigh 0 {vdd}

@@ -3,9 +3,9 @@ CTLE stage large-signal transfer
 * supplies
 vsupply vdd 0 {vdd}
 
-* tail reference standing in for the bias cell
-ibias vdd nbias 50u
-xbias nbias nbias 0 0 sg13_lv_nmos w=12u l=0.5u ng=2 m=1
+* bias cell fed by the bench's reference current
+iref vdd iref 50u
+xbias iref nb1 nb2 dbias vdd 0 bias
 
 * differential input about the termination tap voltage
 .param tap={0.85*vdd/1.2}
@@ -18,8 +18,8 @@ rsourcep drivep inp 25
 rsourcen driven inn 25
 
 * stage under test, loaded by a second stage
-x1 inp inn outp outn nbias vdd 0 ctle_stage
-x2 outp outn out2p out2n nbias vdd 0 ctle_stage
+x1 inp inn outp outn nb1 vdd 0 ctle_stage
+x2 outp outn out2p out2n nb2 vdd 0 ctle_stage
 
 .control
 set num_threads=1

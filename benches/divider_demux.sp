@@ -1,106 +1,106 @@
-Divider and four demultiplexers
+Divider and four demultiplexers behind the clock buffer and slicers
+
+.include $ROOT/lane/rx_lane.sp
 
 * Supplies
-* The cell supply ramps up from zero so that every latch powers up in an arbitrary state.
+* The divider and demultiplexer supply ramps up from zero so that every latch powers up in an
+* arbitrary state.
 vbench vdd 0 {vdd}
 vcells vdd_cells 0 pwl(0 0 1n {vdd})
+vss vss 0 0
+iref vdd iref 50u
+vcal cal 0 0
 
-* Drive the clocks as the clock buffer would
-vclock_src clock_src 0 pulse({vdd} 0 0.5n 40p 40p 0.46n 1n)
-vclockb_src clockb_src 0 pulse(0 {vdd} 0.5n 40p 40p 0.46n 1n)
-xclock_n clk clock_src 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
-xclock_p clk clock_src vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1
-xclockb_n clkb clockb_src 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 m=1
-xclockb_p clkb clockb_src vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1
-cclk_slicers clk 0 100f  $ two slicer clock inputs and the clock wire, estimate
-cclkb_slicers clkb 0 100f  $ two slicer clock inputs and the clock wire, estimate
+* Front end at rest, for the DAC bias and the slicers' common mode
+xfe rxp rxn cal iref ctlep ctlen dbias vdd vss rx_frontend
+
+* Drive the clock buffer with a square wave, as the interpolator would
+* The buffer corrects the duty in a loop. The split between the rising edges of clk and clkb
+* is printed.
+vphase phase_src 0 pulse(0 {vdd} 0.45n 40p 40p 0.46n 1n)
+xphase_n phase phase_src vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xphase_p phase phase_src vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xclkbuf phase clk clkb vdd vss clkbuf
 
 * Divider, with sense sources in its clock pins
 vsense_div_clk clk clk_div 0
 vsense_div_clkb clkb clkb_div 0
-xdiv clk_div clkb_div clk500 clk250 vdd_cells 0 divider
+xdiv clk_div clkb_div clk500 clk250 vdd_cells vss divider
 chalf_wire clk500 0 10f  $ wire to the four demultiplexers beyond the cell's own, estimate
 cquarter_wire clk250 0 15f  $ logic clock input and wire beyond the cell's own, estimate
 
-* Launch PRBS4 data td after the own clock edge, shifted per stream
-* Each source starts 35 ps after its clock source edge to make up for the clock driver, so td
-* holds at the pins, where it is measured.
-vd_even80 d_src_even80 0 pwl(
-+ 0 0  40p {vdd}  1n {vdd}  1.04n {vdd}  2n {vdd}  2.04n {vdd}  3n {vdd}  3.04n 0
-+ 4n 0  4.04n {vdd}  5n {vdd}  5.04n {vdd}  6n {vdd}  6.04n 0  7n 0  7.04n 0
-+ 8n 0  8.04n {vdd}  9n {vdd}  9.04n 0  10n 0  10.04n {vdd}  11n {vdd}  11.04n 0
-+ 12n 0  12.04n 0  13n 0  13.04n 0  14n 0  14.04n 0  15n 0
-+ ) r=0 td={0.535n+80p}
-vd_even300 d_src_even300 0 pwl(
-+ 0 0  40p {vdd}  1n {vdd}  1.04n {vdd}  2n {vdd}  2.04n 0  3n 0  3.04n 0
-+ 4n 0  4.04n {vdd}  5n {vdd}  5.04n 0  6n 0  6.04n {vdd}  7n {vdd}  7.04n 0
-+ 8n 0  8.04n 0  9n 0  9.04n 0  10n 0  10.04n 0  11n 0  11.04n {vdd}
-+ 12n {vdd}  12.04n {vdd}  13n {vdd}  13.04n {vdd}  14n {vdd}  14.04n 0  15n 0
-+ ) r=0 td={0.535n+300p}
-vd_odd80 d_src_odd80 0 pwl(
-+ 0 0  40p {vdd}  1n {vdd}  1.04n 0  2n 0  2.04n {vdd}  3n {vdd}  3.04n 0
-+ 4n 0  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 0  7n 0  7.04n {vdd}
-+ 8n {vdd}  8.04n {vdd}  9n {vdd}  9.04n {vdd}  10n {vdd}  10.04n 0  11n 0  11.04n {vdd}
-+ 12n {vdd}  12.04n {vdd}  13n {vdd}  13.04n 0  14n 0  14.04n 0  15n 0
-+ ) r=0 td={1.035n+80p}
-vd_odd300 d_src_odd300 0 pwl(
-+ 0 0  40p 0  1n 0  1.04n 0  2n 0  2.04n 0  3n 0  3.04n {vdd}
-+ 4n {vdd}  4.04n {vdd}  5n {vdd}  5.04n {vdd}  6n {vdd}  6.04n 0  7n 0  7.04n {vdd}
-+ 8n {vdd}  8.04n {vdd}  9n {vdd}  9.04n 0  10n 0  10.04n 0  11n 0  11.04n {vdd}
-+ 12n {vdd}  12.04n 0  13n 0  13.04n {vdd}  14n {vdd}  14.04n 0  15n 0
-+ ) r=0 td={1.035n+300p}
+* Slicer inputs: PRBS4 bits, each stream rotated, at a small and a large amplitude
+* Bits change half a clock period away from the slicers' sampling edges, behind the CTLE's 300 ohm.
+vbits_even2 bits_even2 0 pwl(0 0  1n 0  1.04n 0  2n 0  2.04n 0  3n 0  3.04n 1  4n 1  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 1  7n 1  7.04n 1  8n 1  8.04n 0  9n 0  9.04n 1  10n 1  10.04n 0  11n 0  11.04n 1  12n 1  12.04n 1  13n 1  13.04n 1  14n 1  14.04n 1  15n 1) r=0 td=0.1n
+vbits_even300 bits_even300 0 pwl(0 0  1n 0  1.04n 0  2n 0  2.04n 1  3n 1  3.04n 1  4n 1  4.04n 0  5n 0  5.04n 1  6n 1  6.04n 0  7n 0  7.04n 1  8n 1  8.04n 1  9n 1  9.04n 1  10n 1  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 0  13n 0  13.04n 0  14n 0  14.04n 1  15n 1) r=0 td=0.1n
+vbits_odd2 bits_odd2 0 pwl(0 0  1n 0  1.04n 1  2n 1  2.04n 0  3n 0  3.04n 1  4n 1  4.04n 1  5n 1  5.04n 1  6n 1  6.04n 1  7n 1  7.04n 0  8n 0  8.04n 0  9n 0  9.04n 0  10n 0  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 0  13n 0  13.04n 1  14n 1  14.04n 1  15n 1) r=0 td=0.6n
+vbits_odd300 bits_odd300 0 pwl(0 1  1n 1  1.04n 1  2n 1  2.04n 1  3n 1  3.04n 0  4n 0  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 1  7n 1  7.04n 0  8n 0  8.04n 0  9n 0  9.04n 1  10n 1  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 1  13n 1  13.04n 0  14n 0  14.04n 1  15n 1) r=0 td=0.6n
 
-* Demultiplexer on clk, td 80 ps
-xd_even80_n d_even80 d_src_even80 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xd_even80_p d_even80 d_src_even80 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-vsense_even80_d d_even80 d_pin_even80 0
-vsense_even80_clk clk clk_pin_even80 0
-vsense_even80_half clk500 clk500_pin_even80 0
-vsense_even80_quarter clk250 clk250_pin_even80 0
-xeven80 d_pin_even80 clk_pin_even80 clk500_pin_even80 clk250_pin_even80 q0_even80 q1_even80 q2_even80 q3_even80 vdd_cells 0 demux
-cq0_even80 q0_even80 0 5f  $ logic input, estimate; the wire is in the cell
-cq1_even80 q1_even80 0 5f  $ logic input, estimate; the wire is in the cell
-cq2_even80 q2_even80 0 5f  $ logic input, estimate; the wire is in the cell
-cq3_even80 q3_even80 0 5f  $ logic input, estimate; the wire is in the cell
+* even2: slicer on clk, 2m peak to peak, then its demultiplexer
+bpos_even2 sp_even2 0 v = (v(ctlep) + v(ctlen))/2 + 2m*(v(bits_even2) - 0.5)/2
+bneg_even2 sn_even2 0 v = (v(ctlep) + v(ctlen))/2 - 2m*(v(bits_even2) - 0.5)/2
+rp_even2 sp_even2 inp_even2 300
+rn_even2 sn_even2 inn_even2 300
+xs_even2 inp_even2 inn_even2 clk vss vss vss vss vss vss vss vss dbias d_even2 vdd vss slicer
+vsense_even2_d d_even2 d_pin_even2 0
+vsense_even2_clk clk clk_pin_even2 0
+vsense_even2_half clk500 clk500_pin_even2 0
+vsense_even2_quarter clk250 clk250_pin_even2 0
+xeven2 d_pin_even2 clk_pin_even2 clk500_pin_even2 clk250_pin_even2 q0_even2 q1_even2 q2_even2 q3_even2 vdd_cells vss demux
+cq0_even2 q0_even2 0 5f  $ logic input, estimate; the wire is in the cell
+cq1_even2 q1_even2 0 5f  $ logic input, estimate; the wire is in the cell
+cq2_even2 q2_even2 0 5f  $ logic input, estimate; the wire is in the cell
+cq3_even2 q3_even2 0 5f  $ logic input, estimate; the wire is in the cell
 
-* Demultiplexer on clk, td 300 ps
-xd_even300_n d_even300 d_src_even300 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xd_even300_p d_even300 d_src_even300 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* even300: slicer on clk, 300m peak to peak, then its demultiplexer
+bpos_even300 sp_even300 0 v = (v(ctlep) + v(ctlen))/2 + 300m*(v(bits_even300) - 0.5)/2
+bneg_even300 sn_even300 0 v = (v(ctlep) + v(ctlen))/2 - 300m*(v(bits_even300) - 0.5)/2
+rp_even300 sp_even300 inp_even300 300
+rn_even300 sn_even300 inn_even300 300
+xs_even300 inp_even300 inn_even300 clk vss vss vss vss vss vss vss vss dbias d_even300 vdd vss slicer
 vsense_even300_d d_even300 d_pin_even300 0
 vsense_even300_clk clk clk_pin_even300 0
 vsense_even300_half clk500 clk500_pin_even300 0
 vsense_even300_quarter clk250 clk250_pin_even300 0
-xeven300 d_pin_even300 clk_pin_even300 clk500_pin_even300 clk250_pin_even300 q0_even300 q1_even300 q2_even300 q3_even300 vdd_cells 0 demux
+xeven300 d_pin_even300 clk_pin_even300 clk500_pin_even300 clk250_pin_even300 q0_even300 q1_even300 q2_even300 q3_even300 vdd_cells vss demux
 cq0_even300 q0_even300 0 5f  $ logic input, estimate; the wire is in the cell
 cq1_even300 q1_even300 0 5f  $ logic input, estimate; the wire is in the cell
 cq2_even300 q2_even300 0 5f  $ logic input, estimate; the wire is in the cell
 cq3_even300 q3_even300 0 5f  $ logic input, estimate; the wire is in the cell
 
-* Demultiplexer on clkb, td 80 ps
-xd_odd80_n d_odd80 d_src_odd80 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xd_odd80_p d_odd80 d_src_odd80 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-vsense_odd80_d d_odd80 d_pin_odd80 0
-vsense_odd80_clk clkb clk_pin_odd80 0
-vsense_odd80_half clk500 clk500_pin_odd80 0
-vsense_odd80_quarter clk250 clk250_pin_odd80 0
-xodd80 d_pin_odd80 clk_pin_odd80 clk500_pin_odd80 clk250_pin_odd80 q0_odd80 q1_odd80 q2_odd80 q3_odd80 vdd_cells 0 demux
-cq0_odd80 q0_odd80 0 5f  $ logic input, estimate; the wire is in the cell
-cq1_odd80 q1_odd80 0 5f  $ logic input, estimate; the wire is in the cell
-cq2_odd80 q2_odd80 0 5f  $ logic input, estimate; the wire is in the cell
-cq3_odd80 q3_odd80 0 5f  $ logic input, estimate; the wire is in the cell
+* odd2: slicer on clkb, 2m peak to peak, then its demultiplexer
+bpos_odd2 sp_odd2 0 v = (v(ctlep) + v(ctlen))/2 + 2m*(v(bits_odd2) - 0.5)/2
+bneg_odd2 sn_odd2 0 v = (v(ctlep) + v(ctlen))/2 - 2m*(v(bits_odd2) - 0.5)/2
+rp_odd2 sp_odd2 inp_odd2 300
+rn_odd2 sn_odd2 inn_odd2 300
+xs_odd2 inp_odd2 inn_odd2 clkb vss vss vss vss vss vss vss vss dbias d_odd2 vdd vss slicer
+vsense_odd2_d d_odd2 d_pin_odd2 0
+vsense_odd2_clk clkb clk_pin_odd2 0
+vsense_odd2_half clk500 clk500_pin_odd2 0
+vsense_odd2_quarter clk250 clk250_pin_odd2 0
+xodd2 d_pin_odd2 clk_pin_odd2 clk500_pin_odd2 clk250_pin_odd2 q0_odd2 q1_odd2 q2_odd2 q3_odd2 vdd_cells vss demux
+cq0_odd2 q0_odd2 0 5f  $ logic input, estimate; the wire is in the cell
+cq1_odd2 q1_odd2 0 5f  $ logic input, estimate; the wire is in the cell
+cq2_odd2 q2_odd2 0 5f  $ logic input, estimate; the wire is in the cell
+cq3_odd2 q3_odd2 0 5f  $ logic input, estimate; the wire is in the cell
 
-* Demultiplexer on clkb, td 300 ps
-xd_odd300_n d_odd300 d_src_odd300 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xd_odd300_p d_odd300 d_src_odd300 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* odd300: slicer on clkb, 300m peak to peak, then its demultiplexer
+bpos_odd300 sp_odd300 0 v = (v(ctlep) + v(ctlen))/2 + 300m*(v(bits_odd300) - 0.5)/2
+bneg_odd300 sn_odd300 0 v = (v(ctlep) + v(ctlen))/2 - 300m*(v(bits_odd300) - 0.5)/2
+rp_odd300 sp_odd300 inp_odd300 300
+rn_odd300 sn_odd300 inn_odd300 300
+xs_odd300 inp_odd300 inn_odd300 clkb vss vss vss vss vss vss vss vss dbias d_odd300 vdd vss slicer
 vsense_odd300_d d_odd300 d_pin_odd300 0
 vsense_odd300_clk clkb clk_pin_odd300 0
 vsense_odd300_half clk500 clk500_pin_odd300 0
 vsense_odd300_quarter clk250 clk250_pin_odd300 0
-xodd300 d_pin_odd300 clk_pin_odd300 clk500_pin_odd300 clk250_pin_odd300 q0_odd300 q1_odd300 q2_odd300 q3_odd300 vdd_cells 0 demux
+xodd300 d_pin_odd300 clk_pin_odd300 clk500_pin_odd300 clk250_pin_odd300 q0_odd300 q1_odd300 q2_odd300 q3_odd300 vdd_cells vss demux
 cq0_odd300 q0_odd300 0 5f  $ logic input, estimate; the wire is in the cell
 cq1_odd300 q1_odd300 0 5f  $ logic input, estimate; the wire is in the cell
 cq2_odd300 q2_odd300 0 5f  $ logic input, estimate; the wire is in the cell
 cq3_odd300 q3_odd300 0 5f  $ logic input, estimate; the wire is in the cell
+
+.option method=gear rshunt=1e10
 
 .control
 set num_threads=1
@@ -111,15 +111,20 @@ meas tran supply find v(vdd) at=5n
 let half_supply = supply/2
 meas tran clk_first when v(clk)=$&half_supply rise=1
 meas tran clkb_first when v(clkb)=$&half_supply rise=1
-let first_even80 = clk_first
+let first_even2 = clk_first
 let first_even300 = clk_first
-let first_odd80 = clkb_first
+let first_odd2 = clkb_first
 let first_odd300 = clkb_first
-let rot_even80 = 0
+let rot_even2 = 0
 let rot_even300 = 4
-let rot_odd80 = 8
+let rot_odd2 = 8
 let rot_odd300 = 12
 compose pattern values 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1
+
+* Measure the split between the rising edges of clk and clkb
+meas tran clk_late when v(clk)=$&half_supply rise=20
+meas tran clkb_late when v(clkb)=$&half_supply rise=1 td=$&clk_late
+let clock_split = (clkb_late - clk_late)/1p
 
 * Collect the clk250 rising edges after settling
 let edges = vector(10)*0
@@ -143,7 +148,7 @@ end
 let demux_errors = 0
 let droop_worst = 0
 let words_checked = 0
-foreach tag even80 even300 odd80 odd300
+foreach tag even2 even300 odd2 odd300
   echo "checking words of x{$tag}"
   let first = first_{$tag}
   let rot = rot_{$tag}
@@ -206,10 +211,10 @@ end
 * supply, with no setup or hold time of the flop taken off.
 compose setup_worst values 1 1 1 1 1 1 1
 compose hold_worst values 1 1 1 1 1 1 1
-foreach tag even80 even300 odd80 odd300
+foreach tag even2 even300 odd2 odd300
   echo "measuring capture points of x{$tag}"
-  set data = ( d_pin_{$tag} x{$tag}.tap0 x{$tag}.tap1 x{$tag}.tap2 clk250 x{$tag}.phase x{$tag}.tap3 x{$tag}.tap2 x{$tag}.tap1 x{$tag}.tap0 q0_{$tag} q1_{$tag} q2_{$tag} q3_{$tag} )
-  set capture = ( x{$tag}.clock_b x{$tag}.clock_b x{$tag}.clock_b x{$tag}.clock_b clk500 clk_pin_{$tag} x{$tag}.load x{$tag}.load x{$tag}.load x{$tag}.load clk250 clk250 clk250 clk250 )
+  set data = ( d_pin_{$tag} x{$tag}.tap0 x{$tag}.tap1 x{$tag}.tap2 clk250 x{$tag}.phase x{$tag}.tap3 x{$tag}.tap2_s x{$tag}.tap1 x{$tag}.tap0_s q0_{$tag} q1_{$tag} q2_{$tag} q3_{$tag} )
+  set capture = ( x{$tag}.sample_b x{$tag}.clock_b x{$tag}.clock_b x{$tag}.clock_b clk500 clk_pin_{$tag} x{$tag}.load x{$tag}.load x{$tag}.load x{$tag}.load clk250 clk250 clk250 clk250 )
   compose period values 1n 1n 1n 1n 2n 1n 4n 4n 4n 4n 4n 4n 4n 4n
   compose group values 0 1 1 1 2 3 4 4 4 4 5 5 5 5
   compose crossings values 12 12 12 12 10 10 12 12 12 12 3 3 3 3
@@ -260,8 +265,8 @@ while slot le 2
   let slot = slot + 1
 end
 
-* Measure the launch delay of each stream
-foreach tag even80 even300 odd80 odd300
+* Measure each slicer's clock-to-q delay
+foreach tag even2 even300 odd2 odd300
   meas tran data_time when v(d_pin_{$tag})=$&half_supply cross=1 td=24n
   let search_from = data_time - 1n
   meas tran launch when v(clk_pin_{$tag})=$&half_supply rise=1 td=$&search_from
@@ -269,8 +274,8 @@ foreach tag even80 even300 odd80 odd300
 end
 
 * Take pin capacitance from the charge of one rising edge
-set pins = ( clk_pin_even80 clk_pin_odd80 clk_div clkb_div clk500_pin_even80 clk250_pin_even80 d_pin_even80 )
-set senses = ( vsense_even80_clk vsense_odd80_clk vsense_div_clk vsense_div_clkb vsense_even80_half vsense_even80_quarter vsense_even80_d )
+set pins = ( clk_pin_even2 clk_pin_odd2 clk_div clkb_div clk500_pin_even2 clk250_pin_even2 d_pin_even2 )
+set senses = ( vsense_even2_clk vsense_odd2_clk vsense_div_clk vsense_div_clkb vsense_even2_half vsense_even2_quarter vsense_even2_d )
 let pin_cap = vector(7)
 let slot = 1
 while slot le 7
@@ -329,15 +334,18 @@ echo "word_setup_ps = $&word_setup"
 echo "word_hold_ps = $&word_hold"
 echo "output_setup_ps = $&output_setup"
 echo "output_hold_ps = $&output_hold"
+let output_window = output_setup + output_hold
+echo "output_window_ps = $&output_window"
+echo "clock_split_ps = $&clock_split"
 echo "divider_setup_ps = $&divider_setup"
 echo "divider_hold_ps = $&divider_hold"
-echo "td_even80_ps = $&td_even80"
+echo "td_even2_ps = $&td_even2"
 echo "td_even300_ps = $&td_even300"
-echo "td_odd80_ps = $&td_odd80"
+echo "td_odd2_ps = $&td_odd2"
 echo "td_odd300_ps = $&td_odd300"
-echo "latency_even80_ps = $&latency_even80"
+echo "latency_even2_ps = $&latency_even2"
 echo "latency_even300_ps = $&latency_even300"
-echo "latency_odd80_ps = $&latency_odd80"
+echo "latency_odd2_ps = $&latency_odd2"
 echo "latency_odd300_ps = $&latency_odd300"
 echo "demux_clk_ff = $&demux_clk_cap"
 echo "demux_clkb_ff = $&demux_clkb_cap"

@@ -1,7 +1,9 @@
-Interpolator delay over 128 codes
+Interpolator delay over 128 codes and the wrap
 
-* supplies
-vsupply vdd 0 {vdd}
+* supplies, one for each block
+vsupply_pi vdd_pi 0 {vdd}
+vsupply_buf vdd_buf 0 {vdd}
+vsupply_load vdd 0 {vdd}
 vground vss 0 0
 
 * quadrature clocks at 1 GHz with 40 ps ramps, 100 ohm source
@@ -14,15 +16,23 @@ rck90 src90 ck90 100
 rck180 src180 ck180 100
 rck270 src270 ck270 100
 
-* code counter, one step every 2.5 ns from 8.5 ns, 200 ohm drivers
-.param start=6n window=2.5n
-vc0 bit0 0 pulse(0 {vdd} {start+window-25p} 50p 50p {window-50p} {2*window})
-vc1 bit1 0 pulse(0 {vdd} {start+2*window-25p} 50p 50p {2*window-50p} {4*window})
-vc2 bit2 0 pulse(0 {vdd} {start+4*window-25p} 50p 50p {4*window-50p} {8*window})
-vc3 bit3 0 pulse(0 {vdd} {start+8*window-25p} 50p 50p {8*window-50p} {16*window})
-vc4 bit4 0 pulse(0 {vdd} {start+16*window-25p} 50p 50p {16*window-50p} {32*window})
-vc5 bit5 0 pulse(0 {vdd} {start+32*window-25p} 50p 50p {32*window-50p} {64*window})
-vc6 bit6 0 pulse(0 {vdd} {start+64*window-25p} 50p 50p {64*window-50p} {128*window})
+* The register clock is a 400 MHz source behind 100 ohm, not the lane's clk250, so that each code
+* takes 2.5 ns. Its rising edge at start + k*window loads code k. The first 25 ns let the clock
+* buffer's duty loop settle.
+.param start=25n window=2.5n
+vrclk rclk_src 0 pulse(0 {vdd} {start} 40p 40p {window/2-40p} {window})
+rrclk rclk_src rclk 100
+crclk rclk 0 10f
+
+* Binary code counter, 200 ohm drivers. As from the logic's flops, the next code reaches the pins
+* 300 ps after a register edge, so the decoder settles long before the edge that is timed.
+vc0 bit0 0 pulse(0 {vdd} {start+0.3n} 50p 50p {window-50p} {2*window})
+vc1 bit1 0 pulse(0 {vdd} {start+0.3n+window} 50p 50p {2*window-50p} {4*window})
+vc2 bit2 0 pulse(0 {vdd} {start+0.3n+3*window} 50p 50p {4*window-50p} {8*window})
+vc3 bit3 0 pulse(0 {vdd} {start+0.3n+7*window} 50p 50p {8*window-50p} {16*window})
+vc4 bit4 0 pulse(0 {vdd} {start+0.3n+15*window} 50p 50p {16*window-50p} {32*window})
+vc5 bit5 0 pulse(0 {vdd} {start+0.3n+31*window} 50p 50p {32*window-50p} {64*window})
+vc6 bit6 0 pulse(0 {vdd} {start+0.3n+63*window} 50p 50p {64*window-50p} {128*window})
 rc0 bit0 c0 200
 rc1 bit1 c1 200
 rc2 bit2 c2 200
@@ -30,67 +40,49 @@ rc3 bit3 c3 200
 rc4 bit4 c4 200
 rc5 bit5 c5 200
 rc6 bit6 c6 200
+cc0 c0 0 10f
+cc1 c1 0 10f
+cc2 c2 0 10f
+cc3 c3 0 10f
+cc4 c4 0 10f
+cc5 c5 0 10f
+cc6 c6 0 10f
 
 * interpolator and clock buffer
-xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 piout vdd vss pi
-xbuf piout clk clkb vdd vss clkbuf
+xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 rclk piout vdd_pi vss pi
+xbuf piout clk clkb vdd_buf vss clkbuf
 
-* slicer clock loads, and wire beyond the 30 fF in the cell, estimates
-cslicer_clk clk 0 50f
-cdemux_clk clk 0 20f
-cdivider_clk clk 0 10f
-cwire_clk clk 0 30f
-cslicer_clkb clkb 0 50f
-cdemux_clkb clkb 0 20f
-cdivider_clkb clkb 0 10f
-cwire_clkb clkb 0 30f
+* the divider as in the lane, its outputs loaded by four demultiplexer pins each
+xdiv clk clkb clk500 clk250 vdd vss divider
+cdemux500 clk500 0 32f
+cdemux250 clk250 0 32f
+
+* The slicers and demultiplexers load the clocks through their gates alone (slicer 27 um of gate,
+* about 68 fF, demux 8 fF a pin), so they stand here as capacitors to keep the 128-code run short.
+* The clkbuf testbench drives the four slicers themselves.
+cslicer_clk clk 0 136f
+cdemux_clk clk 0 16f
+cslicer_clkb clkb 0 136f
+cdemux_clkb clkb 0 16f
 
 .control
 set num_threads=1
+* The divider's clocked inverters float at DC, so every node gets a 1 Gohm shunt.
+option trtol=20 rshunt=1e9
+tran 10p 350n 0 25p
 
-tran 10p 329n 0 15p
+* Write the clocks for the step table, which benches/clock_path.py reads after the run.
+set wr_singlescale
+set wr_vecnames
+wrdata interpolator.txt v(clk) v(ck0) v(rclk) v(vdd)
 
-let half = v(vdd)[0]/2
-let start = 6n
-let window = 2.5n
-let delay = vector(129)
-let k = 0
-let wraps = 0
-
-* time each code from the ck0 edge before its settled clk edge
-while k < 129
-  let from = start + k*window + 1.75n
-  meas tran tclk when v(clk)=$&half rise=1 from=$&from
-  let back = tclk - 1n
-  meas tran tref when v(ck0)=$&half rise=1 from=$&back
-  let raw = (tclk - tref)*1e12 + wraps*1000
-  if k > 0
-    if raw < delay[k-1] - 500
-      let wraps = wraps + 1
-      let raw = raw + 1000
-    end
-  end
-  let delay[k] = raw
-  let k = k + 1
-end
-
-* print the table and the steps, the wrap from 127 to 0 included
-let step = vector(128)
-let k = 0
-while k < 128
-  let value = delay[k]
-  echo "delay_ps_c$&k = $&value"
-  let step[k] = delay[k+1] - delay[k]
-  let k = k + 1
-end
-let step_max_ps = vecmax(step)
-let step_min_ps = vecmin(step)
-let repeat_error_ps = delay[128] - delay[0] - 1000
-let span_ps = delay[127] - delay[0]
-echo "step_max_ps = $&step_max_ps"
-echo "step_min_ps = $&step_min_ps"
-echo "repeat_error_ps = $&repeat_error_ps"
-echo "span_ps = $&span_ps"
+* power over the whole sweep
+meas tran current_pi avg i(vsupply_pi) from=25n to=345n
+meas tran current_buf avg i(vsupply_buf) from=25n to=345n
+let sweep_power_pi_mw = -current_pi*v(vdd)[0]*1e3
+let sweep_power_clkbuf_mw = -current_buf*v(vdd)[0]*1e3
+echo "sweep_power_pi_mw = $&sweep_power_pi_mw"
+echo "sweep_power_clkbuf_mw = $&sweep_power_clkbuf_mw"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-Interpolator quadrant crossings with skewed code bits
+Interpolator code walked through the quadrant edges on the lane's own clock
 
 * supplies, one for each block
 vsupply_pi vdd_pi 0 {vdd}
@@ -16,35 +16,62 @@ rck90 src90 ck90 100
 rck180 src180 ck180 100
 rck270 src270 ck270 100
 
-* Each crossing spreads the moving bits over 300 ps. With the MSB first, the top moving bit leads
-* the rest by 250 ps. With the LSB first, the lower bits lead and the top moving bit trails by 300 ps.
-* Jumps between the crossing pairs move the bits together and are not counted.
-vcode0 drive0 0 pwl(0p {vdd} 11437p {vdd} 11487p 0 18187p 0 18237p {vdd} 24637p {vdd} 24687p 0 31387p 0 31437p {vdd} 41901p {vdd} 41951p 0 48651p 0 48701p {vdd} 55101p {vdd} 55151p 0 61851p 0 61901p {vdd} 72443p {vdd} 72493p 0 79193p 0 79243p {vdd} 85643p {vdd} 85693p 0 92393p 0 92443p {vdd} 103062p {vdd} 103112p 0 109812p 0 109862p {vdd} 116262p {vdd} 116312p 0 123012p 0 123062p {vdd})
-vcode1 drive1 0 pwl(0p {vdd} 11424p {vdd} 11474p 0 18174p 0 18224p {vdd} 24650p {vdd} 24700p 0 31400p 0 31450p {vdd} 41891p {vdd} 41941p 0 48641p 0 48691p {vdd} 55111p {vdd} 55161p 0 61861p 0 61911p {vdd} 72430p {vdd} 72480p 0 79180p 0 79230p {vdd} 85655p {vdd} 85705p 0 92405p 0 92455p {vdd} 103052p {vdd} 103102p 0 109802p 0 109852p {vdd} 116272p {vdd} 116322p 0 123022p 0 123072p {vdd})
-vcode2 drive2 0 pwl(0p {vdd} 11412p {vdd} 11462p 0 18162p 0 18212p {vdd} 24662p {vdd} 24712p 0 31412p 0 31462p {vdd} 41881p {vdd} 41931p 0 48631p 0 48681p {vdd} 55121p {vdd} 55171p 0 61871p 0 61921p {vdd} 72418p {vdd} 72468p 0 79168p 0 79218p {vdd} 85668p {vdd} 85718p 0 92418p 0 92468p {vdd} 103042p {vdd} 103092p 0 109792p 0 109842p {vdd} 116282p {vdd} 116332p 0 123032p 0 123082p {vdd})
-vcode3 drive3 0 pwl(0p {vdd} 11399p {vdd} 11450p 0 18150p 0 18200p {vdd} 24674p {vdd} 24724p 0 31425p 0 31474p {vdd} 41871p {vdd} 41921p 0 48621p 0 48671p {vdd} 55131p {vdd} 55181p 0 61881p 0 61931p {vdd} 72405p {vdd} 72455p 0 79155p 0 79205p {vdd} 85680p {vdd} 85730p 0 92430p 0 92480p {vdd} 103032p {vdd} 103082p 0 109782p 0 109832p {vdd} 116292p {vdd} 116342p 0 123042p 0 123092p {vdd})
-vcode4 drive4 0 pwl(0p {vdd} 11387p {vdd} 11437p 0 18137p 0 18187p {vdd} 24687p {vdd} 24737p 0 31437p 0 31487p {vdd} 41861p {vdd} 41911p 0 48611p 0 48661p {vdd} 55141p {vdd} 55191p 0 61891p 0 61941p {vdd} 72393p {vdd} 72443p 0 79143p 0 79193p {vdd} 85693p {vdd} 85743p 0 92443p 0 92493p {vdd} 103022p {vdd} 103072p 0 109772p 0 109822p {vdd} 116302p {vdd} 116352p 0 123052p 0 123102p {vdd})
-vcode5 drive5 0 pwl(0p 0 11137p 0 11187p {vdd} 17887p {vdd} 17937p 0 24937p 0 24987p {vdd} 31687p {vdd} 31737p 0 36387p 0 36437p {vdd} 41851p {vdd} 41901p 0 48601p 0 48651p {vdd} 55151p {vdd} 55201p 0 61901p 0 61951p {vdd} 66851p {vdd} 66901p 0 72143p 0 72193p {vdd} 78893p {vdd} 78943p 0 85943p 0 85993p {vdd} 92693p {vdd} 92743p 0 97393p 0 97443p {vdd} 103012p {vdd} 103062p 0 109762p 0 109812p {vdd} 116312p {vdd} 116362p 0 123062p 0 123112p {vdd})
-vcode6 drive6 0 pwl(0p 0 41601p 0 41651p {vdd} 48351p {vdd} 48401p 0 55401p 0 55451p {vdd} 62151p {vdd} 62201p 0 66851p 0 66901p {vdd} 102762p {vdd} 102812p 0 109512p 0 109562p {vdd} 116562p {vdd} 116612p 0 123312p 0 123362p {vdd})
+* static master-slave flop of the logic, rising edge
+.subckt bench_flop d q ck vdd vss
+xmcn ckn ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; local clock inverter
+xmcp ckn ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; local clock inverter
+xmdn ckp ckn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; local clock inverter
+xmdp ckp ckn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; local clock inverter
+xmin m ckn d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; master open while the clock is low
+xmip m ckp d vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1  ; master open while the clock is low
+xman mb m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; master inverter
+xmap mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; master inverter
+xmkn mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  ; master keeper
+xmkp mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  ; master keeper
+xmfn m ckp mf vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  ; keeper closes while the clock is high
+xmfp m ckn mf vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1  ; keeper closes while the clock is high
+xmsn s ckp mb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; slave open while the clock is high
+xmsp s ckn mb vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1  ; slave open while the clock is high
+xmqn q s vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  ; drives the route
+xmqp q s vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1  ; drives the route
+xmln sf q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  ; slave keeper
+xmlp sf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  ; slave keeper
+xmgn s ckn sf vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  ; keeper closes while the clock is low
+xmgp s ckp sf vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1  ; keeper closes while the clock is low
+.ends bench_flop
 
-* routed code lines, 1 kohm flop drive and wire
-rcode0 drive0 c0 1k
-rcode1 drive1 c1 1k
-rcode2 drive2 c2 1k
-rcode3 drive3 c3 1k
-rcode4 drive4 c4 1k
-rcode5 drive5 c5 1k
-rcode6 drive6 c6 1k
-cwire_c0 c0 0 10f
-cwire_c1 c1 0 10f
-cwire_c2 c2 0 10f
-cwire_c3 c3 0 10f
-cwire_c4 c4 0 10f
-cwire_c5 c5 0 10f
-cwire_c6 c6 0 10f
+.subckt bench_inv a y vdd vss
+xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; logic gate
+xmp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; logic gate
+.ends bench_inv
 
-xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 piout vdd_pi vss pi
+* y is a xor b, from a and b and their complements
+.subckt bench_xor a b y vdd vss
+xia a a_n vdd vss bench_inv
+xib b b_n vdd vss bench_inv
+xmn1 y a n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; logic gate
+xmn2 n1 b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; logic gate
+xmn3 y a_n n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; logic gate
+xmn4 n2 b_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; logic gate
+xmp1 p1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; logic gate
+xmp2 y b_n p1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; logic gate
+xmp3 p2 a_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; logic gate
+xmp4 y b p2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; logic gate
+.ends bench_xor
+
+* y is a and b
+.subckt bench_and a b y vdd vss
+xmn1 yn a n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; logic gate
+xmn2 n1 b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  ; logic gate
+xmp1 yn a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; logic gate
+xmp2 yn b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  ; logic gate
+xi yn y vdd vss bench_inv
+.ends bench_and
+
+* interpolator, clock buffer and divider as in the lane
+xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 clk250 piout vdd_pi vss pi
 xbuf piout clk clkb vdd_buf vss clkbuf
+xdiv clk clkb clk500 clk250 vdd vss divider
 
 * slicers on each clock, inputs at 0.95 V common mode and DAC idle
 vcm cm 0 0.95
@@ -55,118 +82,72 @@ xslicer_even1 inp inn clk vss vss vss vss vss vss vss vss vss qeven1 vdd vss sli
 xslicer_odd0 inp inn clkb vss vss vss vss vss vss vss vss vss qodd0 vdd vss slicer
 xslicer_odd1 inp inn clkb vss vss vss vss vss vss vss vss vss qodd1 vdd vss slicer
 
-* demux and divider pins and wire, estimates until the cells are placed
-cdemux_clk clk 0 20f
-cdivider_clk clk 0 10f
-cwire_clk clk 0 60f
-cdemux_clkb clkb 0 20f
-cdivider_clkb clkb 0 10f
-cwire_clkb clkb 0 60f
+* demultiplexer clock pins, 8 fF each, four on each divider output
+cdemux_clk clk 0 16f
+cdemux_clkb clkb 0 16f
+cdemux500 clk500 0 32f
+cdemux250 clk250 0 32f
+
+* clk125 and the walk toggle, each a divide by two
+xclk125 clk125_n clk125 clk250 vdd vss bench_flop
+xclk125_inv clk125 clk125_n vdd vss bench_inv
+xtoggle toggle_n toggle clk125 vdd vss bench_flop
+xtoggle_inv toggle toggle_n vdd vss bench_inv
+
+* The walk sits at one quadrant edge E for four clk125 cycles and toggles between codes E-1 and
+* E on every cycle, so each edge is crossed up and down away from the jumps between edges. Codes E-1 are 31, 63, 95 and 127, so bits c0 to c4 are always the inverse of
+* the toggle. The edge is picked by two bits, each held in a clk125 flop.
+vregion5 region5_src 0 pwl(0 0 28n 0 28.1n {vdd} 60n {vdd} 60.1n 0 92n 0 92.1n {vdd})
+vregion6 region6_src 0 pwl(0 0 60n 0 60.1n {vdd})
+xregion5 region5_src region5 clk125 vdd vss bench_flop
+xregion6 region6_src region6 clk125 vdd vss bench_flop
+
+* next code: c5 is region5 xor toggle, c6 is region6 xor (toggle and region5)
+xnext5 region5 toggle next5 vdd vss bench_xor
+xcarry6 toggle region5 carry6 vdd vss bench_and
+xnext6 region6 carry6 next6 vdd vss bench_xor
+
+* output registers on clk250, as the logic drives pi_code
+xlaunch0 toggle_n drive0 clk250 vdd vss bench_flop
+xlaunch1 toggle_n drive1 clk250 vdd vss bench_flop
+xlaunch2 toggle_n drive2 clk250 vdd vss bench_flop
+xlaunch3 toggle_n drive3 clk250 vdd vss bench_flop
+xlaunch4 toggle_n drive4 clk250 vdd vss bench_flop
+xlaunch5 next5 drive5 clk250 vdd vss bench_flop
+xlaunch6 next6 drive6 clk250 vdd vss bench_flop
+
+* Unequal routes skew the code bits by up to about 250 ps, in no bit order. The shortest keeps
+* about 150 ps of hold at the interpolator's register, which the flow must keep too.
+rroute0 drive0 c0 5.5k
+rroute1 drive1 c1 3.5k
+rroute2 drive2 c2 6.5k
+rroute3 drive3 c3 2.5k
+rroute4 drive4 c4 4.5k
+rroute5 drive5 c5 1.5k
+rroute6 drive6 c6 7.5k
+croute0 c0 0 50f
+croute1 c1 0 50f
+croute2 c2 0 50f
+croute3 c3 0 50f
+croute4 c4 0 50f
+croute5 c5 0 50f
+croute6 c6 0 50f
 
 .control
 set num_threads=1
-tran 10p 129n 0 15p
+* The divider's clocked inverters float at DC, so every node gets a 1 Gohm shunt.
+option trtol=20 rshunt=1e9
+tran 10p 124n 0 25p
 
-* crossing times and codes
-compose moment values 11.1370e-9 17.8870e-9 24.6370e-9 31.3870e-9 41.6013e-9 48.3513e-9 55.1013e-9 61.8513e-9 72.1429e-9 78.8929e-9 85.6429e-9 92.3929e-9 102.7618e-9 109.5118e-9 116.2618e-9 123.0118e-9
-compose before values 31 32 31 32 63 64 63 64 95 96 95 96 127 0 127 0
-compose after values 32 31 32 31 64 63 64 63 96 95 96 95 0 127 0 127
-compose msb values 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0
-let count = 16
-
-let half = v(vdd)[0]/2
-let edge_errors = 0
-let period_error = 0
-let k = 0
-while k < count
-  let t = moment[k]
-  let from = t - 2.5n
-  let to = t + 4.5n
-  let phase_ps = (t - floor(t*1e9)*1e-9)*1e12
-  let start_code = before[k]
-  let end_code = after[k]
-  let first = msb[k]
-  let worst = 0
-
-  * count clk edges between settled edges before and after the crossing
-  let edge0 = 0
-  let edge1 = 0
-  meas tran edge0 when v(clk)=$&half rise=1 from=$&from
-  meas tran edge1 when v(clk)=$&half rise=1 from=$&to
-  let seen = 0
-  let expected = floor((edge1 - edge0)*1e9 + 0.5)
-  let last = edge0
-  let more = 1
-  if edge0 < from or edge1 < to
-    * a clock that stops counts as one error
-    let expected = seen + 1
-    let worst = 1000
-    let more = 0
-  end
-  while more > 0
-    let after_last = last + 20p
-    let next = 0
-    meas tran next when v(clk)=$&half rise=1 from=$&after_last
-    if next < after_last
-      let more = 0
-    else
-      let seen = seen + 1
-      let deviation = abs(next - last - 1n)*1e12
-      if deviation > worst
-        let worst = deviation
-      end
-      let last = next
-      if next > edge1 - 1p
-        let more = 0
-      end
-    end
-  end
-  let clk_errors = abs(seen - expected)
-
-  * count clkb edges between settled edges before and after the crossing
-  let bedge0 = 0
-  let bedge1 = 0
-  meas tran bedge0 when v(clkb)=$&half rise=1 from=$&from
-  meas tran bedge1 when v(clkb)=$&half rise=1 from=$&to
-  let bseen = 0
-  let bexpected = floor((bedge1 - bedge0)*1e9 + 0.5)
-  let last = bedge0
-  let more = 1
-  if bedge0 < from or bedge1 < to
-    * a clock that stops counts as one error
-    let bexpected = bseen + 1
-    let more = 0
-  end
-  while more > 0
-    let after_last = last + 20p
-    let next = 0
-    meas tran next when v(clkb)=$&half rise=1 from=$&after_last
-    if next < after_last
-      let more = 0
-    else
-      let bseen = bseen + 1
-      let last = next
-      if next > bedge1 - 1p
-        let more = 0
-      end
-    end
-  end
-  let clkb_errors = abs(bseen - bexpected)
-
-  let edge_errors = edge_errors + clk_errors + clkb_errors
-  if worst > period_error
-    let period_error = worst
-  end
-  echo "crossing $&start_code to $&end_code (msb first $&first) at phase $&phase_ps ps: clk $&seen of $&expected edges, clkb $&bseen of $&bexpected, worst period deviation $&worst ps"
-  let k = k + 1
-end
+* Write the clocks and the code steps, which benches/clock_path.py counts after the run.
+set wr_singlescale
+set wr_vecnames
+wrdata pi_crossing.txt v(clk) v(clkb) v(c0) v(region5) v(region6) v(vdd)
 
 * report
-meas tran current_pi avg i(vsupply_pi) from=6n
-let pi_power_mw = -current_pi*v(vdd)[0]*1e3
-echo "pi_edge_errors = $&edge_errors"
-echo "pi_period_error_ps = $&period_error"
-echo "pi_crossing_power_mw = $&pi_power_mw"
+meas tran current_pi avg i(vsupply_pi) from=12n to=122n
+let pi_crossing_power_mw = -current_pi*v(vdd)[0]*1e3
+echo "pi_crossing_power_mw = $&pi_crossing_power_mw"
 .endc
 
 .end

@@ -5,9 +5,9 @@ vsup vdd 0 {vdd}
 vss vss 0 0
 vsupd vddut 0 {vdd}
 
-* DAC bias, standing in for the bias cell
-ibias vdd dbias 24u
-xref dbias dbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=8
+* bias cell fed by the bench's reference current
+iref vdd iref 50u
+xbias iref nb1 nb2 dbias vdd vss bias
 
 * clock: ramped source and a 4u/2u inverter
 vck ckin 0 pulse(0 {vdd} 0.45n 40p 40p 460p 1n)
@@ -38,6 +38,10 @@ vmag mag 0 {full*vdd}
 * slicer and its demux load
 xdut inp inn ck sgn mag mag mag mag mag mag mag dbias q vddut vss slicer
 xload q ck c500 c250 d0 d1 d2 d3 vdd vss demux
+
+* The latch is bistable at the operating point, which fails to converge at slow and cold without
+* a shunt on every node.
+.option rshunt=1e10
 
 .control
 set num_threads=1

@@ -3,20 +3,28 @@
 .subckt demux d clk clk500 clk250 q0 q1 q2 q3 vdd vss
 
 * Invert the own clock
-xclock_inv_n clock_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ five flops
-xclock_inv_p clock_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  $ five flops
+xclock_inv_n clock_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ four flops and the sampling delay
+xclock_inv_p clock_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1  $ four flops and the sampling delay
 
-* Sample d on the falling edge
+* Delay the sampling clock
+* The slicer's decision reaches d up to 600 ps after its rising clock edge at slow, later than
+* the falling edge, so the first flop samples about 230 ps after that edge.
+xsample_a_n sample clock_b vss vss sg13_lv_nmos w=0.15u l=0.35u ng=1 m=1  $ long, first half of the delay
+xsample_a_p sample clock_b vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1  $ long, first half of the delay
+xsample_b_n sample_b sample vss vss sg13_lv_nmos w=0.15u l=0.35u ng=1 m=1  $ long, second half of the delay
+xsample_b_p sample_b sample vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1  $ long, second half of the delay
+
+* Sample d after the falling edge
 xtap0_master_p1 tap0_mp d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the slicer
-xtap0_master_p2 tap0_m clock_b tap0_mp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the clock
-xtap0_master_n2 tap0_m clk tap0_mn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ light load on the clock
+xtap0_master_p2 tap0_m sample_b tap0_mp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the delay
+xtap0_master_n2 tap0_m sample tap0_mn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ light load on the delay
 xtap0_master_n1 tap0_mn d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ light load on the slicer
 xtap0_slave_p1 tap0_sp tap0_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ drives one slow inverter
-xtap0_slave_p2 tap0_s clk tap0_sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the clock
-xtap0_slave_n2 tap0_s clock_b tap0_sn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ light load on the clock
+xtap0_slave_p2 tap0_s sample tap0_sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the delay
+xtap0_slave_n2 tap0_s sample_b tap0_sn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ light load on the delay
 xtap0_slave_n1 tap0_sn tap0_m vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ drives one slow inverter
-xtap0_delay_p tap0 tap0_s vdd vdd sg13_lv_pmos w=0.15u l=0.45u ng=1 m=1  $ long, pads the next hold
-xtap0_delay_n tap0 tap0_s vss vss sg13_lv_nmos w=0.15u l=1.4u ng=1 m=1  $ long, pads the next hold
+xtap0_delay_p tap0 tap0_s vdd vdd sg13_lv_pmos w=0.3u l=0.35u ng=1 m=1  $ shorter than the others, the sampling delay holds tap1 too
+xtap0_delay_n tap0 tap0_s vss vss sg13_lv_nmos w=0.15u l=0.8u ng=1 m=1  $ shorter than the others, the sampling delay holds tap1 too
 
 * Shift on the falling edge
 * Each tap is the output of a slow long-channel inverter behind its slave, so it changes
@@ -31,8 +39,8 @@ xtap1_slave_p1 tap1_sp tap1_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ dr
 xtap1_slave_p2 tap1_s clk tap1_sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the clock
 xtap1_slave_n2 tap1_s clock_b tap1_sn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ light load on the clock
 xtap1_slave_n1 tap1_sn tap1_m vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ drives one slow inverter
-xtap1_delay_p tap1 tap1_s vdd vdd sg13_lv_pmos w=0.15u l=0.45u ng=1 m=1  $ long, pads the next hold
-xtap1_delay_n tap1 tap1_s vss vss sg13_lv_nmos w=0.15u l=1.4u ng=1 m=1  $ long, pads the next hold
+xtap1_delay_p tap1 tap1_s vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1  $ long, holds the next stage 150 ps at fast
+xtap1_delay_n tap1 tap1_s vss vss sg13_lv_nmos w=0.15u l=1.6u ng=1 m=1  $ long, holds the next stage 150 ps at fast
 
 xtap2_master_p1 tap2_mp tap1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum
 xtap2_master_p2 tap2_m clock_b tap2_mp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the clock
@@ -42,8 +50,8 @@ xtap2_slave_p1 tap2_sp tap2_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ dr
 xtap2_slave_p2 tap2_s clk tap2_sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the clock
 xtap2_slave_n2 tap2_s clock_b tap2_sn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ light load on the clock
 xtap2_slave_n1 tap2_sn tap2_m vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ drives one slow inverter
-xtap2_delay_p tap2 tap2_s vdd vdd sg13_lv_pmos w=0.15u l=0.45u ng=1 m=1  $ long, pads the next hold
-xtap2_delay_n tap2 tap2_s vss vss sg13_lv_nmos w=0.15u l=1.4u ng=1 m=1  $ long, pads the next hold
+xtap2_delay_p tap2 tap2_s vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1  $ long, holds the next stage 150 ps at fast
+xtap2_delay_n tap2 tap2_s vss vss sg13_lv_nmos w=0.15u l=1.6u ng=1 m=1  $ long, holds the next stage 150 ps at fast
 
 xtap3_master_p1 tap3_mp tap2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum
 xtap3_master_p2 tap3_m clock_b tap3_mp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the clock
@@ -53,8 +61,8 @@ xtap3_slave_p1 tap3_sp tap3_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ dr
 xtap3_slave_p2 tap3_s clk tap3_sp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ light load on the clock
 xtap3_slave_n2 tap3_s clock_b tap3_sn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ light load on the clock
 xtap3_slave_n1 tap3_sn tap3_m vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ drives one slow inverter
-xtap3_delay_p tap3 tap3_s vdd vdd sg13_lv_pmos w=0.15u l=0.45u ng=1 m=1  $ sets the polarity of q0, sized like the others
-xtap3_delay_n tap3 tap3_s vss vss sg13_lv_nmos w=0.15u l=1.4u ng=1 m=1  $ sets the polarity of q0, sized like the others
+xtap3_delay_p tap3 tap3_s vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1  $ sets the polarity of q0, sized like the others
+xtap3_delay_n tap3 tap3_s vss vss sg13_lv_nmos w=0.15u l=1.6u ng=1 m=1  $ sets the polarity of q0, sized like the others
 
 * Retime clk250 on clk500
 * clk250 changes on the falling edge of clk500, so the rising edge samples it a full period

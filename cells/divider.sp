@@ -31,15 +31,15 @@ xkeep_n quarter half_next quarter_next vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 
 xkeep_p quarter half quarter_next vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ passes when half is low
 
 * Slow both loops
-* Each toggle loop is closed through two minimum inverters to keep its hold margin above 150 ps.
-xslow_half_a_n half_late_b half_next vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ minimum, adds delay
-xslow_half_a_p half_late_b half_next vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum, adds delay
-xslow_half_b_n half_late half_late_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ minimum, adds delay
-xslow_half_b_p half_late half_late_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum, adds delay
-xslow_quarter_a_n quarter_late_b quarter_next vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ minimum, adds delay
-xslow_quarter_a_p quarter_late_b quarter_next vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum, adds delay
-xslow_quarter_b_n quarter_late quarter_late_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ minimum, adds delay
-xslow_quarter_b_p quarter_late quarter_late_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum, adds delay
+* Each toggle loop is closed through two long inverters to keep its hold margin above 150 ps.
+xslow_half_a_n half_late_b half_next vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1  $ long, holds the toggle 150 ps at fast
+xslow_half_a_p half_late_b half_next vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1  $ long, holds the toggle 150 ps at fast
+xslow_half_b_n half_late half_late_b vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1  $ long, holds the toggle 150 ps at fast
+xslow_half_b_p half_late half_late_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1  $ long, holds the toggle 150 ps at fast
+xslow_quarter_a_n quarter_late_b quarter_next vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1  $ long, holds the toggle 150 ps at fast
+xslow_quarter_a_p quarter_late_b quarter_next vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1  $ long, holds the toggle 150 ps at fast
+xslow_quarter_b_n quarter_late quarter_late_b vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 m=1  $ long, holds the toggle 150 ps at fast
+xslow_quarter_b_p quarter_late quarter_late_b vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1  $ long, holds the toggle 150 ps at fast
 
 * Toggle clk250 while clk500 is high
 xquarter_pass_n quarter_late clkb quarter_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1  $ light load on the driving stage

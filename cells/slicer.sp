@@ -2,13 +2,16 @@
 
 .subckt slicer inp inn clk sgn m0 m1 m2 m3 m4 m5 m6 dbias q vdd vss
 * Threshold is +magnitude*step with sgn = 0 and -magnitude*step with sgn = 1 (m6 is the MSB).
-* dbias reference: the bias cell forces 24 uA into a diode-connected sg13_lv_nmos w=1u l=1u m=8
-* with its source at vss. A DAC unit (w=1u l=0.5u) has twice that density, about 6 uA at low codes.
+* dbias comes from the bias cell's replica of this input pair, so a DAC unit carries a fixed
+* fraction of the pair's transconductance times a fixed voltage, and the step tracks gm.
 
-* clocked tail and input pair
-xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 $ short integration, light clock load
-xinp dp inp tail vss sg13_lv_nmos w=6u l=0.2u ng=3 m=1 $ 1.2 um2 a side keeps the pair near 5 mV sigma
-xinn dn inn tail vss sg13_lv_nmos w=6u l=0.2u ng=3 m=1 $ matched to xinp
+* split clocked tails and degenerated input pair
+* The replica in the bias cell copies these five devices at one third scale.
+xtailp srcp clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ triode during integration, part of the degeneration
+xtailn srcn clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ matched to xtailp
+xrs srcp srcn vss rppd w=0.5u l=3u b=0 $ linear to +-380 mV at slow
+xinp dp inp srcp vss sg13_lv_nmos w=6u l=0.2u ng=3 m=1 $ 1.2 um2 a side keeps the pair near 5 mV sigma
+xinn dn inn srcn vss sg13_lv_nmos w=6u l=0.2u ng=3 m=1 $ matched to xinp
 
 * cross-coupled latch
 xlatn outn outp dp vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1 $ regeneration
@@ -17,10 +20,10 @@ xlpn outn outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ restores the losing 
 xlpp outp outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ matched to xlpn
 
 * precharge
-xrst1 outn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ resets outn within the 500 ps low phase
-xrst2 outp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ matched to xrst1
-xrst3 dp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ resets dp and the open DAC legs
-xrst4 dn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ matched to xrst3
+xrst1 outn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ resets outn within the 500 ps low phase
+xrst2 outp clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ matched to xrst1
+xrst3 dp clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ resets dp and the DAC drains on it
+xrst4 dn clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ matched to xrst3
 
 * output stage
 * Buffer outn and outp by inverters, so that the latch state does not load them unequally.
@@ -30,12 +33,16 @@ xbrn rstn outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ matched to xbsn
 xbrp rstn outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ matched to xbsp
 
 * set-reset stage
-* Each half-latch node is pulled down through its inverter and pulled up from the other side
-* directly, so both edges of q take about the same time.
+* Both edges of each half-latch node are driven from the inverters, never from outn and outp
+* directly, so the stored bit does not load the StrongARM outputs unequally and leave a memory.
+xbpn outpd rstn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ restores outp for the pull-up
+xbpp outpd rstn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ restores outp for the pull-up
+xbnn outnd setn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ matched to xbpn
+xbnp outnd setn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ matched to xbpp
 xsdn qb setn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ overrides the keeper
-xsup qb outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ overrides the keeper
+xsup qb outpd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ overrides the keeper
 xrdn qh rstn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ matched to xsdn
-xrup qh outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ matched to xsup
+xrup qh outnd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ matched to xsup
 xkan qb qh vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 $ weak keeper
 xkap qb qh vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 $ weak keeper
 xkbn qh qb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 $ weak keeper
@@ -47,99 +54,181 @@ xqp q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ balanced edges
 xdn qdummy qh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ loads qh like qb
 xdp qdummy qh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ loads qh like qb
 
-* DAC source switch
-* Every unit returns through this one clocked switch, so the DAC draws no current while clk is
-* low. It is kept narrow on purpose. Its drop lowers the unit current as the code grows, which
-* offsets part of the growth of the input-referred step at high codes.
-xdsw dcom clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ narrow on purpose, see above
-
 * sign buffers
 xsgn1 sgnb sgn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ light load on the pin
 xsgp1 sgnb sgn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ light load on the pin
-xsgn2 sgnx sgnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ static, drives the sign switch gates
-xsgp2 sgnx sgnb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ static, drives the sign switch gates
+xsgn2 sgnx sgnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ static
+xsgp2 sgnx sgnb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ static
 
 * DAC legs
-* Every bit is built from identical units (m = 2^k), switches included, so each leg turns on with
-* the same dynamics. The bit switches sit next to dp and dn, so a bit that is low leaves the same
-* off drain on both sides whatever sgn is, and codes +0 and -0 are identical. Current into dn
-* raises the threshold.
+* Every bit is built from identical units (m = 2^k), switches included. A unit is a pair of
+* current sources with their drains on dp and dn at every code, so the DAC loads both sides
+* equally whatever the code. The bit and sign connect one bank's gates to dbias and ground the
+* other's, so no source node is left floating to carry charge from one decision to the next.
+* One clocked switch a unit returns the current, so the DAC draws current only while clk is
+* high and no device that all units share carries a code-dependent current. With the magnitude
+* at zero every gate is grounded, so codes +0 and -0 are identical. Current from dn raises the
+* threshold.
 * bit 0
 xbfn0 mb0 m0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xbfp0 mb0 m0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xdrn0 mx0 mb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
-xdrp0 mx0 mb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xsrc0 tap0 dbias dcom vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $ one unit
-xsip0 lowp0 sgnx tap0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ toward dp, negative threshold
-xsin0 lown0 sgnb tap0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ toward dn, positive threshold
-xbip0 dp mx0 lowp0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ off when the bit is low
-xbin0 dn mx0 lown0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ off when the bit is low
+xenn0a enn0 mb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn0b enn0 sgnx vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn0c ennm0 mb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn0d enn0 sgnx ennm0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenp0a enp0 mb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp0b enp0 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp0c enpm0 mb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp0d enp0 sgnb enpm0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xpgn0 gn0 enn0 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ gate pass, one a unit so every bank recovers alike
+xpgp0 gp0 enp0 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ gate pass, one a unit so every bank recovers alike
+xinn0a ennb0 enn0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinn0b ennb0 enn0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xinp0a enpb0 enp0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinp0b enpb0 enp0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xgdn0 gn0 ennb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ grounds the idle bank, one a unit so both banks hold alike
+xgdp0 gp0 enpb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ grounds the idle bank, one a unit so both banks hold alike
+xsrn0 dn gn0 dsrc0 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1 $ one unit toward dn
+xsrp0 dp gp0 dsrc0 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1 $ one unit toward dp
+xclk0 dsrc0 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ one clocked switch a unit
 
 * bit 1
 xbfn1 mb1 m1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xbfp1 mb1 m1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xdrn1 mx1 mb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
-xdrp1 mx1 mb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xsrc1 tap1 dbias dcom vss sg13_lv_nmos w=1u l=0.5u ng=1 m=2 $ 2 units
-xsip1 lowp1 sgnx tap1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ toward dp, negative threshold
-xsin1 lown1 sgnb tap1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ toward dn, positive threshold
-xbip1 dp mx1 lowp1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ off when the bit is low
-xbin1 dn mx1 lown1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ off when the bit is low
+xenn1a enn1 mb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn1b enn1 sgnx vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn1c ennm1 mb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn1d enn1 sgnx ennm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenp1a enp1 mb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp1b enp1 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp1c enpm1 mb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp1d enp1 sgnb enpm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xpgn1 gn1 enn1 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ gate pass, one a unit so every bank recovers alike
+xpgp1 gp1 enp1 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ gate pass, one a unit so every bank recovers alike
+xinn1a ennb1 enn1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinn1b ennb1 enn1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xinp1a enpb1 enp1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinp1b enpb1 enp1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xgdn1 gn1 ennb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ grounds the idle bank, one a unit so both banks hold alike
+xgdp1 gp1 enpb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ grounds the idle bank, one a unit so both banks hold alike
+xsrn1 dn gn1 dsrc1 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=2 $ 2 units toward dn
+xsrp1 dp gp1 dsrc1 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=2 $ 2 units toward dp
+xclk1 dsrc1 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ one clocked switch a unit
 
 * bit 2
 xbfn2 mb2 m2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xbfp2 mb2 m2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xdrn2 mx2 mb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
-xdrp2 mx2 mb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xsrc2 tap2 dbias dcom vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 $ 4 units
-xsip2 lowp2 sgnx tap2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ toward dp, negative threshold
-xsin2 lown2 sgnb tap2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ toward dn, positive threshold
-xbip2 dp mx2 lowp2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ off when the bit is low
-xbin2 dn mx2 lown2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ off when the bit is low
+xenn2a enn2 mb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn2b enn2 sgnx vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn2c ennm2 mb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn2d enn2 sgnx ennm2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenp2a enp2 mb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp2b enp2 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp2c enpm2 mb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp2d enp2 sgnb enpm2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xpgn2 gn2 enn2 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ gate pass, one a unit so every bank recovers alike
+xpgp2 gp2 enp2 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ gate pass, one a unit so every bank recovers alike
+xinn2a ennb2 enn2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinn2b ennb2 enn2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xinp2a enpb2 enp2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinp2b enpb2 enp2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xgdn2 gn2 ennb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ grounds the idle bank, one a unit so both banks hold alike
+xgdp2 gp2 enpb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ grounds the idle bank, one a unit so both banks hold alike
+xsrn2 dn gn2 dsrc2 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=4 $ 4 units toward dn
+xsrp2 dp gp2 dsrc2 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=4 $ 4 units toward dp
+xclk2 dsrc2 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ one clocked switch a unit
 
 * bit 3
 xbfn3 mb3 m3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xbfp3 mb3 m3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xdrn3 mx3 mb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
-xdrp3 mx3 mb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xsrc3 tap3 dbias dcom vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 $ 8 units
-xsip3 lowp3 sgnx tap3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ toward dp, negative threshold
-xsin3 lown3 sgnb tap3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ toward dn, positive threshold
-xbip3 dp mx3 lowp3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ off when the bit is low
-xbin3 dn mx3 lown3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ off when the bit is low
+xenn3a enn3 mb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn3b enn3 sgnx vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn3c ennm3 mb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn3d enn3 sgnx ennm3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenp3a enp3 mb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp3b enp3 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp3c enpm3 mb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp3d enp3 sgnb enpm3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xpgn3 gn3 enn3 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ gate pass, one a unit so every bank recovers alike
+xpgp3 gp3 enp3 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ gate pass, one a unit so every bank recovers alike
+xinn3a ennb3 enn3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinn3b ennb3 enn3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xinp3a enpb3 enp3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinp3b enpb3 enp3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xgdn3 gn3 ennb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ grounds the idle bank, one a unit so both banks hold alike
+xgdp3 gp3 enpb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ grounds the idle bank, one a unit so both banks hold alike
+xsrn3 dn gn3 dsrc3 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=8 $ 8 units toward dn
+xsrp3 dp gp3 dsrc3 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=8 $ 8 units toward dp
+xclk3 dsrc3 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ one clocked switch a unit
 
 * bit 4
 xbfn4 mb4 m4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xbfp4 mb4 m4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xdrn4 mx4 mb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
-xdrp4 mx4 mb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xsrc4 tap4 dbias dcom vss sg13_lv_nmos w=1u l=0.5u ng=1 m=16 $ 16 units
-xsip4 lowp4 sgnx tap4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ toward dp, negative threshold
-xsin4 lown4 sgnb tap4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ toward dn, positive threshold
-xbip4 dp mx4 lowp4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ off when the bit is low
-xbin4 dn mx4 lown4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ off when the bit is low
+xenn4a enn4 mb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn4b enn4 sgnx vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn4c ennm4 mb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn4d enn4 sgnx ennm4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenp4a enp4 mb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp4b enp4 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp4c enpm4 mb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp4d enp4 sgnb enpm4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xpgn4 gn4 enn4 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ gate pass, one a unit so every bank recovers alike
+xpgp4 gp4 enp4 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ gate pass, one a unit so every bank recovers alike
+xinn4a ennb4 enn4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinn4b ennb4 enn4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xinp4a enpb4 enp4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinp4b enpb4 enp4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xgdn4 gn4 ennb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ grounds the idle bank, one a unit so both banks hold alike
+xgdp4 gp4 enpb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ grounds the idle bank, one a unit so both banks hold alike
+xsrn4 dn gn4 dsrc4 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=16 $ 16 units toward dn
+xsrp4 dp gp4 dsrc4 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=16 $ 16 units toward dp
+xclk4 dsrc4 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ one clocked switch a unit
 
 * bit 5
 xbfn5 mb5 m5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xbfp5 mb5 m5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xdrn5 mx5 mb5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
-xdrp5 mx5 mb5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xsrc5 tap5 dbias dcom vss sg13_lv_nmos w=1u l=0.5u ng=1 m=32 $ 32 units
-xsip5 lowp5 sgnx tap5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ toward dp, negative threshold
-xsin5 lown5 sgnb tap5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ toward dn, positive threshold
-xbip5 dp mx5 lowp5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ off when the bit is low
-xbin5 dn mx5 lown5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ off when the bit is low
+xenn5a enn5 mb5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn5b enn5 sgnx vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn5c ennm5 mb5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn5d enn5 sgnx ennm5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenp5a enp5 mb5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp5b enp5 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp5c enpm5 mb5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp5d enp5 sgnb enpm5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xpgn5 gn5 enn5 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ gate pass, one a unit so every bank recovers alike
+xpgp5 gp5 enp5 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ gate pass, one a unit so every bank recovers alike
+xinn5a ennb5 enn5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinn5b ennb5 enn5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xinp5a enpb5 enp5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinp5b enpb5 enp5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xgdn5 gn5 ennb5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ grounds the idle bank, one a unit so both banks hold alike
+xgdp5 gp5 enpb5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ grounds the idle bank, one a unit so both banks hold alike
+xsrn5 dn gn5 dsrc5 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=32 $ 32 units toward dn
+xsrp5 dp gp5 dsrc5 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=32 $ 32 units toward dp
+xclk5 dsrc5 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ one clocked switch a unit
 
 * bit 6
 xbfn6 mb6 m6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xbfp6 mb6 m6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xdrn6 mx6 mb6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
-xdrp6 mx6 mb6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xsrc6 tap6 dbias dcom vss sg13_lv_nmos w=1u l=0.5u ng=1 m=64 $ 64 units
-xsip6 lowp6 sgnx tap6 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ toward dp, negative threshold
-xsin6 lown6 sgnb tap6 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ toward dn, positive threshold
-xbip6 dp mx6 lowp6 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ off when the bit is low
-xbin6 dn mx6 lown6 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ off when the bit is low
+xenn6a enn6 mb6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn6b enn6 sgnx vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn6c ennm6 mb6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenn6d enn6 sgnx ennm6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgn, static
+xenp6a enp6 mb6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp6b enp6 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp6c enpm6 mb6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xenp6d enp6 sgnb enpm6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
+xpgn6 gn6 enn6 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ gate pass, one a unit so every bank recovers alike
+xpgp6 gp6 enp6 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ gate pass, one a unit so every bank recovers alike
+xinn6a ennb6 enn6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinn6b ennb6 enn6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xinp6a enpb6 enp6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
+xinp6b enpb6 enp6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
+xgdn6 gn6 ennb6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ grounds the idle bank, one a unit so both banks hold alike
+xgdp6 gp6 enpb6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ grounds the idle bank, one a unit so both banks hold alike
+xsrn6 dn gn6 dsrc6 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=64 $ 64 units toward dn
+xsrp6 dp gp6 dsrc6 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=64 $ 64 units toward dp
+xclk6 dsrc6 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ one clocked switch a unit
 
 * wire loads
 cdp dp vss 2f $ wire load estimate

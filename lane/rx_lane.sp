@@ -13,7 +13,7 @@ xctle2 midp midn ctlep ctlen nb2 vdd vss ctle_stage
 
 * Clock path: interpolator, buffer and divider
 .subckt rx_clocks ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 clk clkb clk500 clk250 vdd vss
-xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 piout vdd vss pi
+xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 clk250 piout vdd vss pi
 xclkbuf piout clk clkb vdd vss clkbuf
 xdiv clk clkb clk500 clk250 vdd vss divider
 .ends rx_clocks

@@ -19,74 +19,8 @@ def ramp_clock(period, delay, stop, step=1e-12, swing=1.2, edge=40e-12):
     return t, swing * v
 
 
-# Crossings
-
-def test_crossings_find_rising_and_falling_edges_at_mid_rail():
-    print("crossings of a 1 GHz trapezoid clock")
-    t, v = ramp_clock(1e-9, 100e-12, 3.5e-9)
-    rising = lane.crossings(t, v, 0.6, rising=True)
-    falling = lane.crossings(t, v, 0.6, rising=False)
-    assert np.allclose(rising, [120e-12, 1120e-12, 2120e-12, 3120e-12], atol=0.01e-12)
-    assert np.allclose(falling, [620e-12, 1620e-12, 2620e-12], atol=0.01e-12)
-
-
-def test_crossings_interpolate_between_samples():
-    print("crossing between coarse samples")
-    t = np.array([0.0, 10e-12, 20e-12])
-    v = np.array([0.0, 0.3, 1.2])
-    assert lane.crossings(t, v, 0.6)[0] == pytest.approx(10e-12 + 10e-12 / 3, abs=1e-18)
-    assert len(lane.crossings(t, v, 0.6, rising=False)) == 0
-
-
-# Peak-distortion delay
-
-def test_best_delay_picks_the_phase_of_the_widest_inner_eye():
-    print("peak-distortion eye of a triangular pulse with one postcursor")
-    t = np.arange(-2e-9, 10e-9, 1e-12)
-    centre = 1.0e-9
-    main = np.clip(1 - np.abs(t - centre) / UI, 0, None) * 0.2
-    post = np.clip(1 - np.abs(t - centre - UI) / UI, 0, None) * 0.05
-    delay, inner, cursor = lane.best_delay(t, main + post)
-    assert delay == pytest.approx(centre, abs=UI / 64)
-    assert cursor == pytest.approx(0.2, abs=0.005)
-    assert inner == pytest.approx(2 * (0.2 - 0.05), abs=0.01)
-
-
-def test_best_delay_moves_with_a_precursor_against_a_postcursor():
-    print("precursor and postcursor in both orders")
-    t = np.arange(-2e-9, 10e-9, 1e-12)
-    centre = 1.0e-9
-
-    def pulse(pre, post):
-        shape = lambda at, height: np.clip(1 - np.abs(t - at) / (0.8 * UI), 0, None) * height
-        return shape(centre - UI, pre) + shape(centre, 0.2) + shape(centre + UI, post)
-
-    early = lane.best_delay(t, pulse(0.0, 0.08))
-    late = lane.best_delay(t, pulse(0.08, 0.0))
-    assert early[1] == pytest.approx(late[1], abs=0.005)
-    assert early[0] == pytest.approx(centre, abs=UI / 32)
-    assert late[0] == pytest.approx(centre, abs=UI / 32)
-
-
-# Code pins
-
-def test_code_levels_encode_sign_and_magnitude():
-    print("sign-magnitude DAC codes and binary PI code")
-    levels = lane.code_levels(0b1010011, {"e0": 37, "e1": -37, "d0": 0, "d1": -1})
-    assert [levels[f"c{k}"] for k in range(7)] == [1, 1, 0, 0, 1, 0, 1]
-    assert levels["e0s"] == 0 and levels["e1s"] == 1
-    assert [levels[f"e0m{k}"] for k in range(7)] == [1, 0, 1, 0, 0, 1, 0]
-    assert [levels[f"e1m{k}"] for k in range(7)] == [1, 0, 1, 0, 0, 1, 0]
-    assert levels["d0s"] == 0 and not any(levels[f"d0m{k}"] for k in range(7))
-    assert levels["d1s"] == 1 and levels["d1m0"] == 1
-    assert levels["cal"] == 0
-
-
-def test_wrap_keeps_the_nearest_image():
-    print("wrap of a phase error into one UI")
-    assert lane.wrap(0.7 * UI, UI) == pytest.approx(-0.3 * UI)
-    assert lane.wrap(-0.7 * UI, UI) == pytest.approx(0.3 * UI)
-    assert lane.wrap(0.2 * UI, UI) == pytest.approx(0.2 * UI)
+class Corner:
+    vdd = 1.2
 
 
 # Words
@@ -105,63 +39,25 @@ def test_words_read_each_demultiplexer_at_clk250_rising():
                 level[t >= edge - 2e-9] = pattern[slicer][n, k] * 1.2
             waves[f"v({slicer}q{k})"] = level
 
-    class Corner:
-        vdd = 1.2
-
     streams, found = lane.words(Corner(), waves)
     assert len(found) == len(edges)
     for slicer in lane.SLICERS:
         assert np.array_equal(streams[slicer], pattern[slicer].reshape(-1))
 
 
-# Aperture
-
-def test_aperture_is_the_lead_where_decisions_stop_following():
-    print("aperture from a sweep of input leads")
-    lead = np.linspace(-60e-12, 60e-12, 13)
-    follows = lead < 25e-12
-    assert lane.aperture_from_sweep(lead, follows) == pytest.approx(25e-12, abs=5e-12)
-    shuffled = np.random.default_rng(3).permutation(13)
-    assert lane.aperture_from_sweep(lead[shuffled], follows[shuffled]) == pytest.approx(25e-12, abs=5e-12)
-
-
-def test_aperture_sign_follows_the_flip_side():
-    print("aperture before and after the clock edge")
-    lead = np.linspace(-60e-12, 60e-12, 13)
-    early = lane.aperture_from_sweep(lead, lead < -22e-12)
-    late = lane.aperture_from_sweep(lead, lead < 18e-12)
-    assert early == pytest.approx(-25e-12, abs=0.1e-12)
-    assert late == pytest.approx(15e-12, abs=0.1e-12)
-
-
-def test_aperture_rejects_a_sweep_that_never_flips_or_flips_twice():
-    print("aperture sweeps that can't be read")
-    lead = np.linspace(-60e-12, 60e-12, 13)
-    with pytest.raises(RuntimeError):
-        lane.aperture_from_sweep(lead, np.ones(13, dtype=bool))
-    with pytest.raises(RuntimeError):
-        lane.aperture_from_sweep(lead, np.zeros(13, dtype=bool))
-    twice = lead < 20e-12
-    twice[-1] = True
-    with pytest.raises(RuntimeError):
-        lane.aperture_from_sweep(lead, twice)
-    with pytest.raises(RuntimeError):
-        lane.aperture_from_sweep([], [])
-
-
 # Error slicers
 
-def test_error_slicer_check_counts_false_ones_on_sent_zeros():
+def test_error_slicer_check_counts_ones_on_each_bit_value():
     print("error-slicer stream against the sent bits")
     sent = np.array([0, 1, 1, 0, 1, 0, 0, 1, 1, 0] * 4, dtype=np.uint8)
     stream = np.zeros(len(sent) + 3, dtype=np.uint8)
     stream[3:] = sent & np.array([1, 0] * 20, dtype=np.uint8)
     stream[3 + 3] = 1
-    wrong, zeros, share = lane.error_slicer_check(sent, stream, latency=3, settle=0)
+    wrong, zeros, ones, compared = lane.error_slicer_check(sent, stream, latency=3, settle=0)
     assert zeros == np.count_nonzero(sent == 0)
     assert wrong == 1
-    ones = sent == 1
-    assert share == pytest.approx((sent & np.array([1, 0] * 20))[ones].mean())
+    assert compared == np.count_nonzero(sent == 1)
+    assert ones == np.count_nonzero((sent & np.array([1, 0] * 20))[sent == 1])
 
 
 def test_error_slicer_check_uses_the_latency_given():
@@ -172,3 +68,92 @@ def test_error_slicer_check_uses_the_latency_given():
     assert lane.error_slicer_check(sent, stream, latency=3, settle=0)[0] > 0
     with pytest.raises(ValueError):
         lane.error_slicer_check(sent, stream[:2], latency=2, settle=0)
+
+
+# Streams against the bits sent
+
+def test_compare_stream_finds_bits_lost_before_the_clock_started():
+    print("stream that starts five bits into the sequence, and one that is late by three")
+    sent = lane.prbs(7, 100)
+    early = sent[5:]
+    result = lane.compare_stream(sent, early, settle=4)
+    assert result["lead"] == 5 and result["latency"] == 0 and result["bit_errors"] == 0
+    late = np.concatenate([np.zeros(3, dtype=np.uint8), sent])
+    result = lane.compare_stream(sent, late, settle=4)
+    assert result["lead"] == 0 and result["latency"] == 3 and result["bit_errors"] == 0
+    flipped = early.copy()
+    flipped[40] ^= 1
+    assert lane.compare_stream(sent, flipped, settle=4)["bit_errors"] == 1
+
+
+def test_compare_stream_fails_on_a_stream_too_short():
+    print("stream shorter than the settling bits")
+    with pytest.raises(ValueError):
+        lane.compare_stream(lane.prbs(7, 100), np.zeros(3, dtype=np.uint8), settle=4)
+
+
+# Even and odd spacing
+
+def two_phase(split, stop=20e-9):
+    t, clk = ramp_clock(1e-9, 0.3e-9, stop)
+    _, clkb = ramp_clock(1e-9, 0.3e-9 + UI + split, stop)
+    return t, clk, clkb
+
+
+def test_even_odd_error_measures_clkb_against_half_a_period():
+    print("clkb 12 ps late and 12 ps early")
+    t, clk, clkb = two_phase(12e-12)
+    assert lane.even_odd_error(t, clk, clkb, 1.2, 2e-9) == pytest.approx(12e-12, abs=0.05e-12)
+    t, clk, clkb = two_phase(-12e-12)
+    assert lane.even_odd_error(t, clk, clkb, 1.2, 2e-9) == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_even_odd_error_keeps_the_worst_edge_in_either_order():
+    print("one clkb edge off by 30 ps, early in the run and late")
+    for late_edge in (False, True):
+        t, clk, clkb = two_phase(5e-12)
+        moved = (t > (14e-9 if late_edge else 4e-9)) & (t < (15e-9 if late_edge else 5e-9))
+        clkb = np.where(moved, np.interp(t - 25e-12, t, clkb), clkb)
+        assert lane.even_odd_error(t, clk, clkb, 1.2, 2e-9) == pytest.approx(30e-12, abs=0.1e-12)
+
+
+def test_even_odd_error_fails_without_clkb():
+    print("no clkb edges")
+    t, clk, _ = two_phase(0.0)
+    with pytest.raises(ValueError):
+        lane.even_odd_error(t, clk, np.zeros_like(t), 1.2, 2e-9)
+
+
+# Codes from the logic
+
+def bringup(**changes):
+    result = {"pi_code": 25, "codes": {"d0": -3, "e0": 70, "d1": 0, "e1": 68}}
+    result.update(changes)
+    return result
+
+
+def test_logic_codes_pass_the_signed_codes_through():
+    print("codes of a bring-up record")
+    pi_code, codes = lane.logic_codes(bringup())
+    assert pi_code == 25
+    assert codes == {"d0": -3, "e0": 70, "d1": 0, "e1": 68}
+
+
+def test_logic_codes_refuse_a_garbled_record():
+    print("bring-up records with a missing slicer, a float and codes out of range")
+    with pytest.raises(RuntimeError):
+        lane.logic_codes(bringup(codes={"d0": 0, "e0": 1, "d1": 2}))
+    with pytest.raises(RuntimeError):
+        lane.logic_codes(bringup(pi_code=25.0))
+    with pytest.raises(RuntimeError):
+        lane.logic_codes(bringup(pi_code=128))
+    with pytest.raises(RuntimeError):
+        lane.logic_codes(bringup(codes={"d0": 0, "e0": -128, "d1": 0, "e1": 0}))
+    with pytest.raises(KeyError):
+        lane.logic_codes({"codes": {}})
+
+
+def test_bench_name_is_required(capsys):
+    print("unknown bench name")
+    assert lane.main(["lane.py"]) == 2
+    assert lane.main(["lane.py", "eye"]) == 2

@@ -1,0 +1,870 @@
+"""Block runs for the lane model"""
+
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from channel import drivers  # noqa: E402
+from devis import spice_io  # noqa: E402
+
+UI = 500e-12
+CLOCK_PERIOD = 2 * UI
+CLK250_PERIOD = 8 * UI
+CODE_COUNT = 128
+IREF = 50e-6
+BOLTZMANN = 1.380649e-23
+
+START = 2e-9
+CLOCK_START = 0.5e-9
+PULSE_SPAN = 12e-9
+PULSE_LEAD = 4
+PULSE_STEP = 10e-12
+
+# Steps of up to 25 ps moved a lone 1 at the CTLE output by at most 1.4 mV against 10 ps steps,
+# at 40 % of the CPU time, so the pulse runs take steps of up to 20 ps
+FRONT_END_LONGEST = 20e-12
+SOURCE_AMPLITUDE = 0.8
+
+# Noise is integrated over 10 MHz to 10 GHz. The top lies past the CTLE's output pole and the
+# slicer's integration bandwidth, and the model counts flicker noise slower than 100 ns as offset.
+NOISE_BAND = (10e6, 10e9)
+
+# The slicer pair's thermal noise factor; short channels sit near 1 rather than 2/3
+NOISE_GAMMA = 1.0
+SLICER_NOISE_STEP = 5e-3
+
+DAC_CODES = [-127, -64, -32, -16, 0, 16, 32, 64, 127]
+THRESHOLD_RANGE = 0.8
+THRESHOLD_STEPS = 13
+THRESHOLD_SETTLE = 2
+THRESHOLD_FIRST_EDGE = 0.5e-9
+
+# A slicer whose threshold at code 0 lies this far out has not been searched, whatever its offset
+OFFSET_LIMIT = 0.1
+
+# Each move of a threshold search charges its capacitor in a window that starts this long after
+# the bench clock edge, once even a slow decision has resolved, and ends before the next edge
+# reaches the slicer
+THRESHOLD_UPDATE = 0.7e-9
+THRESHOLD_WINDOW = 0.15e-9
+
+APERTURE_COARSE = 25
+APERTURE_FINE = 17
+APERTURE_SPAN = 120e-12
+APERTURE_GUESS = 40e-12
+
+# The loaded clock path costs about 9 CPU s a nanosecond at typical, so the table measures every
+# 32nd code and fills the codes between on a straight line
+TABLE_STRIDE = 32
+
+# The clock path takes about 13 ns to start from its operating point and its first clk250 cycle
+# is long, so the table run lasts this many cycles beyond its codes
+TABLE_START_CYCLES = 6
+
+# Clock edges and the slicers bound the time step; a longer cap costs accuracy for little speed
+LONGEST_STEP = 40e-12
+
+# The demultiplexers' clocked inverters leave nodes floating at DC, so a 1 Gohm shunt lets the
+# operating point converge, and a plain op ahead of each transient gives the transient a start
+# where its own operating-point search failed. The looser tolerances move clock edges by under
+# 2 ps and cut the whole lane's CPU time about threefold.
+SOLVER_OPTIONS = "rshunt=1e9 reltol=3e-3 vntol=1e-5 abstol=1e-10"
+
+CODE_PINS = [f"c{k}" for k in range(7)]
+SLICERS = ["d0", "e0", "d1", "e1"]
+SLICER_CLOCK = {"d0": "clk", "e0": "clk", "d1": "clkb", "e1": "clkb"}
+DAC_PINS = [f"{s}{p}" for s in SLICERS for p in ["s"] + [f"m{k}" for k in range(7)]]
+WORD_PINS = [f"{s}q{k}" for s in SLICERS for k in range(4)]
+
+
+def say(text):
+    print(f"[blocks] {text}", flush=True)
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+
+
+class Setup:
+    """The corner's header, cells and run folder, as the sign-off tool hands them over."""
+
+    def __init__(self):
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(k)]
+        if missing:
+            raise SystemExit(f"blocks: {', '.join(missing)} not set")
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "typ")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"blocks: {path} is missing")
+
+    def preamble(self, title):
+        return [
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'lane' / 'rx_lane.sp'}",
+            f".include {ROOT / 'channel' / 'channel.sp'}",
+        ]
+
+
+def run_ngspice(setup, name, text):
+    """Run one deck in its own folder and return its log; any ngspice error fails the run."""
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    began = cpu_seconds()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if "error" in line.lower() or "aborted" in line.lower() or "no such vector" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed in {name}: {'; '.join(failed[:4]) or result.returncode}")
+    say(f"{name}: {cpu_seconds() - began:.0f} s of CPU")
+    return log
+
+
+def run_deck(setup, name, lines, vectors, stop, step, longest=None):
+    """Run one transient in its own folder; return the vectors on a uniform time grid."""
+    data = setup.folder / name / "waves.txt"
+    control = [
+        f".options {SOLVER_OPTIONS}",
+        f".tran {step:.3e} {stop:.4e} 0 {longest or step:.3e}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "op",
+        "run",
+        f"linearize {' '.join(vectors)}",
+        f"wrdata {data} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+    run_ngspice(setup, name, "\n".join(lines + control) + "\n")
+    return spice_io.read_wrdata(data, vectors)
+
+
+def static_pins(levels, prefix):
+    """Drive each control pin to a rail through 1 kohm, as a register output would."""
+    lines = [f"v{prefix}hi {prefix}hi 0 {{vdd}}", f"v{prefix}lo {prefix}lo 0 0"]
+    for pin, level in levels.items():
+        lines.append(f"r{prefix}{pin} {prefix}{'hi' if level else 'lo'} {pin} 1k")
+    return lines
+
+
+def clock_sources():
+    """Quadrature 1 GHz clocks, 40 ps ramps, 100 ohm each."""
+    lines = []
+    for k, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        delay = CLOCK_START + k * CLOCK_PERIOD / 4
+        width = CLOCK_PERIOD / 2 - 40e-12
+        lines.append(f"v{name} {name}s 0 pulse(0 {{vdd}} {delay:.4e} 40p 40p {width:.4e} {CLOCK_PERIOD:.4e})")
+        lines.append(f"r{name} {name}s {name} 100")
+    return lines
+
+
+def dac_levels(code):
+    """Sign and magnitude pin levels of a signed DAC code, sign first."""
+    code = int(code)
+    if not -127 <= code <= 127:
+        raise ValueError(f"DAC code {code} is outside -127..127")
+    return [1 if code < 0 else 0] + [(abs(code) >> k) & 1 for k in range(7)]
+
+
+def code_levels(pi_code, dac_codes, cal=0):
+    """Pin levels for a PI code and signed DAC codes (negative sets the sign bit)."""
+    if not 0 <= int(pi_code) < CODE_COUNT:
+        raise ValueError(f"PI code {pi_code} is outside 0..127")
+    levels = {pin: (int(pi_code) >> k) & 1 for k, pin in enumerate(CODE_PINS)}
+    for slicer in SLICERS:
+        for pin, level in zip(["s"] + [f"m{k}" for k in range(7)], dac_levels(dac_codes.get(slicer, 0))):
+            levels[f"{slicer}{pin}"] = level
+    levels["cal"] = int(bool(cal))
+    return levels
+
+
+def supply_lines():
+    """Lane supply, and the reference current from the bench's own supply."""
+    return ["vlane vdd 0 {vdd}", "vbench vbench 0 {vdd}", f"iiref vbench iref {IREF:.3e}"]
+
+
+def channel_lines(victim, aggressor):
+    """Drivers and channel up to the pads; the aggressor's far end is a terminated receiver."""
+    return victim + aggressor + [
+        "xchannel vin_p vin_n ain_p ain_n rxp rxn aout_p aout_n channel",
+    ] + drivers.aggressor_load_lines("aout_p", "aout_n")
+
+
+def symbol_driver_lines(prefix, out_p, out_n, at):
+    """A bench driver that leaves zero differential for one UI at half the data swing.
+
+    Half the swing for one UI is the symbol response's own stimulus, (lone 1 - all 0s)/2, taken
+    about zero differential.
+    """
+    lines = drivers.driver_lines(prefix, out_p, out_n, [], ui=UI, start=START)
+    ramp = drivers.RAMP
+    level = SOURCE_AMPLITUDE / 2
+    points = [(0.0, 0.0), (at - ramp / 2, 0.0), (at + ramp / 2, level),
+              (at + UI - ramp / 2, level), (at + UI + ramp / 2, 0.0)]
+    opening = next(k for k, line in enumerate(lines) if line.startswith(f"v{prefix}_ramp"))
+    closing = lines.index("+ )", opening)
+    return lines[:opening + 1] + drivers.pwl_text(points) + lines[closing:]
+
+
+def bench_clock_lines(clk, clkb, first_edge, prefix="b"):
+    """Complementary 1 GHz clocks from the bench, 40 ps ramps behind 100 ohm, clk rising at first_edge.
+
+    The slicer-level runs take their clocks from the bench rather than the clock buffer, whose duty
+    loop takes longer to settle than these runs last.
+    """
+    width = CLOCK_PERIOD / 2 - 40e-12
+    return [f"v{prefix}clk {prefix}clks 0 pulse(0 {{vdd}} {first_edge - 20e-12:.4e} 40p 40p {width:.4e} {CLOCK_PERIOD:.4e})",
+            f"v{prefix}clkb {prefix}clkbs 0 pulse(0 {{vdd}} {first_edge + UI - 20e-12:.4e} 40p 40p {width:.4e} {CLOCK_PERIOD:.4e})",
+            f"r{prefix}clk {prefix}clks {clk} 100", f"r{prefix}clkb {prefix}clkbs {clkb} 100",
+            f"c{prefix}wclk {clk} 0 30f $ wire load estimate, as in the clock buffer",
+            f"c{prefix}wclkb {clkb} 0 30f $ wire load estimate, as in the clock buffer"]
+
+
+# Duty loop of the clock buffer near its settled state. Started from the operating point the loop
+# takes about 40 ns to settle, longer than the table run and a third of the PRBS run, so its
+# averaging and control nodes start where the clock buffer bench finds them settled.
+DUTY_LOOP_START = {"ctl": 0.6, "sense_clk": 0.3, "sense_clkb": 0.3}
+
+
+def duty_loop_start(clkbuf_path):
+    """Initial conditions for the clock buffer's duty loop at the given instance path."""
+    return [".ic " + " ".join(f"v({clkbuf_path}.{node})={level}" for node, level in DUTY_LOOP_START.items())]
+
+
+def lane_instance():
+    pins = ["rxp", "rxn", "ck0", "ck90", "ck180", "ck270", "iref", "cal"] + CODE_PINS + DAC_PINS + WORD_PINS
+    return [f"xlane {' '.join(pins)} clk250 vdd 0 rx_lane"]
+
+
+def slicer_load_lines(inp, inn, prefix="l", codes=None, clocks=None, demux=True):
+    """The four lane slicers on one input, DACs driven by register pins, each with its demultiplexer.
+
+    Without `demux` each output carries 15 fF for a demultiplexer input and its wire, which suits
+    slicers held in reset.
+    """
+    clocks = clocks or SLICER_CLOCK
+    codes = codes or {}
+    levels = {}
+    for slicer in SLICERS:
+        for pin, level in zip(["s"] + [f"m{k}" for k in range(7)], dac_levels(codes.get(slicer, 0))):
+            levels[f"{prefix}{slicer}{pin}"] = level
+    lines = static_pins(levels | {f"{prefix}ctl": 0}, f"{prefix}p")
+    for slicer in SLICERS:
+        pins = " ".join(f"{prefix}{slicer}{p}" for p in ["s"] + [f"m{k}" for k in range(7)])
+        clock = clocks[slicer]
+        lines.append(f"x{prefix}{slicer} {inp} {inn} {clock} {pins} dbias {prefix}q{slicer} vdd 0 slicer")
+        if demux:
+            lines.append(f"x{prefix}{slicer}dmx {prefix}q{slicer} {clock} {prefix}ctl {prefix}ctl "
+                         f"{prefix}{slicer}w0 {prefix}{slicer}w1 {prefix}{slicer}w2 {prefix}{slicer}w3 vdd 0 demux")
+        else:
+            lines.append(f"c{prefix}q{slicer} {prefix}q{slicer} 0 15f")
+    return lines
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def wrap(x, period):
+    return (x + period / 2) % period - period / 2
+
+
+# Victim and aggressor pulses
+
+def front_end_run(setup, name, victim, aggressor, cal=0):
+    """CTLE output for the given driver lines, front end loaded by the four slicers held in reset."""
+    lines = setup.preamble(f"front end, {name}")
+    lines += channel_lines(victim, aggressor)
+    lines += supply_lines()
+    lines += ["xfe rxp rxn cal iref ctlep ctlen dbias vdd 0 rx_frontend"]
+    lines += static_pins({"cal": cal, "slo": 0}, "f")
+    lines += slicer_load_lines("ctlep", "ctlen", clocks={s: "slo" for s in SLICERS}, demux=False)
+    vectors = ["v(ctlep)", "v(ctlen)", "v(rxp)", "v(rxn)"]
+    waves = run_deck(setup, name, lines, vectors, START + PULSE_SPAN, PULSE_STEP, FRONT_END_LONGEST)
+    return waves
+
+
+def pulse_grid():
+    return np.arange(0, PULSE_SPAN - PULSE_LEAD * UI, PULSE_STEP)
+
+
+def on_grid(waves, launch):
+    """Differential CTLE output and its common mode, on the pulse grid after a launch time."""
+    t = waves["time"]
+    diff = waves["v(ctlep)"] - waves["v(ctlen)"]
+    common = (waves["v(ctlep)"] + waves["v(ctlen)"]) / 2
+    grid = pulse_grid() + launch
+    return np.interp(grid, t, diff), np.interp(grid, t, common)
+
+
+def victim_pulse(setup):
+    """Symbol response at the slicer inputs: half the difference between a lone 1 and all 0s."""
+    count = int(PULSE_SPAN / UI) - 2
+    lone = [0] * PULSE_LEAD + [1] + [0] * (count - PULSE_LEAD - 1)
+    quiet = drivers.driver_lines("agg", "ain_p", "ain_n", [], ui=UI, start=START)
+    one = front_end_run(setup, "pulse_one", drivers.driver_lines("vic", "vin_p", "vin_n", lone, ui=UI, start=START), quiet)
+    zero = front_end_run(setup, "pulse_zero", drivers.driver_lines("vic", "vin_p", "vin_n", [0] * count, ui=UI, start=START), quiet)
+    launch = START + PULSE_LEAD * UI
+    high, common_high = on_grid(one, launch)
+    low, common_low = on_grid(zero, launch)
+    common = float(np.mean(np.concatenate([common_high, common_low])))
+    return (high - low) / 2, common
+
+
+def quiet_symbol(setup, name, driven, cal):
+    """Response to a lone half-swing symbol on one driver, the other quiet, less the level before it."""
+    launch = START + PULSE_LEAD * UI
+    lines = {}
+    for prefix, (positive, negative) in {"vic": ("vin_p", "vin_n"), "agg": ("ain_p", "ain_n")}.items():
+        if prefix == driven:
+            lines[prefix] = symbol_driver_lines(prefix, positive, negative, launch)
+        else:
+            lines[prefix] = drivers.driver_lines(prefix, positive, negative, [], ui=UI, start=START)
+    waves = front_end_run(setup, name, lines["vic"], lines["agg"], cal=cal)
+    diff, _ = on_grid(waves, launch)
+    before = float(np.interp(launch, waves["time"], waves["v(ctlep)"] - waves["v(ctlen)"]))
+    return diff - before
+
+
+def fext_pulse(setup):
+    """Aggressor symbol response at the victim's slicer inputs, the victim driver quiet."""
+    return quiet_symbol(setup, "fext", "agg", cal=0)
+
+
+def cal_leak(setup, pulse):
+    """Share of the victim's symbol response that reaches the slicers with the calibration switch closed."""
+    leak = quiet_symbol(setup, "cal_leak", "vic", cal=1)
+    return float(np.max(np.abs(leak)) / np.max(np.abs(pulse)))
+
+
+# Noise
+
+def front_end_noise(setup):
+    """Differential output noise of pads, termination and both CTLE stages, integrated.
+
+    The pads see the line's 50 ohm a side through the board coupling capacitors, whose resistors'
+    noise is the line's own; the channel's ladder is left out because it costs a minute of CPU here.
+    """
+    lines = setup.preamble("front-end noise")
+    lines += ["vnsrc nsrc 0 dc 0 ac 1",
+              "enp nthp 0 nsrc 0 0.5", "enn nthn 0 nsrc 0 -0.5",
+              f"rnp nthp nsp {drivers.SOURCE_RESISTANCE:g}", f"rnn nthn nsn {drivers.SOURCE_RESISTANCE:g}",
+              f"cnp nsp rxp {drivers.COUPLING_CAPACITANCE:g}", f"cnn nsn rxn {drivers.COUPLING_CAPACITANCE:g}"]
+    lines += supply_lines()
+    lines += ["xfe rxp rxn cal iref ctlep ctlen dbias vdd 0 rx_frontend"]
+    lines += static_pins({"cal": 0, "slo": 0}, "f")
+    lines += slicer_load_lines("ctlep", "ctlen", clocks={s: "slo" for s in SLICERS}, demux=False)
+    # KLU returns wrong noise, so the sparse solver is named here
+    lines += [
+        ".options sparse",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"noise v(ctlep,ctlen) vnsrc dec 10 {NOISE_BAND[0]:.3e} {NOISE_BAND[1]:.3e}",
+        "setplot noise2",
+        "let front_end_noise_v = sqrt(onoise_total^2)",
+        "print front_end_noise_v",
+        ".endc",
+        ".end",
+    ]
+    log = run_ngspice(setup, "noise", "\n".join(lines) + "\n")
+    value = spice_io.read_measures(log, ["front_end_noise_v"])["front_end_noise_v"]
+    if not 0 < value < 0.1:
+        raise RuntimeError(f"noise: front-end output noise {value} V is not plausible")
+    return value
+
+
+def strongarm_noise(temp_c, capacitance, gain):
+    """Input-referred rms noise of a StrongARM front, from its integration capacitance and gain.
+
+    The pair's drain noise integrated over the window gives 4kT*gamma/(gm*T) at the input, and the
+    reset noise of the two precharged nodes adds 2kT/C through the gain A = gm*T/C.
+    """
+    if capacitance <= 0 or gain <= 0:
+        raise ValueError(f"slicer noise needs a positive capacitance and gain, got {capacitance}, {gain}")
+    kt = BOLTZMANN * (temp_c + 273.15)
+    return float(np.sqrt(kt / capacitance * (4 * NOISE_GAMMA / gain + 2 / gain ** 2)))
+
+
+def integration_figures(t, dp, dn, current, clock, vdd, step):
+    """Integration capacitance and gain of one StrongARM decision.
+
+    The first integration phase ends when the common mode of the pair's drains has fallen by a
+    third of the supply, where the latch's NMOS take over. Its capacitance is the pair's current
+    over twice the common-mode slope, and its gain the drain difference over the input step.
+    """
+    edges = crossings(t, clock, vdd / 2)
+    if len(edges) < 2:
+        raise RuntimeError("slicer noise: fewer than two clock edges")
+    edge = edges[-1]
+    common = (dp + dn) / 2
+    after = t > edge
+    below = np.nonzero(after & (common < vdd - vdd / 3))[0]
+    if not len(below):
+        raise RuntimeError("slicer noise: the drains never discharge")
+    end = t[below[0]]
+    early = (t > edge) & (t < edge + (end - edge) / 2)
+    slope = -np.polyfit(t[early], common[early], 1)[0]
+    mean_current = float(np.mean(np.abs(current[early])))
+    if slope <= 0 or mean_current <= 0:
+        raise RuntimeError("slicer noise: no discharge during integration")
+    capacitance = mean_current / (2 * slope)
+    gain = abs(float(np.interp(end, t, dp - dn))) / step
+    return capacitance, gain
+
+
+def slicer_noise(setup, common):
+    """The slicer's input-referred noise, estimated from one decision at a small input."""
+    lines = setup.preamble("slicer integration")
+    lines += supply_lines() + ["xbias iref nb1 nb2 dbias vdd 0 bias"]
+    lines += [f"vcm cm 0 {common:.4f}", f"vstep inps cm {SLICER_NOISE_STEP:.4e}",
+              "rinp inps inp 300", "rinn cm inn 300"]
+    lines += bench_clock_lines("clk", "clkb", 1.0e-9)
+    lines += static_pins({f"n{p}": 0 for p in ["s"] + [f"m{k}" for k in range(7)]} | {"nctl": 0}, "n")
+    lines += ["vsink sink 0 0",
+              "xdut inp inn clk ns nm0 nm1 nm2 nm3 nm4 nm5 nm6 dbias q vdd sink slicer",
+              "xdmx q clk nctl nctl w0 w1 w2 w3 vdd 0 demux"]
+    vectors = ["v(clk)", "v(xdut.dp)", "v(xdut.dn)", "i(vsink)"]
+    waves = run_deck(setup, "slicer_noise", lines, vectors, 3.0e-9, 1e-12, 2e-12)
+    capacitance, gain = integration_figures(waves["time"], waves["v(xdut.dp)"], waves["v(xdut.dn)"],
+                                            waves["i(vsink)"], waves["v(clk)"], setup.vdd, SLICER_NOISE_STEP)
+    return strongarm_noise(setup.temp, capacitance, gain), capacitance, gain
+
+
+# Thresholds
+
+def pulse_train(starts, width, level=1.0, ramp=20e-12):
+    """PWL points of trapezoid pulses of `level` at the given start times, `width` long at the base."""
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.5e} 0", f"{start + ramp:.5e} {level:g}",
+                   f"{start + width - ramp:.5e} {level:g}", f"{start + width:.5e} 0"]
+    return " ".join(points)
+
+
+def threshold_plan(codes):
+    """Codes of each group of four slicers: the lane's four at code 0, then the other codes shared out."""
+    codes = sorted(set(int(c) for c in codes))
+    if 0 not in codes:
+        raise ValueError("the threshold plan needs code 0")
+    others = [c for c in codes if c != 0]
+    plan = [{s: 0 for s in SLICERS}]
+    for first in range(0, len(others), len(SLICERS)):
+        group = {s: 0 for s in SLICERS}
+        for slicer, code in zip(SLICERS, others[first:first + len(SLICERS)]):
+            group[slicer] = code
+        plan.append(group)
+    return plan
+
+
+def threshold_deck_lines(setup, common, plan):
+    """Groups of four slicers, each slicer tracking its own threshold by successive approximation.
+
+    Every group is a copy of the lane's slicer block: a bias cell and four slicers, d0 and e0 on clk
+    and d1 and e1 on clkb, each at the code the plan gives it from the operating
+    point on, because a DAC code changed during a run settles over tens of nanoseconds. Each
+    decision moves its slicer's input by half the previous move, down after a 1 and up after a 0.
+    The input is the tracking voltage, split about the common mode behind 300 ohm, as from the
+    CTLE. The demultiplexer behind each slicer is a 15 fF load, because the latch isolates q from
+    the threshold. Returns the lines and the time at which the thresholds are read.
+    """
+    edge = THRESHOLD_FIRST_EDGE
+    lines = setup.preamble("slicer thresholds")
+    lines += ["vlane vdd 0 {vdd}", "vbench vbench 0 {vdd}"]
+
+    # Halve the move at each step, on each clock
+    for clock, lag in (("clk", 0.0), ("clkb", UI)):
+        moves, updates = ["0 0"], []
+        for k in range(THRESHOLD_STEPS):
+            at = (THRESHOLD_SETTLE + k) * CLOCK_PERIOD + edge + lag + THRESHOLD_UPDATE
+            move = THRESHOLD_RANGE / 2 ** (k + 1)
+            moves += [f"{at - 0.3e-9:.5e} {move:.6g}", f"{at + 0.6e-9:.5e} {move:.6g}"]
+            updates.append(at)
+        lines.append(f"vmove_{clock} move_{clock} 0 pwl({' '.join(moves)})")
+        lines.append(f"vupdate_{clock} update_{clock} 0 pwl({pulse_train(updates, THRESHOLD_WINDOW)})")
+    read = updates[-1] + THRESHOLD_WINDOW + 0.05e-9
+
+    # Charge each tracking capacitor by the move over the window's effective width
+    effective = THRESHOLD_WINDOW - 20e-12
+    for index, codes in enumerate(plan):
+        group = f"g{index}"
+        lines += [f"i{group} vbench {group}iref {IREF:.3e}",
+                  f"x{group}bias {group}iref {group}nb1 {group}nb2 {group}dbias vdd 0 bias"]
+        lines += bench_clock_lines(f"{group}clk", f"{group}clkb", edge, prefix=group)
+        levels = {}
+        for slicer in SLICERS:
+            for pin, level in zip(["s"] + [f"m{k}" for k in range(7)], dac_levels(codes[slicer])):
+                levels[f"{group}{slicer}{pin}"] = level
+        lines += static_pins(levels, f"{group}p")
+        for slicer in SLICERS:
+            name = f"{group}{slicer}"
+            clock = SLICER_CLOCK[slicer]
+            pins = " ".join(f"{name}{p}" for p in ["s"] + [f"m{k}" for k in range(7)])
+            lines += [
+                f"btrack{name} 0 track{name} i = -1p/{effective:.4e} * v(update_{clock}) * v(move_{clock})"
+                f" * tanh(40*(v(q{name}) - {setup.vdd / 2:g}))",
+                f"ctrack{name} track{name} 0 1p",
+                f"rtrack{name} track{name} 0 1e12",
+                f"bp{name} p{name}s 0 v = {common:.4f} + v(track{name})/2",
+                f"bn{name} n{name}s 0 v = {common:.4f} - v(track{name})/2",
+                f"rp{name} p{name}s p{name} 300",
+                f"rn{name} n{name}s n{name} 300",
+                f"x{name} p{name} n{name} {group}{clock} {pins} {group}dbias q{name} vdd 0 slicer",
+                f"cq{name} q{name} 0 15f",
+            ]
+    return lines, read
+
+
+def thresholds(setup, common, codes=DAC_CODES):
+    """Threshold of each lane slicer at code 0, and of the other codes on the slicers the plan gives."""
+    plan = threshold_plan(codes)
+    lines, read = threshold_deck_lines(setup, common, plan)
+    vectors = [f"v(trackg{g}{s})" for g in range(len(plan)) for s in SLICERS]
+    waves = run_deck(setup, "thresholds", lines, vectors, read + 0.05e-9, 20e-12, LONGEST_STEP)
+    found = [{s: float(np.interp(read, waves["time"], waves[f"v(trackg{g}{s})"])) for s in SLICERS}
+             for g in range(len(plan))]
+    limit = THRESHOLD_RANGE * (1 - 2.0 ** (1 - THRESHOLD_STEPS))
+    for codes_, values in zip(plan, found):
+        for slicer, value in values.items():
+            if abs(value) > limit:
+                raise RuntimeError(f"thresholds: {slicer} at code {codes_[slicer]} sits at the search limit ({value:.3f} V)")
+    wild = {s: v for s, v in found[0].items() if abs(v) > OFFSET_LIMIT}
+    if wild:
+        raise RuntimeError(f"thresholds: code-0 thresholds {wild} V lie beyond {OFFSET_LIMIT} V, so the search did not track")
+    return plan, found
+
+
+def dac_law(plan, found):
+    """Each measured code's threshold less its own slicer's threshold at code 0, and the code-0 thresholds."""
+    if not plan or any(code != 0 for code in plan[0].values()):
+        raise ValueError("the first block must hold every slicer at code 0")
+    offsets = {s: float(found[0][s]) for s in SLICERS}
+    law = {0: 0.0}
+    for codes, values in zip(plan[1:], found[1:]):
+        for slicer, code in codes.items():
+            if code != 0:
+                law[code] = float(values[slicer]) - offsets[slicer]
+    codes = sorted(law)
+    return codes, [law[c] for c in codes], offsets
+
+
+# Slicer aperture
+
+def aperture_sweep(setup, name, offsets):
+    """One transient of a slicer on each clock, the input swapping sign once a cycle.
+
+    Cycle n's input ramp is centred offsets[n] after the clock's nominal edge. Returns the
+    ramp's lead on the clock's mid-rail crossing at the slicer pin, cycle by cycle, and whether
+    that cycle's decision followed the new sign.
+    """
+    edge0 = 1.2e-9
+    swing = 20e-3
+    common = 0.95
+    points_p, points_n = [f"0 {common}"], [f"0 {common}"]
+    level = -1
+    centres = edge0 + np.arange(len(offsets)) * CLOCK_PERIOD + np.asarray(offsets)
+    for centre in centres:
+        before, after = common + level * swing / 2, common - level * swing / 2
+        points_p += [f"{centre - 30e-12:.5e} {before:.5f}", f"{centre + 30e-12:.5e} {after:.5f}"]
+        points_n += [f"{centre - 30e-12:.5e} {2 * common - before:.5f}", f"{centre + 30e-12:.5e} {2 * common - after:.5f}"]
+        level = -level
+    lines = setup.preamble("slicer aperture")
+    lines += supply_lines()
+    lines += [f"vinp inps 0 pwl({' '.join(points_p)})", f"vinn inns 0 pwl({' '.join(points_n)})",
+              "rinp inps inp 300", "rinn inns inn 300"]
+    lines += bench_clock_lines("clk", "clkb", edge0)
+    lines += ["xbias iref nb1 nb2 dbias vdd 0 bias"]
+    lines += static_pins({pin: 0 for pin in ["sgn", "m0", "m1", "m2", "m3", "m4", "m5", "m6", "ctl5", "ctl2"]}, "s")
+    lines += ["xdut inp inn clk sgn m0 m1 m2 m3 m4 m5 m6 dbias q vdd 0 slicer",
+              "xodd inp inn clkb sgn m0 m1 m2 m3 m4 m5 m6 dbias qodd vdd 0 slicer",
+              "xdmx q clk ctl5 ctl2 w0 w1 w2 w3 vdd 0 demux",
+              "xdmxodd qodd clkb ctl5 ctl2 v0 v1 v2 v3 vdd 0 demux"]
+    stop = centres[-1] + 0.9 * CLOCK_PERIOD
+    waves = run_deck(setup, name, lines, ["v(clk)", "v(q)"], stop, 5e-12, LONGEST_STEP)
+    t = waves["time"]
+    edges = crossings(t, waves["v(clk)"], setup.vdd / 2)
+    nearest = np.array([edges[np.argmin(np.abs(edges - (edge0 + n * CLOCK_PERIOD)))] for n in range(len(offsets))])
+    if np.any(np.abs(nearest - edge0 - np.arange(len(offsets)) * CLOCK_PERIOD) > CLOCK_PERIOD / 2):
+        raise RuntimeError("aperture: clock edges missing at the slicer")
+    decisions = np.interp(nearest + 0.8 * CLOCK_PERIOD, t, waves["v(q)"]) > setup.vdd / 2
+    wanted = (np.arange(len(offsets)) % 2) == 0
+    return centres - nearest, decisions == wanted
+
+
+def aperture_from_sweep(lead, follows):
+    """Lead at which decisions stop following the input: the sampling instant after the clock edge."""
+    lead = np.asarray(lead, dtype=float)
+    follows = np.asarray(follows, dtype=bool)
+    order = np.argsort(lead)
+    lead, follows = lead[order], follows[order]
+    if len(lead) < 2 or not follows[0] or follows[-1]:
+        raise RuntimeError(f"aperture: decisions do not flip across the sweep ({follows.astype(int)})")
+    flip = int(np.argmin(follows))
+    if follows[flip:].any():
+        raise RuntimeError(f"aperture: decisions flip more than once ({follows.astype(int)})")
+    return float((lead[flip - 1] + lead[flip]) / 2)
+
+
+def slicer_aperture(setup):
+    """Sampling instant after the clock's mid-rail crossing at the slicer pin.
+
+    One sweep spans the usual instant. Where the decisions do not flip inside it, a coarse sweep
+    finds the instant first.
+    """
+    fine = APERTURE_GUESS + np.linspace(-APERTURE_SPAN / 2, APERTURE_SPAN / 2, APERTURE_FINE)
+    lead, follows = aperture_sweep(setup, "aperture", fine)
+    try:
+        return aperture_from_sweep(lead, follows)
+    except RuntimeError as error:
+        say(f"{error}; sweeping coarsely")
+    coarse = np.linspace(-300e-12, 600e-12, APERTURE_COARSE)
+    lead, follows = aperture_sweep(setup, "aperture_coarse", coarse)
+    rough = aperture_from_sweep(lead, follows)
+    skew = float(np.median(coarse - lead))
+    fine = rough + skew + np.linspace(-APERTURE_SPAN / 2, APERTURE_SPAN / 2, APERTURE_FINE)
+    lead, follows = aperture_sweep(setup, "aperture_fine", fine)
+    return aperture_from_sweep(lead, follows)
+
+
+# Interpolator table
+
+def interpolator_registered(netlist):
+    """Whether the interpolator cell in the netlist registers its code on an rclk pin."""
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if len(words) > 2 and words[0] == ".subckt" and words[1] == "pi":
+            return "rclk" in words[2:]
+    raise RuntimeError(f"{netlist} defines no interpolator cell")
+
+
+def counter_lines(vdd, stride):
+    """A ripple counter on clk250 that adds `stride` to the code pins at each rising edge.
+
+    The pins are driven through 1 kohm, as from the logic's flops, and change just after each edge,
+    so a registered interpolator takes each code one clk250 cycle later.
+    """
+    low = int(np.log2(stride))
+    if 2 ** low != stride or not 1 <= stride < CODE_COUNT:
+        raise ValueError(f"stride {stride} is not a power of 2 below {CODE_COUNT}")
+    lines = [
+        ".model tbridge adc_bridge(in_low=0.3 in_high=0.9 rise_delay=1p fall_delay=1p)",
+        ".model tflop d_tff(clk_delay=50p set_delay=50p reset_delay=50p ic=0 rise_delay=10p fall_delay=10p)",
+        ".model tone d_pullup(load=1f)",
+        f".model tpin dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50p t_fall=50p)",
+        "abridge [clk250] [count_clock] tbridge",
+        "aone one tone",
+        f"aflop{low} one count_clock NULL NULL bit{low} bit{low}b tflop",
+    ]
+    for k in range(low + 1, 7):
+        lines.append(f"aflop{k} one bit{k - 1}b NULL NULL bit{k} bit{k}b tflop")
+    for k in range(low, 7):
+        lines += [f"apin{k} [bit{k}] [drive{k}] tpin", f"rpin{k} drive{k} c{k} 1k"]
+    lines += static_pins({f"c{k}": 0 for k in range(low)}, "t")
+    return lines
+
+
+def table_deck_lines(setup, common, stride):
+    lines = setup.preamble("interpolator table")
+    lines += supply_lines() + clock_sources() + ["xbias iref nb1 nb2 dbias vdd 0 bias"]
+    lines += ["xclocks ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 clk clkb clk500 clk250 vdd 0 rx_clocks"]
+    lines += duty_loop_start("xclocks.xclkbuf")
+    lines += counter_lines(setup.vdd, stride)
+    lines += [f"vcm cm 0 {common:.4f}", "vstep inps cm 10m", "rinp inps sinp 300", "rinn cm sinn 300"]
+    lines += slicer_load_lines("sinp", "sinn")
+    return lines
+
+
+def table_from_edges(clk250, codes, even, odd, registered, stride):
+    """Rising edges of clk and clkb that belong to each code read on the pins at the clk250 edges.
+
+    The edges in the last clock period before a clk250 edge belong to the code that the
+    interpolator held through that cycle: the code read at the edge before for a registered
+    interpolator, and the code read at that edge otherwise, because the pins change just after
+    each edge. Each step of `stride` codes stretches one clock period, so a cycle lasts 4 ns plus
+    that step; a cycle of another length, or whose last period lacks one edge of each clock, is
+    still starting up and is passed over. Returns {code: (even_edge, odd_edge)} in absolute
+    time; a later cycle of a code replaces an earlier one.
+    """
+    edges = np.asarray(clk250, dtype=float)
+    table = {}
+    for n in range(1, len(edges)):
+        end = edges[n]
+        code = int(codes[n - 1] if registered else codes[n])
+        window_even = even[(even > end - CLOCK_PERIOD) & (even <= end)]
+        window_odd = odd[(odd > end - CLOCK_PERIOD) & (odd <= end)]
+        cycle = CLK250_PERIOD + stride * CLOCK_PERIOD / CODE_COUNT
+        steady = abs(end - edges[n - 1] - cycle) < CLOCK_PERIOD / 8
+        if steady and len(window_even) == 1 and len(window_odd) == 1:
+            table[code] = (float(window_even[0]), float(window_odd[0]))
+    return table
+
+
+def fill_table(table):
+    """Edges of all 128 codes, straight between the measured codes in the unwrapped phase."""
+    codes = sorted(table)
+    if len(codes) < 2:
+        raise RuntimeError(f"interpolator table: {len(codes)} codes measured")
+    filled = []
+    for side in (0, 1):
+        phase = [float(np.mod(table[codes[0]][side], CLOCK_PERIOD))]
+        for previous, code in zip(codes, codes[1:]):
+            nominal = (code - previous) * CLOCK_PERIOD / CODE_COUNT
+            step = nominal + wrap(table[code][side] - table[previous][side] - nominal, CLOCK_PERIOD)
+            if step <= 0:
+                raise RuntimeError(f"interpolator table: the phase falls from code {previous} to {code}")
+            phase.append(phase[-1] + step)
+        wrap_step = (codes[0] + CODE_COUNT - codes[-1]) * CLOCK_PERIOD / CODE_COUNT
+        end = phase[0] + CLOCK_PERIOD
+        if end - phase[-1] <= 0 or abs(end - phase[-1] - wrap_step) > CLOCK_PERIOD / 4:
+            raise RuntimeError("interpolator table: the measured codes do not close one clock period")
+        filled.append(np.interp(np.arange(CODE_COUNT), codes + [codes[0] + CODE_COUNT], phase + [end]))
+    return {code: (float(filled[0][code]), float(filled[1][code])) for code in range(CODE_COUNT)}
+
+
+def interpolator_table(setup, common):
+    """Rising edges of clk and clkb at the slicers, every TABLE_STRIDE codes measured, the rest in between.
+
+    One transient of the loaded clock path steps the code once a clk250 cycle through the measured
+    codes and on again, so that every code is read once the clock path has started.
+    """
+    registered = interpolator_registered(setup.netlist)
+    measured = CODE_COUNT // TABLE_STRIDE
+    stop = (measured + TABLE_START_CYCLES) * CLK250_PERIOD + 0.5e-9
+    vectors = ["v(clk)", "v(clkb)", "v(clk250)"] + [f"v(c{k})" for k in range(7)]
+    waves = run_deck(setup, "interpolator_table", table_deck_lines(setup, common, TABLE_STRIDE), vectors,
+                     stop, 5e-12, LONGEST_STEP)
+    t = waves["time"]
+    half = setup.vdd / 2
+    clk250 = crossings(t, waves["v(clk250)"], half)
+    codes = np.zeros(len(clk250), dtype=int)
+    for k in range(7):
+        codes += (np.interp(clk250, t, waves[f"v(c{k})"]) > half).astype(int) << k
+
+    table = table_from_edges(clk250, codes, crossings(t, waves["v(clk)"], half),
+                             crossings(t, waves["v(clkb)"], half), registered, TABLE_STRIDE)
+    missing = sorted(set(range(0, CODE_COUNT, TABLE_STRIDE)) - set(table))
+    if missing:
+        raise RuntimeError(f"interpolator table: no edges for codes {missing}")
+    return table
+
+
+def sampling_instants(table, aperture):
+    """Decision instants of every code on clk and clkb, modulo 1 ns, bit k launched at k*UI."""
+    even = [float(np.mod(table[c][0] + aperture - START, CLOCK_PERIOD)) for c in range(CODE_COUNT)]
+    odd = [float(np.mod(table[c][1] + aperture - START, CLOCK_PERIOD)) for c in range(CODE_COUNT)]
+    return even, odd
+
+
+def even_odd_spacing(table):
+    """Worst distance of clkb's rising edge from half a period after clk's, over the codes, s."""
+    return max(abs(wrap(odd - even - UI, CLOCK_PERIOD)) for even, odd in table.values())
+
+
+# All block runs
+
+def measure_blocks(setup):
+    """Every block run at the corner, one after another; returns the model's fields and the figures."""
+    began = cpu_seconds()
+    say(f"corner {setup.corner}, vdd {setup.vdd} V, {setup.temp} C")
+
+    say("victim pulse")
+    pulse, common = victim_pulse(setup)
+    say(f"pulse peak {pulse.max() * 1e3:.1f} mV, slicer input common mode {common:.3f} V")
+
+    say("aggressor pulse")
+    fext = fext_pulse(setup)
+    say(f"FEXT peak {np.max(np.abs(fext)) * 1e3:.2f} mV")
+
+    say("calibration switch leak")
+    leak = cal_leak(setup, pulse)
+    say(f"leak {leak:.3f} of the pulse")
+
+    say("front-end noise")
+    front = front_end_noise(setup)
+    say("slicer noise")
+    slicer, capacitance, gain = slicer_noise(setup, common)
+    noise = float(np.hypot(front, slicer))
+    say(f"front end {front * 1e3:.3f} mV, slicer {slicer * 1e3:.3f} mV rms "
+        f"({capacitance * 1e15:.1f} fF, gain {gain:.2f}), combined {noise * 1e3:.3f} mV")
+
+    say("thresholds")
+    plan, found = thresholds(setup, common)
+    codes, law, offsets = dac_law(plan, found)
+    say("DAC law " + ", ".join(f"{c}: {v * 1e3:.1f} mV" for c, v in zip(codes, law)))
+    say("offsets " + ", ".join(f"{s}: {v * 1e3:.2f} mV" for s, v in offsets.items()))
+
+    say("slicer aperture")
+    aperture = slicer_aperture(setup)
+    say(f"aperture {aperture * 1e12:.1f} ps after the clock edge")
+
+    say("interpolator table")
+    measured = interpolator_table(setup, common)
+    for code, (even_edge, odd_edge) in sorted(measured.items()):
+        say(f"code {code}: clk at {np.mod(even_edge - START, CLOCK_PERIOD) * 1e12:.1f} ps, "
+            f"clkb at {np.mod(odd_edge - START, CLOCK_PERIOD) * 1e12:.1f} ps")
+    spacing = even_odd_spacing(measured)
+    even, odd = sampling_instants(fill_table(measured), aperture)
+    say(f"even and odd spacing error up to {spacing * 1e12:.1f} ps over the codes")
+
+    fields = {
+        "corner": setup.corner,
+        "ui": UI,
+        "pulse_dt": PULSE_STEP,
+        "pulse_t0": 0.0,
+        "pulse": [float(x) for x in pulse],
+        "fext": [float(x) for x in fext],
+        "noise_rms_v": noise,
+        "dac_codes": codes,
+        "dac_thresholds_v": law,
+        "slicer_offsets_v": offsets,
+        "sample_even_s": even,
+        "sample_odd_s": odd,
+        "rj_ui_rms": 0.01,
+        "dj_ui": 0.01,
+        "cal_leak": leak,
+    }
+    figures = {
+        "pulse_peak_mv": float(pulse.max() * 1e3),
+        "fext_peak_mv": float(np.max(np.abs(fext)) * 1e3),
+        "cal_leak": leak,
+        "front_end_noise_mv": front * 1e3,
+        "slicer_noise_mv": slicer * 1e3,
+        "dac_step_mv": float((law[codes.index(16)] - law[codes.index(-16)]) / 32 * 1e3) if 16 in codes and -16 in codes else float("nan"),
+        "aperture_ps": aperture * 1e12,
+        "table_even_odd_error_ps": spacing * 1e12,
+        "blocks_cpu_s": cpu_seconds() - began,
+    }
+    return fields, figures
+
+
+def link_parameters(fields, generator):
+    """The model's LinkParameters from the block runs' fields."""
+    from devis.parameters import LinkParameters
+    return LinkParameters(generator=generator, **fields)

@@ -1,0 +1,1 @@
+"""DEVIS logic testbench"""
