@@ -3,8 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/devis.toml
 CORNER ?= typ
+STATEYE_CORNER ?= slow
+STATEYE := build/signoff/devis/spec/model/$(STATEYE_CORNER)
 
-.PHONY: setup lane model logic check test signoff plots clean
+.PHONY: setup lane model logic model-case check test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,6 +20,11 @@ model: setup
 logic: setup
 	$(PYTHON) tb/run.py
 
+# Regenerate the typical model parameters that the logic bench uses
+model-case: setup
+	signoff sim $(CONFIG) model --corner typ --out build/model-case
+	cp build/model-case/spec/model/typ/parameters.json tests/cases/model_typ.json
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -29,6 +36,10 @@ check: test signoff
 plots: setup
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) devis/plot_eye.py
+	$(PYTHON) devis/plot_stateye.py $(STATEYE)/parameters.json \
+		$$(sed -n 's/^even_code = //p' $(STATEYE)/command.log) $$(sed -n 's/^odd_code = //p' $(STATEYE)/command.log) \
+		doc/stateye_$(STATEYE_CORNER).png
+	$(PYTHON) tb/plot_training.py build/signoff/devis/spec/model/typ/bringup/training_trace.csv doc/training_typ.png
 
 clean:
 	rm -rf build

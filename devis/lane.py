@@ -147,8 +147,8 @@ def compare_stream(sent, stream, settle):
     """Compare a slicer's stream with its half of the bits, allowing its first bits to be lost.
 
     The clock path starts some nanoseconds into the run, so a stream can begin after the first
-    bits sent. Returns compare_bits' result at the lead (bits never sampled) with the fewest
-    errors, the smallest lead among equals, with that lead added.
+    bits sent. Returns compare_bits' result at the count of leading bits never sampled that gives
+    the fewest errors, the smallest count among equals, with that count added.
     """
     best = None
     for lead in range(MAX_LEAD + 1):

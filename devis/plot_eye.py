@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from devis import lane, measure, spice_io  # noqa: E402
 from channel.prbs import prbs  # noqa: E402
 
-DEFAULT_RUN = ROOT / "build/signoff/devis.sim.lane/spec/lane/typ"
+DEFAULT_RUN = ROOT / "build/signoff/devis/spec/lane/typ"
 OUTPUT = ROOT / "doc/eye_ctle_typ.png"
 
 

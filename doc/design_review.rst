@@ -24,17 +24,19 @@ Findings
        0.15 to 0.5 UI late once the loaded clock buffer and the slicer aperture were added, and a
        ±3 % duty error put the odd bits ±30 ps from the even ones.
      - Serious
-     - The lane bench takes the sampling instant of each code from the transistor interpolator,
-       the loaded clock buffer and the slicer's measured aperture, at the corner being run. The
-       clock buffer is designed for 50 ± 1.5 % duty.
-     - Lane bench: printed ``aperture_ps`` and ``timing_margin_early_ui`` and
-       ``timing_margin_late_ui`` at the applied instant. ``model_agreement`` is not built yet.
+     - The model takes the sampling instant of each code from the transistor interpolator, the
+       loaded clock buffer and the slicer's measured aperture, at the corner being judged, and
+       the clock buffer's duty loop holds the even and odd split.
+     - The model bench's interpolator table through the loaded clock buffer and the slicer
+       aperture, the lane bench's printed timing margins at the applied instant, and
+       ``model_agreement`` at every corner.
    * - R2
      - A sign-sign Mueller-Muller loop locks 0.02 to 0.3 UI before the eye centre, and a constant
        added to the interpolator code is absorbed by the integral path.
      - Serious
      - Phase offset as a signed bias on the 16-UI vote, and a centring state after lock.
-     - Not built yet (logic). Rows ``stat_eye_early`` and ``stat_eye_late`` are pending.
+     - Logic bench case ``centring`` (both phases' centred codes within 4 codes of the model's eye
+       centres), and ``stat_eye_early``, ``stat_eye_late`` at the codes the logic reaches.
    * - R3
      - A PWL driver held at its first bit charges the 100 nF coupling capacitors to a data level,
        which decays with a 10 µs time constant and closes every eye of a 100 ns run.
@@ -48,12 +50,13 @@ Findings
      - Serious
      - Proportional path and ``dlev`` held during a scan, integral path tracking, bounded dwell,
        return to the lock point between points.
-     - Not built yet (logic).
+     - Logic bench case ``eye_scan_plus_300ppm``: zero PRBS errors and the same word alignment after
+       the scan.
    * - R5
      - The self-synchronising checker rebuilt its reference from errored bits at the eye edge.
      - Moderate
      - The checker free-runs once synchronised and serves as the reference for centring and scan.
-     - Not built yet (logic).
+     - Logic bench cases ``centring`` and ``eye_scan_plus_300ppm``.
    * - R6
      - A 1 kΩ calibration switch left 95 % of a live input in place, so a search with the far end
        sending ended tens of codes off and nothing was flagged.
@@ -61,7 +64,8 @@ Findings
      - PMOS-led transmission gate of at most 60 Ω at slow, a far-end-idle bit, a one-sided vote
        around the result, and flagged slicers left out.
      - Switch: 37 Ω at typical and 52 Ω at slow (frontend measurements, schematic), at 61 fF a
-       side instead of about 15 fF, see the design notes. Logic: not built yet.
+       side instead of about 15 fF, see the design notes. Logic bench cases
+       ``cal_far_end_sending`` (flagged, no hang) and ``cal_stuck_slicer``.
    * - R7
      - With no mismatch the threshold bench would print 127 steps of reach instead of the 107
        left after trim, and an idle sign leg could make codes −0 and +0 differ.
@@ -90,10 +94,10 @@ Findings
        through a distant code at a quadrant edge.
      - Serious
      - Retime the decoded selects inside the interpolator; the logic moves one code a step.
-     - Bench ``pi_crossing`` crosses each quadrant edge both ways with skewed bits and counts
-       clock edges. The first-cut interpolator loses 15 edges in 16 crossings at typical, and
-       a version retimed on one edge still lost 4, so the project's own row
-       ``pi_crossing_edges`` is open in ``signoff/pending``.
+     - Bench ``pi_crossing`` walks the code one step a clk125 cycle through each quadrant edge and
+       the wrap, both ways, from flops on the lane's own clock with skewed bits, and counts clock
+       edges. The project's own row ``pi_crossing_edges`` holds it at every corner. The first-cut
+       interpolator lost 15 edges in 16 crossings at typical.
    * - C2
      - Calibration can finish milliseconds before the input common mode has settled after
        power-up, and store trims for the wrong common mode.
@@ -102,7 +106,8 @@ Findings
        simulation. The bench ``cm_settling`` shows 5.6 ms at typical (1.25 ms time constant
        through the centre tap's 6.2 kΩ), so a 10 ms wait covers it.
      - The project's own row ``cm_settle_before_cal`` holds the settling time under 10 ms at
-       every corner. Sequencer: not built yet, listed in ``signoff/pending``.
+       every corner. The sequencer waits ``SETTLE_CYCLES`` (1,250,000 cycles of clk125, 10 ms) by
+       default.
    * - C3
      - Calibration with the neighbouring pair active fails the 90 % one-sided vote at two codes
        from the result and flags all four slicers.
@@ -110,4 +115,105 @@ Findings
      - Vote about 16 codes either side of the result: an alternating aggressor at -28 dB gives
        about ±18 mV at the slicers, which averages out over that span, while victim data
        through the closed switch (about ±90 mV) is still caught.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - Logic bench case ``cal_with_aggressor``: no slicer flagged and every trim within two codes.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a designer reads it at a design review: every cell netlist,
+the top level, the benches and the waveforms of the clean-clone CI run. Its findings, L1 to L8,
+and the four faults P1 to P4 found when the changed plan was reviewed again, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The threshold DAC trimmed a 32 mV offset in 21 codes at typical, 6 at slow and 74 at fast,
+       and stepped 1.25 mV a code near zero and over 4 mV near the ends, so no threshold row could
+       be measured.
+     - Serious
+     - Degenerated input pair, a DAC of paired unit sources with a clocked return switch a unit
+       (no shared switch with a code-dependent drop), and the DAC bias from a replica of the
+       degenerated pair in the bias cell, so the step tracks the pair's transconductance.
+     - ``threshold_reach_up``, ``threshold_reach_down``, ``threshold_step`` and
+       ``threshold_monotonic`` at every corner on ``slicer_dac``, the tracker's known-answer tests
+       in ``tests/test_slicer_dac.py``, and the planted fault ``dac_sign``.
+   * - L2
+     - The interpolator lost 15 clock edges in 16 quadrant crossings with skewed code bits at
+       typical, and stepped back 10.4 ps at the 111 to 112 carry at slow.
+     - Serious
+     - The code is registered inside the cell on ``rclk`` (the lane's ``clk250``), and c4 to c0
+       are decoded to 32 unit legs, each with its own switch and flop.
+     - ``pi_crossing_edges`` and ``pi_monotonic`` at every corner.
+   * - L3
+     - The odd bits were sampled up to 41 ps away from half a period after the even bits.
+     - Serious
+     - A duty-cycle loop in the clock buffer steers only the edge that makes the rising ``clkb``,
+       so ``clk`` and with it every even sampling instant is independent of the loop state.
+     - The project's own row ``even_odd_spacing`` from the lane bench at every corner, and the
+       measured split in the model's deterministic jitter.
+   * - L4
+     - The error slicers' codes came from the pulse's main cursor at a nominal 2.5 mV a code, so
+       they read 0 % or 100 % ones on sent 1s and a Mueller-Muller detector would get nothing.
+     - Moderate
+     - ``dlev`` is trained by the logic on the model at the same corner, and the lane runs on the
+       codes the logic drives.
+     - ``lane_codes_from_logic``, and the printed ``error_slicer_ones_pct`` at every corner.
+   * - L5
+     - The CTLE output common mode spanned 0.86 to 1.03 V over corners, which moves the slicer
+       pair's transconductance and the DAC step, and slicer kickback was absent from the model.
+     - Moderate
+     - The DAC step now follows the degenerated pair through its replica bias, and the model's
+       pulse is compared with the transistors on the same bits.
+     - ``threshold_*`` and ``model_agreement`` at every corner.
+   * - L6
+     - A 2 mV decision took 554 ps at slow, and the demultiplexer's load setup (90 ps at slow) and
+       shift hold (135 ps at fast) were below 150 ps.
+     - Moderate
+     - See the design notes of the slicer and the demultiplexer.
+     - The crossed-corner runs, and ``prbs_errors`` at every corner.
+   * - L7
+     - The lane bench cost about 2 CPU s a bit and up to 707 CPU s a corner before the model's runs.
+     - Moderate
+     - The block runs share one ngspice run where they can, and the interpolator table measures a
+       subset of codes on the loaded clock path.
+     - The CPU seconds that the model and lane benches print, recorded at each landing.
+   * - L8
+     - A behavioural stand-in that no test covered sat in the lane folder, the channel's figures
+       imported from ``devis/``, and the aggressor's far-end load was written twice.
+     - Minor
+     - The stand-ins are removed, the PRBS generator is in ``channel/``, and the far-end load is
+       defined once in the channel's drivers.
+     - Reading of the tree.
+   * - P1
+     - A small full-scale DAC current could not reach the top codes, and the pair's compression
+       pushed the step past 4 mV from about code ±100 at slow.
+     - Serious
+     - Full scale of about one tail current, a degenerated pair, and a step of 2.0 to 3.0 mV a code.
+     - ``slicer_dac`` at slow through codes ±127, and the ``threshold_*`` rows at every corner.
+   * - P2
+     - A one-code-a-cycle clip wound up the loop's integral at +300 ppm, so a held proportional
+       path slipped 0.6 UI a µs.
+     - Serious
+     - A phase accumulator with fractional bits and a half-code proportional step, an integral that
+       saturates, and a hold that advances at a rate measured from the phase itself.
+     - The logic bench's case ``hold_proportional`` at ±300 ppm, under 2 codes of drift.
+   * - P3
+     - Registering the code left the static carry step of the binary-weighted legs in place.
+     - Serious
+     - Thermometer-decoded unit legs.
+     - ``pi_monotonic`` at every corner, with the interpolator bench printing the step at each
+       former c4 carry.
+   * - P4
+     - Centring on one error slicer put the whole even and odd difference on the other phase.
+     - Serious
+     - The split is corrected in the clock buffer's loop, and centring finds both phases' eye edges
+       and sets the lock at the middle of their common opening.
+     - The own row ``even_odd_spacing``, and the logic bench's case ``centring`` against the
+       model's eye centres.

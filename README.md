@@ -2,89 +2,128 @@
 
 DEVIS is a 2 GBd NRZ receiver lane in IHP SG13G2 1.2 V CMOS. It takes data from a pad pair,
 through termination and a two-stage CTLE, to four half-rate StrongARM slicers and their 1:4
-demultiplexers, which hand 16 data and error bits a 250 MHz cycle to the logic. Every slicer
-carries a sign plus 7-bit current-mirror DAC that injects into the latch's internal nodes, so one
-DAC trims the slicer's offset, sets the error slicer's threshold for a baud-rate Mueller-Muller
-detector, and sweeps that threshold for an in-situ eye scan. The circuits are hand-written ngspice
-subcircuits on the PDK's own devices, and the benches and measurements are Python.
+demultiplexers, which hand 16 data and error bits a 250 MHz cycle to the logic. The logic forms
+16-bit words at 125 MHz and trains the lane itself: it calibrates each slicer's offset with the
+inputs shorted, adapts the error slicers' level, locks a baud-rate Mueller-Muller loop on the
+phase interpolator and centres it on both phases. Every slicer carries a sign plus 7-bit
+current-mirror DAC that injects into the latch's internal nodes, so one DAC trims the slicer's
+offset, sets the error slicer's threshold for the detector, and sweeps that threshold for an
+in-situ eye scan. The DAC's bias comes from a replica of the slicer's degenerated input pair, so
+its step follows the pair's transconductance over corners.
+
+The circuits are hand-written ngspice subcircuits on the PDK's own devices, the logic is
+SystemVerilog, and the channel, the statistical-eye model and the benches are Python.
 
 ```
  bench driver ── channel ── rxp/rxn ─ pad_esd ─ term ─┬─ ctle_stage ─ ctle_stage ─┬─ slicer d0 ─ demux ─┐
  (PRBS7)        (RLGC,       x2                  cal_switch  (stage 1)   (stage 2) ├─ slicer e0 ─ demux ─┤ 16 bits
  aggressor ───  FEXT)                                                           ├─ slicer d1 ─ demux ─┤ at 250 MHz
- (PRBS9)                                                                        └─ slicer e1 ─ demux ─┘
- ck0 ck90 ck180 ck270 ── pi ── clkbuf ── clk, clkb ──► slicers, divider ── clk250
- iref ── bias ──► CTLE tails, slicer DACs
+ (PRBS9)                                                                        └─ slicer e1 ─ demux ─┤
+ ck0 ck90 ck180 ck270 ── pi ── clkbuf ── clk, clkb ──► slicers, divider ── clk250 ──► pi (rclk) ─────┤
+ iref ── bias ──► CTLE tails, slicer DACs              ▲ pi_code, dac codes, cal_short                ▼
+                                                       └──────────────────────────────── devis_logic ─► word[15:0] at 125 MHz
 ```
+
+## How the lane is judged
+
+The sign-off tool `signoff` judges every figure against the specification's rows, which are
+locked in `signoff/devis.limits.toml`. The project needs it, and only a run whose last line reads
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on
+the open list, `signoff/pending`, which CI prints.
+
+At each corner the bench `model` simulates the blocks (the victim and crosstalk pulses at the
+slicer inputs, the front end's noise, the DAC's threshold against code, the slicer aperture and
+the interpolator's sampling instants), fills the model's parameters, brings the RTL up on the
+model in cocotb and Icarus, and judges the statistical eye at the phase the logic reaches. The
+bench `lane` does the same and then runs the whole transistor lane, with PRBS7 through pads and
+channel and the PRBS9 aggressor running, on the interpolator and DAC codes that the logic drives
+at the end of training. The logic's own bench, `logic`, closes its loops around the model in eleven
+cases.
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with the PDK's junction areas
-and estimated wire loads); nothing is extracted or drawn yet, and the model is not built. Each
-figure comes from CI's run of `signoff run signoff/devis.toml` (through `make check`) on a clean
-clone, and the last column names the bench in that run that printed it.
-The lane bench carries 160 PRBS7 bits with the PRBS9 aggressor running, which proves no low error
-rate: a rate would come from the model, which is not built.
+Every figure below is from the schematic (hand-written netlists with the PDK's junction areas and
+estimated wire loads) or from the model built on the schematic's block runs, as the last column
+says; nothing is drawn or extracted yet. Each comes from one clean-clone run of `.ci/run` (pytest,
+then `signoff run signoff/devis.toml`) on the commit that added the logic and the model, and the
+last column names the bench in that run that printed it. The lane bench carries 200 PRBS7 bits
+with the PRBS9 aggressor running and compares 192 of them, which proves no low error rate; the
+statistical eye gives the estimate, with 0.01 UI rms random jitter and the deterministic jitter in
+its row.
 
-| Row | Limit | typ | slow | fast | Run |
+| Row | Limit | typ | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 | 0 | 0 | lane |
-| PRBS7 bits compared (`prbs_bits`) | ≥ 127 | 144 | 144 | 152 | lane |
-| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 286 mV | 271 mV | 285 mV | lane |
-| CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.79 UI | 0.75 UI | 0.81 UI | lane |
-| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.03 pJ/bit | (2.52) | (3.64) | lane |
-| Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | return_loss |
-| Interpolator largest step (`pi_step`) | ≤ 20 ps | 13.4 ps | 17.1 ps | 13.7 ps | interpolator |
-| Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 0.9 ps | −10.4 ps, open | 2.9 ps | interpolator |
-| Threshold reach, step and monotonicity (`threshold_*`) | ±150 mV, ≤ 4 mV, ≥ 0 | not measured, open | not measured | not measured | slicer_dac |
-| Data-slicer offset after trim (`slicer_offset`) | ≤ 12 mV | bench not built, open | | | |
-| Statistical eye, jitter and model agreement (`stat_eye_*`, `model_agreement`) | see the specification | model not built, open | | | |
-| Codes from the logic (`lane_codes_from_logic`) | 1 | 0, open | 0 | 0 | lane |
-| Pad common mode settled after power-up (own row `cm_settle_before_cal`) | ≤ 10 ms | 5.57 ms | 5.43 ms | 4.92 ms | cm_settling |
-| Clock edges lost in quadrant crossings (own row `pi_crossing_edges`) | 0 | 15, open | | | pi_crossing |
+| PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 in 192 | not measured, open | 0 in 192 | schematic, lane |
+| Codes from the logic trained on the model (`lane_codes_from_logic`) | 1 | 1 | not measured, open | 1 | schematic, lane |
+| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 273.3 mV | not measured, open | 289.3 mV | schematic, lane |
+| CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.788 UI | not measured, open | 0.799 UI | schematic, lane |
+| Model against transistors, CTLE eye height (`model_agreement`) | ≤ 20 % | 1.97 % | not measured, open | 1.65 % | model and schematic, lane |
+| Statistical eye before the sampling phase, BER 1e-12 (`stat_eye_early`) | ≥ 0.15 UI | 0.267 UI | not measured, open | 0.244 UI | model, model |
+| Statistical eye after the sampling phase (`stat_eye_late`) | ≥ 0.15 UI | 0.258 UI | not measured, open | 0.287 UI | model, model |
+| Random and deterministic jitter assumed (`stat_eye_rj`, `stat_eye_dj`) | ≥ 0.01 UI | 0.010, 0.093 UI | not measured | 0.010, 0.094 UI | model, model |
+| Estimated BER, aggressor 6 dB louder (`xtalk_plus_6db`, stretch) | ≥ 12 decades | ≥ 30 (cap) | not measured | ≥ 30 (cap) | model, model |
+| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.01 pJ/bit | | (3.76) | schematic, lane |
+| Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | schematic, return_loss |
+| Interpolator largest step (`pi_step`) | ≤ 20 ps | 16.8 ps | 32.8 ps, open | 17.2 ps | schematic, interpolator |
+| Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 2.43 ps | 1.19 ps | 0.81 ps | schematic, interpolator |
+| Edges lost or added on code steps (own row `pi_crossing_edges`) | 0 | 100, open | 100, open | 100, open | schematic, pi_crossing |
+| Even and odd clock split at the slicers (own row `clk_split`) | ≤ 15 ps | 3.1 ps | 4.9 ps | 2.0 ps | schematic, clkbuf |
+| Even and odd split in the PRBS run (own row `even_odd_spacing`) | ≤ 15 ps | 4.0 ps | not measured, open | 16.5 ps, open | schematic, lane |
+| Threshold reach, step and monotonicity (`threshold_*`) | ±150 mV, ≤ 4 mV, ≥ 0 | not measured, open | not measured, open | not measured, open | schematic, slicer_dac |
+| Data-slicer offset after trim (`slicer_offset`) | ≤ 12 mV | not measured, open | not measured, open | not measured, open | schematic, slicer_offset |
+| Logic bench: failures, cases, calibration flagged, unknown bits after reset (`logic_*`) | 0, ≥ 4, 1, 0 | 0, 11, 1, 0 | | | model and RTL, logic |
+| Pad common mode settled after power-up (own row `cm_settle_before_cal`) | ≤ 10 ms | 5.57 ms | 5.43 ms | 4.92 ms | schematic, cm_settling |
 
-The lane bench runs the channel, pads, termination, both CTLE stages, four slicers with their
-DACs, the interpolator, the clock buffer, the divider and four demultiplexers, all as
-transistors, and compares the two data demultiplexers' outputs with the bits sent after finding
-their latency. Its interpolator code is chosen from the eye centre of the front end's simulated
-pulse, placed by the sampling instant measured at that corner on the transistor interpolator,
-loaded clock buffer and slicer; its error-slicer codes come from the pulse's main cursor. These
-codes are not yet the logic's, which is not built. The rows are met with schematic slicers; the
-specification's rows call for extracted ones once the slicer is drawn. Energy is a row at
-typical only; the slow and fast figures are shown in brackets. The lane bench takes 9 to 12
-CPU minutes a corner, and the whole of CI about 20 minutes on 8 cores.
+The lane, model and statistical-eye rows are open at slow because the model's interpolator table,
+taken through the loaded clock path with the code stepping every 32 codes, found no clock edge for
+codes 64 and 96 there, so both benches stopped. The interpolator bench itself gives a clock at slow,
+with a largest step of 32.8 ps. `pi_crossing` counts only 7 of its 8 code steps and then prints 100
+in place of a count; no edge was lost or added on the steps it counted. The threshold and offset
+benches withhold their figures at every corner, because the DAC's bias has not recovered from a
+64-code step within the one decision that they discard after a code change. The model bench's own
+threshold search, which sets each code from the operating point, reads 2.03 mV a code at typical
+and 2.18 mV at fast, and a bisection deck of the cell met the law at typical and slow but stepped
+9.2 mV at the 63 to 64 carry at fast. Energy is a row at typical only, so fast is shown in
+brackets.
 
-The eye below is the CTLE output of the same typical lane run, folded over the bits after
-settling.
+The logic reaches RUN on the model at typical and fast and locks the interpolator at codes 104 and
+2, with `dlev` at 79 and 72. The error slicers then read 9.8 % and 7.5 % ones on sent 1s in the
+transistor lane, not the half that a data level gives, so the model's `dlev` sits above the
+transistors' data level at the sampling instant. That is listed as open. The model bench costs 775
+to 894 CPU s a corner and the lane bench 1,815 to 2,024, and the whole of CI took about an hour on
+8 cores, against a 30-minute aim. The open list, `signoff/pending`, has every row, cell and fault
+not yet met, with its best figure.
 
-Open items, including every row, cell and fault not yet built, are in `signoff/pending`, which CI
-prints. The design review and its coverage are in `doc/design_review.rst`, and the design failures
-met on the way, with their causes and fixes, in `doc/design_notes.rst`.
+The training trace below is the bring-up at typical on the model from the same run: the loop locks,
+centring sweeps both phases' eyes, and the code settles near 104 while `dlev` rises to the data
+level. The statistical eye is the model's at typical about the codes the logic reached, and the
+CTLE eye is the transistor lane's at typical, folded over the bits after settling. The statistical
+eye at slow is not shown, because the model bench did not run there.
 
 ![Channel loss and FEXT](doc/channel_loss.png)
+![Training trace at typical](doc/training_typ.png)
+![Statistical eye at typical](doc/stateye_typ.png)
 ![CTLE output eye at typical](doc/eye_ctle_typ.png)
+
+The design review and its coverage are in `doc/design_review.rst`, the design failures met on the
+way in `doc/design_notes.rst`, the crossed-corner runs in `doc/crossed_corners.rst`, and the
+logic's ports, registers and sequences in `doc/logic.rst`.
 
 ## Running it
 
 You need the tools of this machine's image: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3.11 and the sign-off tool `signoff`. The project needs `signoff` to judge its figures, and
-only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means
-that every failing item is on the open list, `signoff/pending`.
+Icarus Verilog, Yosys, Python 3.11 and `signoff`. The Python packages that the project imports
+(numpy, scipy, matplotlib, pytest and cocotb) are in `requirements.txt`, and every target installs
+them.
 
-To set up and run the lane at the typical corner and print its figures:
-
-```
-make lane
-```
-
-To pass the tests, as CI does (pytest, then `signoff run signoff/devis.toml` at every corner):
-
-```
-make check
-```
-
-`make lane CORNER=slow` runs another corner. The Python packages that the project imports are in
-`requirements.txt`, and both targets install them.
+| Command | What it does |
+|---|---|
+| `make check` | pytest, then `signoff run signoff/devis.toml` at every corner, as CI does |
+| `make lane CORNER=slow` | the trained transistor lane at one corner |
+| `make model CORNER=slow` | the block runs, the logic on the model and the statistical eye at one corner |
+| `make logic` | the logic bench in cocotb and Icarus |
+| `make model-case` | regenerates `tests/cases/model_typ.json` from the model bench at typical |
+| `make plots` | the channel loss, the CTLE eye, the statistical eye and the training trace from the last runs |
 
 ## Layout of the project
 
@@ -92,9 +131,11 @@ make check
 |---|---|
 | `cells/` | One leaf block a file, as an ngspice subcircuit |
 | `lane/` | The lane's top level, which instantiates the cells and defines none |
-| `channel/` | The channel model, the bench drivers and their measurements |
-| `benches/` | Block benches, as plain ngspice decks |
-| `devis/` | The lane bench and its measurements |
+| `channel/` | The channel model, the bench drivers, the PRBS generator and their measurements |
+| `benches/` | Block benches, as plain ngspice decks, with their post scripts |
+| `devis/` | The model (parameters, time-domain lane, statistical eye), the block runs and the command bench |
+| `rtl/` | The logic, `devis_logic`, one SystemVerilog module a file |
+| `tb/` | The logic bench in cocotb, the bring-up used by the lane bench, and the Icarus reset test |
 | `signoff/` | The sign-off configuration, the locked limits and the open list |
-| `tests/` | pytest, with `cases/` for inputs the project writes |
-| `doc/` | The design review, design notes and plots |
+| `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for the planted faults |
+| `doc/` | The logic's guide, the design review, the design notes, the crossed-corner runs and the plots |
