@@ -47,9 +47,10 @@ estimated wire loads) or from the model built on the schematic's block runs, as 
 says; nothing is drawn or extracted yet. Each comes from one clean-clone run of `.ci/run` (pytest,
 then `signoff run signoff/devis.toml`) on the commit that added the logic and the model, and the
 last column names the bench in that run that printed it. The lane bench carries 200 PRBS7 bits
-with the PRBS9 aggressor running and compares 192 of them, which proves no low error rate; the
-statistical eye gives the estimate, with 0.01 UI rms random jitter and the deterministic jitter in
-its row.
+with the PRBS9 aggressor running and compares 192 of them, which proves no low error rate. The
+statistical eye gives the estimate. It assumes 0.01 UI rms of random jitter, the deterministic
+jitter in its row, and the noise of the block runs: the front end's `.noise` integrated to 10 GHz
+with the slicer's input-referred estimate, 0.96 mV rms at typical and 0.90 mV at fast.
 
 | Row | Limit | typ | slow | fast | Source, bench |
 |---|---|---|---|---|---|
