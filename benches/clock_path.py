@@ -118,6 +118,41 @@ def interpolator_figures(delays, codes=128):
     return steps, figures
 
 
+def loaded_codes(time, pins, register_edges, level):
+    """Code on the pins (pins[0] the LSB) at each register edge, which is the code that edge loads."""
+    codes = []
+    index = 0
+    for edge in register_edges:
+        while index < len(time) - 1 and time[index + 1] <= edge:
+            index += 1
+        codes.append(sum(1 << bit for bit, values in enumerate(pins) if values[index] > level))
+    return codes
+
+
+def sweep_delays(delays, codes, count=128):
+    """Delays of codes 0 to count - 1 and the wrap back to 0, from the sweep's last load of code 0.
+
+    Code 0 is loaded over and over before the sweep, and only its last load, next to the first code
+    1, is read, so that the register held code 0 from the start.
+    """
+    expected = list(range(count)) + [0]
+    first = None
+    for index in range(len(codes) - 1):
+        if codes[index] == 0 and codes[index + 1] == 1:
+            first = index
+            break
+    if first is None:
+        raise MeasureError("no step from code 0 to code 1 on the pins")
+    loaded = codes[first:first + count + 1]
+    if len(loaded) < count + 1:
+        raise MeasureError(f"{len(loaded)} codes read from the last code 0, {count + 1} needed")
+    if loaded != expected:
+        wrong = next(k for k, (seen, wanted) in enumerate(zip(loaded, expected)) if seen != wanted)
+        raise MeasureError(f"register edge {first + wrong} loads code {loaded[wrong]}, "
+                           f"{expected[wrong]} expected")
+    return delays[first:first + count + 1]
+
+
 def count_edges(edges, start, end):
     """Rising edges seen from start to end, and the number that whole periods call for."""
     inside = [edge for edge in edges if start <= edge <= end]
@@ -127,39 +162,55 @@ def count_edges(edges, start, end):
     return len(inside), expected
 
 
-def crossing_errors(waves, level, before=1e-9, after=6e-9, guard=1.5e-9, region_lead=5e-9):
-    """Edges lost or added at clk and clkb around each code step marked by c0.
+CROSSINGS = [(31, 32), (32, 31), (63, 64), (64, 63), (95, 96), (96, 95), (127, 0), (0, 127)]
+
+
+def code_at(time, pins, moment, level):
+    """Code on the pins (pins[0] the LSB) at the sample nearest before moment."""
+    index = 0
+    while index < len(time) - 1 and time[index + 1] <= moment:
+        index += 1
+    return sum(1 << bit for bit, values in enumerate(pins) if values[index] > level)
+
+
+def crossing_errors(waves, level, before=1e-9, after=6e-9, guard=1.5e-9, settle=2e-9, start_up=8e-9):
+    """Edges lost or added at clk and clkb around each one-code step, found where c0 moves.
 
     A period more than a quarter period off its nominal counts as an error too, because a code
-    step moves the phase by a few picoseconds and anything larger is a slip. The region bits reach
-    the code pins one clk250 cycle after they move, so a window that a region move precedes by up
-    to region_lead holds a jump and is left out.
+    step moves the phase by a few picoseconds and anything larger is a slip. The code is read on
+    the pins settle before and after each c0 move, past the skew between the bits. A move that is
+    not one code either way (the register's first load, a jump between edges) is left out, as is
+    every move in the first start_up, while the divider starts and the register takes its first code.
     """
     time = waves["time"]
-    steps = crossings(time, waves["c0"], level) + crossings(time, waves["c0"], level, rising=False)
+    pins = [waves.get(f"c{bit}") for bit in range(7)]
+    if None in pins:
+        raise MeasureError("crossing waveforms need the code pins c0 to c6")
+    steps = crossings(time, pins[0], level) + crossings(time, pins[0], level, rising=False)
     steps.sort()
-    moves = []
-    for name in ("region5", "region6"):
-        moves += crossings(time, waves[name], level) + crossings(time, waves[name], level, rising=False)
     edges = {name: crossings(time, waves[name], level) for name in ("clk", "clkb")}
     end_of_run = time[-1]
     counted = skipped = errors = 0
     worst_period = 0.0
     report = []
+    covered = set()
     for step in steps:
         start, end = step - before, step + after
-        if start < time[0] or end > end_of_run - guard:
+        if step < start_up or start < time[0] or end > end_of_run - guard:
             continue
-        if any(start - region_lead <= move <= end for move in moves):
+        old = code_at(time, pins, step - settle, level)
+        new = code_at(time, pins, step + settle, level)
+        if (new - old) % 128 not in (1, 127):
             skipped += 1
             continue
         counted += 1
+        covered.add((old, new))
         for name, rising in edges.items():
             first = last_before(rising, start)
             final = first_after(rising, end)
             if first is None or final is None:
                 errors += 1
-                report.append((step, name, 0, None))
+                report.append((step, old, new, name, 0, None))
                 continue
             inside = [edge for edge in rising if first <= edge <= final]
             seen, expected = count_edges(rising, first, final)
@@ -170,8 +221,9 @@ def crossing_errors(waves, level, before=1e-9, after=6e-9, guard=1.5e-9, region_
                 if deviation > PERIOD / 4:
                     slips += 1
             errors += abs(seen - expected) + slips
-            report.append((step, name, seen, expected))
-    return counted, skipped, errors, worst_period, report
+            report.append((step, old, new, name, seen, expected))
+    missing = [pair for pair in CROSSINGS if pair not in covered]
+    return counted, skipped, errors, worst_period, report, missing
 
 
 def spacing_figures(waves, level, low, high, settled):
@@ -240,17 +292,25 @@ def main(arguments):
     print(f"{bench}: {len(waves['time'])} samples read", file=sys.stderr)
 
     if bench == "interpolator":
-        delays = interpolator_delays(waves["time"], waves["clk"], waves["ck0"], waves["rclk"], level)
+        pins = [waves.get(f"c{bit}") for bit in range(7)]
+        if "rclk" not in waves or None in pins:
+            raise MeasureError("interpolator waveforms need rclk and the code pins c0 to c6")
+        time = waves["time"]
+        register_edges = crossings(time, waves["rclk"], level)
+        delays = interpolator_delays(time, waves["clk"], waves["ck0"], waves["rclk"], level,
+                                     read_after=1.3e-9)
+        codes = loaded_codes(time, pins, register_edges, level)
+        delays = sweep_delays(delays, codes[:len(delays)])
         steps, figures = interpolator_figures(delays)
         for code, step in enumerate(steps):
             print(f"code {code} delay {delays[code]:.2f} ps, step to next {step:.2f} ps")
     elif bench == "pi_crossing":
-        counted, skipped, errors, worst, report = crossing_errors(waves, level)
-        for step, name, seen, expected in report:
-            print(f"code step at {step * 1e9:.2f} ns: {name} {seen} of {expected} edges")
-        if counted < 8:
-            print(f"only {counted} code steps counted, 8 needed", file=sys.stderr)
-            errors += 100
+        counted, skipped, errors, worst, report, missing = crossing_errors(waves, level)
+        for step, old, new, name, seen, expected in report:
+            print(f"code {old} to {new} at {step * 1e9:.2f} ns: {name} {seen} of {expected} edges")
+        if missing:
+            names = ", ".join(f"{old} to {new}" for old, new in missing)
+            raise MeasureError(f"no counted step from code {names}")
         figures = {"crossings_counted": counted, "jumps_skipped": skipped,
                    "pi_edge_errors": errors, "pi_period_error_ps": worst}
     else:

@@ -22,6 +22,12 @@ xphase_n phase phase_src vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xphase_p phase phase_src vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xclkbuf phase clk clkb vdd vss clkbuf
 
+* Start the duty loop near its settled point
+* The loop settles with ctl between about 0.4 and 0.6 V over the corners and slews only about
+* 12 mV/ns at ss and -40 C. From this testbench's operating point, ctl at 0 V, it would still be
+* moving at the end of the run. The clkbuf testbench covers the start from a rail.
+.ic v(xclkbuf.ctl)=0.5 v(xclkbuf.sense_clk)=0.3 v(xclkbuf.sense_clkb)=0.3
+
 * Divider, with sense sources in its clock pins
 vsense_div_clk clk clk_div 0
 vsense_div_clkb clkb clkb_div 0

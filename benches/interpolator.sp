@@ -16,11 +16,12 @@ rck90 src90 ck90 100
 rck180 src180 ck180 100
 rck270 src270 ck270 100
 
-* The register clock is a 400 MHz source behind 100 ohm, not the lane's clk250, so that each code
-* takes 2.5 ns. Its rising edge at start + k*window loads code k. The first 25 ns let the clock
-* buffer's duty loop settle.
-.param start=25n window=2.5n
-vrclk rclk_src 0 pulse(0 {vdd} {start} 40p 40p {window/2-40p} {window})
+* The register clock is a 500 MHz source behind 100 ohm, not the lane's clk250, so that each code
+* takes 2 ns. It runs from 1 ns on and loads code 0 until start, so that the register holds code 0
+* long before it is read. Its rising edge at start + k*window loads code k. The first 25 ns let the
+* clock buffer's duty loop settle.
+.param start=25n window=2n
+vrclk rclk_src 0 pulse(0 {vdd} {start-12*window} 40p 40p {window/2-40p} {window})
 rrclk rclk_src rclk 100
 crclk rclk 0 10f
 
@@ -52,6 +53,9 @@ cc6 c6 0 10f
 xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 rclk piout vdd_pi vss pi
 xbuf piout clk clkb vdd_buf vss clkbuf
 
+* Start the clock buffer's duty loop near where it settles, about 40 ns from a cold start
+.ic v(xbuf.ctl)=0.47 v(xbuf.sense_clk)=0.3 v(xbuf.sense_clkb)=0.3
+
 * the divider as in the lane, its outputs loaded by four demultiplexer pins each
 xdiv clk clkb clk500 clk250 vdd vss divider
 cdemux500 clk500 0 32f
@@ -69,16 +73,17 @@ cdemux_clkb clkb 0 16f
 set num_threads=1
 * The divider's clocked inverters float at DC, so every node gets a 1 Gohm shunt.
 option trtol=20 rshunt=1e9
-tran 10p 350n 0 25p
+tran 10p 290n 0 25p
 
-* Write the clocks for the step table, which benches/clock_path.py reads after the run.
+* Write the clocks and the code pins for the step table, which benches/clock_path.py reads
+* after the run.
 set wr_singlescale
 set wr_vecnames
-wrdata interpolator.txt v(clk) v(ck0) v(rclk) v(vdd)
+wrdata interpolator.txt v(clk) v(ck0) v(rclk) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(vdd)
 
 * power over the whole sweep
-meas tran current_pi avg i(vsupply_pi) from=25n to=345n
-meas tran current_buf avg i(vsupply_buf) from=25n to=345n
+meas tran current_pi avg i(vsupply_pi) from=25n to=285n
+meas tran current_buf avg i(vsupply_buf) from=25n to=285n
 let sweep_power_pi_mw = -current_pi*v(vdd)[0]*1e3
 let sweep_power_clkbuf_mw = -current_buf*v(vdd)[0]*1e3
 echo "sweep_power_pi_mw = $&sweep_power_pi_mw"

@@ -71,6 +71,12 @@ xi yn y vdd vss bench_inv
 * interpolator, clock buffer and divider as in the lane
 xpi ck0 ck90 ck180 ck270 c0 c1 c2 c3 c4 c5 c6 clk250 piout vdd_pi vss pi
 xbuf piout clk clkb vdd_buf vss clkbuf
+
+* Start the clock buffer's duty loop near where it settles, about 40 ns from a cold start. Only the
+* control node is set, because the operating point does not converge at fast with the averaging
+* nodes forced too, and they follow the clocks within a few nanoseconds.
+.ic v(xbuf.ctl)=0.47
+
 xdiv clk clkb clk500 clk250 vdd vss divider
 
 * slicers on each clock, inputs at 0.95 V common mode and DAC idle
@@ -94,11 +100,12 @@ xclk125_inv clk125 clk125_n vdd vss bench_inv
 xtoggle toggle_n toggle clk125 vdd vss bench_flop
 xtoggle_inv toggle toggle_n vdd vss bench_inv
 
-* The walk sits at one quadrant edge E for four clk125 cycles and toggles between codes E-1 and
-* E on every cycle, so each edge is crossed up and down away from the jumps between edges. Codes E-1 are 31, 63, 95 and 127, so bits c0 to c4 are always the inverse of
-* the toggle. The edge is picked by two bits, each held in a clk125 flop.
-vregion5 region5_src 0 pwl(0 0 28n 0 28.1n {vdd} 60n {vdd} 60.1n 0 92n 0 92.1n {vdd})
-vregion6 region6_src 0 pwl(0 0 60n 0 60.1n {vdd})
+* The walk sits at one quadrant edge E for three clk125 cycles and toggles between codes E-1 and
+* E on every cycle, so each edge is crossed once up and once down after the jump that reaches it.
+* Codes E-1 are 31, 63, 95 and 127, so bits c0 to c4 are always the inverse of the toggle. The
+* edge is picked by two bits, each held in a clk125 flop.
+vregion5 region5_src 0 pwl(0 0 20n 0 20.1n {vdd} 44n {vdd} 44.1n 0 68n 0 68.1n {vdd})
+vregion6 region6_src 0 pwl(0 0 44n 0 44.1n {vdd})
 xregion5 region5_src region5 clk125 vdd vss bench_flop
 xregion6 region6_src region6 clk125 vdd vss bench_flop
 
@@ -137,15 +144,15 @@ croute6 c6 0 50f
 set num_threads=1
 * The divider's clocked inverters float at DC, so every node gets a 1 Gohm shunt.
 option trtol=20 rshunt=1e9
-tran 10p 124n 0 25p
+tran 10p 106n 0 25p
 
 * Write the clocks and the code steps, which benches/clock_path.py counts after the run.
 set wr_singlescale
 set wr_vecnames
-wrdata pi_crossing.txt v(clk) v(clkb) v(c0) v(region5) v(region6) v(vdd)
+wrdata pi_crossing.txt v(clk) v(clkb) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(clk250) v(vdd)
 
 * report
-meas tran current_pi avg i(vsupply_pi) from=12n to=122n
+meas tran current_pi avg i(vsupply_pi) from=12n to=102n
 let pi_crossing_power_mw = -current_pi*v(vdd)[0]*1e3
 echo "pi_crossing_power_mw = $&pi_crossing_power_mw"
 .endc

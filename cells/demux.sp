@@ -114,14 +114,18 @@ xword1_out_p2 q1 load_b word1_sp vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1  $ 25 
 xword1_out_n2 q1 load word1_sn vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  $ 25 fF output load
 xword1_out_n1 word1_sn word1_m vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  $ 25 fF output load
 
-xword2_master_p1 word2_mp tap1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum
+* tap1 settles about 500 ps after the shift edge at slow, at the load edge, so word2 takes the
+* slave node ahead of tap1's delay, and an inverter restores its polarity
+xword2_master_p1 word2_mp tap1_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum
 xword2_master_p2 word2_m load word2_mp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum
 xword2_master_n2 word2_m load_b word2_mn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ minimum
-xword2_master_n1 word2_mn tap1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ minimum
-xword2_out_p1 word2_sp word2_m vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1  $ 25 fF output load
+xword2_master_n1 word2_mn tap1_s vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ minimum
+xword2_inv_p word2_i word2_m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum, light on the master node
+xword2_inv_n word2_i word2_m vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ minimum, light on the master node
+xword2_out_p1 word2_sp word2_i vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1  $ 25 fF output load
 xword2_out_p2 q2 load_b word2_sp vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1  $ 25 fF output load
 xword2_out_n2 q2 load word2_sn vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  $ 25 fF output load
-xword2_out_n1 word2_sn word2_m vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  $ 25 fF output load
+xword2_out_n1 word2_sn word2_i vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1  $ 25 fF output load
 
 xword3_master_p1 word3_mp tap0_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum
 xword3_master_p2 word3_m load word3_mp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  $ minimum

@@ -72,6 +72,12 @@ xmon y y_n vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1  ; restores the level, 
 xmop y y_n vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1  ; restores the level, drives the predecoder
 .ends pi_xor
 
+* one inverter of the code pins' hold delay
+.subckt pi_dly a y vdd vss
+xmn y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  ; minimum, for delay
+xmp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1  ; minimum, for delay
+.ends pi_dly
+
 * positive-edge master-slave flop, transmission gates and full feedback
 * Both outputs come from inverters, because the clock kicks the slave's pass-gate node and the legs
 * would carry that kick into the mixing node.
@@ -127,20 +133,53 @@ xmb270n b270 ck270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1  ; drives one sele
 xmb270p b270 ck270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1  ; drives one select gate
 
 * buffer the register clock
-xmrk1n rk1 rclk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  ; light load on the divider
-xmrk1p rk1 rclk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1  ; light load on the divider
-xmckpn ckp rk1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  ; 136 gates of 34 flops within about 50 ps
-xmckpp ckp rk1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1  ; 136 gates of 34 flops within about 50 ps
-xmcknn ckn ckp vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1  ; 136 gates of 34 flops within about 50 ps
-xmcknp ckn ckp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1  ; 136 gates of 34 flops within about 50 ps
+xmrk1n rk1 rclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  ; fan-out of five into ckp, still light on the divider
+xmrk1p rk1 rclk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1  ; fan-out of five into ckp, still light on the divider
+xmckpn ckp rk1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1  ; 136 gates of 34 flops, register clock within 270 ps of rclk at slow
+xmckpp ckp rk1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1  ; 136 gates of 34 flops, register clock within 270 ps of rclk at slow
+xmcknn ckn ckp vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1  ; 136 gates of 34 flops, register clock within 270 ps of rclk at slow
+xmcknp ckn ckp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1  ; 136 gates of 34 flops, register clock within 270 ps of rclk at slow
+
+* delay the code pins
+* The register's clock arrives 150 to 270 ps after rclk, and a logic flop on clk250 can change a pin
+* 100 ps after it. Four inverters on each pin keep the register's hold time negative at every
+* corner, at about 150 ps of its 4 ns of setup.
+xh0a c0 ch0a vdd vss pi_dly
+xh0b ch0a ch0b vdd vss pi_dly
+xh0c ch0b ch0c vdd vss pi_dly
+xh0d ch0c cd0 vdd vss pi_dly
+xh1a c1 ch1a vdd vss pi_dly
+xh1b ch1a ch1b vdd vss pi_dly
+xh1c ch1b ch1c vdd vss pi_dly
+xh1d ch1c cd1 vdd vss pi_dly
+xh2a c2 ch2a vdd vss pi_dly
+xh2b ch2a ch2b vdd vss pi_dly
+xh2c ch2b ch2c vdd vss pi_dly
+xh2d ch2c cd2 vdd vss pi_dly
+xh3a c3 ch3a vdd vss pi_dly
+xh3b ch3a ch3b vdd vss pi_dly
+xh3c ch3b ch3c vdd vss pi_dly
+xh3d ch3c cd3 vdd vss pi_dly
+xh4a c4 ch4a vdd vss pi_dly
+xh4b ch4a ch4b vdd vss pi_dly
+xh4c ch4b ch4c vdd vss pi_dly
+xh4d ch4c cd4 vdd vss pi_dly
+xh5a c5 ch5a vdd vss pi_dly
+xh5b ch5a ch5b vdd vss pi_dly
+xh5c ch5b ch5c vdd vss pi_dly
+xh5d ch5c cd5 vdd vss pi_dly
+xh6a c6 ch6a vdd vss pi_dly
+xh6b ch6a ch6b vdd vss pi_dly
+xh6c ch6b ch6c vdd vss pi_dly
+xh6d ch6c cd6 vdd vss pi_dly
 
 * fold the fine code in odd quadrants
-xc5n c5 c5_n vdd vss pi_inv
-xf0 c0 c5 c5_n fine0 vdd vss pi_xor
-xf1 c1 c5 c5_n fine1 vdd vss pi_xor
-xf2 c2 c5 c5_n fine2 vdd vss pi_xor
-xf3 c3 c5 c5_n fine3 vdd vss pi_xor
-xf4 c4 c5 c5_n fine4 vdd vss pi_xor
+xc5n cd5 c5_n vdd vss pi_inv
+xf0 cd0 cd5 c5_n fine0 vdd vss pi_xor
+xf1 cd1 cd5 c5_n fine1 vdd vss pi_xor
+xf2 cd2 cd5 c5_n fine2 vdd vss pi_xor
+xf3 cd3 cd5 c5_n fine3 vdd vss pi_xor
+xf4 cd4 cd5 c5_n fine4 vdd vss pi_xor
 
 * predecode the upper and lower fine bits
 xha1 fine4 fine3 ha1_n vdd vss pi_nor2
@@ -196,8 +235,8 @@ xt30 ha3 lb6 tb30 vdd vss pi_nand2
 xt31 ha3 lb7 tb31 vdd vss pi_nand2
 
 * select the phases, ck180 in quadrants 1 and 2, ck270 in quadrants 2 and 3
-xesel c6 c5 c5_n esel_d vdd vss pi_xor
-xosel1 c6 c6_n vdd vss pi_inv
+xesel cd6 cd5 c5_n esel_d vdd vss pi_xor
+xosel1 cd6 c6_n vdd vss pi_inv
 xosel2 c6_n osel_d vdd vss pi_inv
 
 * register every enable on the rising edge of rclk

@@ -65,12 +65,19 @@ APERTURE_GUESS = 40e-12
 # 32nd code and fills the codes between on a straight line
 TABLE_STRIDE = 32
 
-# The clock path takes about 13 ns to start from its operating point and its first clk250 cycle
-# is long, so the table run lasts this many cycles beyond its codes
-TABLE_START_CYCLES = 6
+# The clock path's first clk250 cycle is long, so the table run lasts this many cycles beyond its
+# codes before the hold
+TABLE_START_CYCLES = 3
 
-# Clock edges and the slicers bound the time step; a longer cap costs accuracy for little speed
-LONGEST_STEP = 40e-12
+# The clock buffer's duty loop takes several cycles to recover from each 32-code step, while clk
+# does not depend on the loop. The table therefore reads clk in the stepped cycles, then holds the
+# code for these cycles and reads the split that the loop settles to over the last few periods.
+TABLE_HOLD_CYCLES = 4
+TABLE_SPLIT_PERIODS = 6
+
+# A 40 ps cap on the time step moved single clock edges by up to 15 ps at fast, against 3 ps with
+# a 20 ps cap at 10 % more CPU time
+LONGEST_STEP = 20e-12
 
 # The demultiplexers' clocked inverters leave nodes floating at DC, so a 1 Gohm shunt lets the
 # operating point converge, and a plain op ahead of each transient gives the transient a start
@@ -244,7 +251,7 @@ def bench_clock_lines(clk, clkb, first_edge, prefix="b"):
 # Duty loop of the clock buffer near its settled state. Started from the operating point the loop
 # takes about 40 ns to settle, longer than the table run and a third of the PRBS run, so its
 # averaging and control nodes start where the clock buffer bench finds them settled.
-DUTY_LOOP_START = {"ctl": 0.6, "sense_clk": 0.3, "sense_clkb": 0.3}
+DUTY_LOOP_START = {"ctl": 0.47, "sense_clk": 0.3, "sense_clkb": 0.3}
 
 
 def duty_loop_start(clkbuf_path):
@@ -665,10 +672,11 @@ def interpolator_registered(netlist):
 
 
 def counter_lines(vdd, stride):
-    """A ripple counter on clk250 that adds `stride` to the code pins at each rising edge.
+    """A ripple counter on clk250 that adds `stride` to the code pins at each rising edge, up to its first wrap.
 
     The pins are driven through 1 kohm, as from the logic's flops, and change just after each edge,
-    so a registered interpolator takes each code one clk250 cycle later.
+    so a registered interpolator takes each code one clk250 cycle later. The count stops once the
+    top bit falls, so the pins then hold code 0.
     """
     low = int(np.log2(stride))
     if 2 ** low != stride or not 1 <= stride < CODE_COUNT:
@@ -678,8 +686,12 @@ def counter_lines(vdd, stride):
         ".model tflop d_tff(clk_delay=50p set_delay=50p reset_delay=50p ic=0 rise_delay=10p fall_delay=10p)",
         ".model tone d_pullup(load=1f)",
         f".model tpin dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50p t_fall=50p)",
-        "abridge [clk250] [count_clock] tbridge",
+        ".model tstop d_dff(clk_delay=50p set_delay=50p reset_delay=50p ic=0 rise_delay=10p fall_delay=10p)",
+        ".model tgate d_and(rise_delay=1p fall_delay=1p)",
+        "abridge [clk250] [count_edge] tbridge",
         "aone one tone",
+        "astop one bit6b NULL NULL stopped running tstop",
+        "agate [count_edge running] count_clock tgate",
         f"aflop{low} one count_clock NULL NULL bit{low} bit{low}b tflop",
     ]
     for k in range(low + 1, 7):
@@ -726,6 +738,22 @@ def table_from_edges(clk250, codes, even, odd, registered, stride):
     return table
 
 
+def settled_split(even, odd, end, periods=TABLE_SPLIT_PERIODS):
+    """Mean distance of clkb's rising edge from half a period after clk's, over the last clk periods before end."""
+    even = np.asarray(even, dtype=float)
+    odd = np.asarray(odd, dtype=float)
+    last = even[even < end - CLOCK_PERIOD][-periods:]
+    if len(last) < periods:
+        raise RuntimeError(f"interpolator table: {len(last)} clk edges in the hold, {periods} needed")
+    splits = []
+    for edge in last:
+        following = odd[(odd > edge) & (odd < edge + CLOCK_PERIOD)]
+        if len(following) != 1:
+            raise RuntimeError(f"interpolator table: {len(following)} clkb edges in the period after {edge:.4e} s")
+        splits.append(following[0] - edge - UI)
+    return float(np.mean(splits))
+
+
 def fill_table(table):
     """Edges of all 128 codes, straight between the measured codes in the unwrapped phase."""
     codes = sorted(table)
@@ -752,11 +780,12 @@ def interpolator_table(setup, common):
     """Rising edges of clk and clkb at the slicers, every TABLE_STRIDE codes measured, the rest in between.
 
     One transient of the loaded clock path steps the code once a clk250 cycle through the measured
-    codes and on again, so that every code is read once the clock path has started.
+    codes, once the clock path has started, and then holds code 0. Each code's clk edge comes from
+    its stepped cycle and its clkb edge from the split that the duty loop settles to in the hold.
     """
     registered = interpolator_registered(setup.netlist)
     measured = CODE_COUNT // TABLE_STRIDE
-    stop = (measured + TABLE_START_CYCLES) * CLK250_PERIOD + 0.5e-9
+    stop = (measured + TABLE_START_CYCLES + TABLE_HOLD_CYCLES) * CLK250_PERIOD + 0.5e-9
     vectors = ["v(clk)", "v(clkb)", "v(clk250)"] + [f"v(c{k})" for k in range(7)]
     waves = run_deck(setup, "interpolator_table", table_deck_lines(setup, common, TABLE_STRIDE), vectors,
                      stop, 5e-12, LONGEST_STEP)
@@ -767,12 +796,20 @@ def interpolator_table(setup, common):
     for k in range(7):
         codes += (np.interp(clk250, t, waves[f"v(c{k})"]) > half).astype(int) << k
 
-    table = table_from_edges(clk250, codes, crossings(t, waves["v(clk)"], half),
-                             crossings(t, waves["v(clkb)"], half), registered, TABLE_STRIDE)
+    even = crossings(t, waves["v(clk)"], half)
+    odd = crossings(t, waves["v(clkb)"], half)
+    table = table_from_edges(clk250, codes, even, odd, registered, TABLE_STRIDE)
     missing = sorted(set(range(0, CODE_COUNT, TABLE_STRIDE)) - set(table))
     if missing:
         raise RuntimeError(f"interpolator table: no edges for codes {missing}")
-    return table
+
+    # Check the hold, then put clkb at the settled split from clk
+    held = clk250[-TABLE_HOLD_CYCLES:]
+    if len(clk250) < TABLE_HOLD_CYCLES + 2 or np.any(codes[-TABLE_HOLD_CYCLES - 1:] != 0):
+        raise RuntimeError(f"interpolator table: the code was not held at 0 over the last cycles ({list(codes)})")
+    split = settled_split(even, odd, t[-1])
+    say(f"settled split {split * 1e12:.1f} ps over the last {TABLE_SPLIT_PERIODS} periods from {held[0] * 1e9:.1f} ns")
+    return {code: (edges[0], edges[0] + UI + split) for code, edges in table.items()}
 
 
 def sampling_instants(table, aperture):

@@ -217,3 +217,77 @@ and the four faults P1 to P4 found when the changed plan was reviewed again, are
        and sets the lock at the middle of their common opening.
      - The own row ``even_odd_spacing``, and the logic bench's case ``centring`` against the
        model's eye centres.
+
+
+Closing the corners
+-------------------
+
+Running the model and the lane at every corner found the faults below. Each was checked on the
+schematic and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The interpolator's code register had a positive hold time at slow. Its register clock
+       arrived 350 ps after ``rclk``, and a code bit that changed 140 ps after ``rclk`` was taken on
+       the same edge, so a 32-code step read as code 0 for a cycle and the model bench stopped at
+       slow.
+     - Serious
+     - Wider register clock buffers, and four inverters on each code pin ahead of the decoder. The
+       hold time is negative at every corner, and the setup stays under 1 ns of the 4 ns cycle.
+     - The model bench's interpolator table at every corner, and ``pi_crossing_edges``, whose
+       code flops run on the lane's own clock.
+   * - K2
+     - The model's table read an even and odd split of 34 to 52 ps, because each 32-code step
+       disturbs the duty loop for several cycles, while the lane held the split within 4 ps. The
+       model's deterministic jitter carried the false split.
+     - Moderate
+     - The table reads ``clk`` in the stepped cycles and the split after four cycles at a held code.
+     - The printed ``table_even_odd_error_ps`` against the lane's ``even_odd_spacing`` at every
+       corner, and the tests of the split reader.
+   * - K3
+     - A 40 ps cap on the time step moved single clock edges by up to 15 ps at fast, read as a
+       16.5 ps even and odd split in the lane.
+     - Moderate
+     - A 20 ps cap in every block run and in the lane, at 10 % more CPU time.
+     - ``even_odd_spacing`` at every corner.
+   * - K4
+     - The interpolator bench read its first code before the duty loop had settled, which gave a
+       32.8 ps step at slow, and the crossing bench ended inside its own end guard and counted 7 of
+       its 8 code steps.
+     - Moderate
+     - Both benches start the duty loop near its settled point, the crossing bench runs 4 ns
+       longer, and its script withholds the figure when a step is not counted.
+     - ``pi_step`` and ``pi_crossing_edges`` at every corner, and the script's tests.
+   * - K5
+     - The odd data demultiplexer lost 2 of 92 bits in the slow lane run with every slicer decision
+       right, because word 2 loaded the output of a slow delay inverter as it settled.
+     - Serious
+     - Word 2 loads the slave node ahead of the delay, with an inverter for its polarity.
+     - ``prbs_errors`` at every corner.
+   * - K6
+     - The slicer's threshold depends on its previous decision by 0.1 to 0.8 mV at large DAC codes,
+       so the threshold benches lose their check and withhold every figure. Found while trying a
+       source-switched DAC, which settled but cost 270 fJ a decision.
+     - Serious
+     - None yet. The committed DAC stays gate-switched, and the rows are open.
+     - ``threshold_*`` and ``slicer_offset`` at every corner, open.
+   * - K7
+     - At ss and -40 °C the clock buffer loses clkb while its loop control is under about 0.55 V,
+       and it starts there when its input is high at time zero.
+     - Moderate
+     - None yet. Two steering changes each missed ``clk_split`` at another corner and were withdrawn.
+     - The crossed-corner record, open.
+   * - K8
+     - The interpolator's register clock moves its output edge by up to 4 ps with the edge's place in
+       the ``clk250`` cycle at slow.
+     - Minor
+     - None yet.
+     - ``pi_step`` at slow (18.09 ps with it), open.

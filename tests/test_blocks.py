@@ -324,3 +324,29 @@ def test_setup_refuses_a_missing_header(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     with pytest.raises(SystemExit):
         blocks.Setup()
+
+
+def split_edges(split, count=12, lose=None):
+    even = 3e-9 + np.arange(count) * PERIOD
+    odd = even + UI + split
+    if lose is not None:
+        odd = np.delete(odd, lose)
+    return even, odd
+
+
+@pytest.mark.parametrize("split", [12e-12, -7e-12])
+def test_settled_split_reads_the_last_periods_with_its_sign(split):
+    print("settled clk to clkb split, late and early")
+    even, odd = split_edges(split)
+    odd[:4] += 40e-12
+    assert blocks.settled_split(even, odd, even[-1] + PERIOD + 1e-12) == pytest.approx(split, abs=1e-15)
+
+
+def test_settled_split_refuses_a_short_hold_or_a_lost_clkb():
+    print("too few periods in the hold, and a lost clkb edge")
+    even, odd = split_edges(5e-12, count=4)
+    with pytest.raises(RuntimeError):
+        blocks.settled_split(even, odd, even[-1] + PERIOD + 1e-12)
+    even, odd = split_edges(5e-12, lose=9)
+    with pytest.raises(RuntimeError):
+        blocks.settled_split(even, odd, even[-1] + PERIOD + 1e-12)

@@ -134,9 +134,24 @@ def test_count_edges_lost_and_added():
     assert seen - expected == 1
 
 
-def crossing_waves(lose_at=None, slip_at=None):
-    end = 100e-9
-    rises, falls = clock(0.3e-9, 100)
+WALK = [31, 32, 64, 63, 64, 96, 95, 96, 0, 127, 0, 5]
+
+
+def code_pins(time, changes, first_code):
+    """Pins c0 to c6 for a code that changes at the given (time, code) pairs."""
+    pins = {f"c{bit}": [] for bit in range(7)}
+    for moment in time:
+        code = first_code
+        for change, value in changes:
+            if moment >= change:
+                code = value
+        for bit in range(7):
+            pins[f"c{bit}"].append(VDD if code >> bit & 1 else 0.0)
+    return pins
+
+
+def crossing_waves(lose_at=None, slip_at=None, walk=WALK, end=110e-9, first=10e-9):
+    rises, falls = clock(0.3e-9, int(end / 1e-9))
     _, clkb = square(falls, [r + 1e-9 for r in rises], end)
     if lose_at is not None:
         index = int(lose_at / 1e-9)
@@ -146,27 +161,39 @@ def crossing_waves(lose_at=None, slip_at=None):
         rises = [r + 0.5e-9 if r > slip_at else r for r in rises]
         falls = [f + 0.5e-9 if f > slip_at else f for f in falls]
     time, clk = square(rises, falls, end)
-    steps = [10e-9 + 8e-9 * k for k in range(11)]
-    _, c0 = square(steps[0::2], steps[1::2], end)
-    _, region5 = square([50.5e-9], [], end)
-    _, region6 = square([], [], end)
-    return {"time": time, "clk": clk, "clkb": clkb, "c0": c0, "region5": region5, "region6": region6}
+    changes = [(first + 8e-9 * k, code) for k, code in enumerate(walk)]
+    waves = {"time": time, "clk": clk, "clkb": clkb}
+    waves.update(code_pins(time, changes, first_code=32))
+    return waves
+
+
+def test_crossing_counts_every_edge_both_ways():
+    print("a walk through each quadrant edge and the wrap, both ways, with jumps between")
+    counted, skipped, errors, _, _, missing = clock_path.crossing_errors(crossing_waves(), VDD / 2)
+    assert (counted, skipped, errors, missing) == (8, 1, 0, [])
 
 
 def test_crossing_counts_a_lost_edge():
-    print("crossing windows with and without a lost clk edge")
-    counted, skipped, errors, _, _ = clock_path.crossing_errors(crossing_waves(), VDD / 2)
-    assert errors == 0 and counted >= 8 and skipped == 1
-    counted, skipped, errors, worst, _ = clock_path.crossing_errors(crossing_waves(lose_at=27.3e-9), VDD / 2)
+    print("crossing windows with a lost clk edge")
+    counted, skipped, errors, worst, _, _ = clock_path.crossing_errors(crossing_waves(lose_at=19.3e-9), VDD / 2)
     assert errors >= 1
     assert worst == pytest.approx(1000, abs=5)
 
 
 def test_crossing_counts_a_half_period_slip():
     print("a clk phase slip of half a period after a code step")
-    counted, skipped, errors, worst, _ = clock_path.crossing_errors(crossing_waves(slip_at=30.5e-9), VDD / 2)
+    counted, skipped, errors, worst, _, _ = clock_path.crossing_errors(crossing_waves(slip_at=19.5e-9), VDD / 2)
     assert errors >= 1
     assert worst == pytest.approx(500, abs=5)
+
+
+@pytest.mark.parametrize("walk, counted, skipped", [([33, 34, 33], 3, 0), ([35, 32, 33], 1, 2)])
+def test_crossing_skips_steps_of_more_than_one_code(walk, counted, skipped):
+    print(f"walk {walk} from code 32, away from the quadrant edges")
+    seen_counted, seen_skipped, errors, _, _, missing = clock_path.crossing_errors(
+        crossing_waves(walk=walk, end=60e-9), VDD / 2)
+    assert (seen_counted, seen_skipped, errors) == (counted, skipped, 0)
+    assert missing == clock_path.CROSSINGS
 
 
 def spacing_waves(split_ps, duty=0.5, later_split_ps=None):
@@ -259,3 +286,90 @@ def test_command_prints_figures(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "split_error_ps = 5" in result.stdout
+
+
+def write_crossing_file(path, waves):
+    names = ["clk", "clkb"] + [f"c{bit}" for bit in range(7)]
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(f"v({name})" for name in names) + " v(vdd)\n")
+        for row in zip(waves["time"], *(waves[name] for name in names)):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + f" {VDD}\n")
+
+
+@pytest.mark.parametrize("end, printed", [(110e-9, True), (60e-9, False)])
+def test_crossing_withholds_a_short_count(tmp_path, end, printed):
+    print("the crossing figure is printed only when every code step was counted")
+    waves = crossing_waves()
+    keep = [k for k, moment in enumerate(waves["time"]) if moment <= end]
+    write_crossing_file(tmp_path / "pi_crossing.txt", {name: [values[k] for k in keep] for name, values in waves.items()})
+    script = os.path.join(ROOT, "benches", "clock_path.py")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, script, "pi_crossing"], env=environment,
+                            capture_output=True, text=True)
+    assert (result.returncode == 0) == printed, result.stderr
+    assert ("pi_edge_errors = 0" in result.stdout) == printed
+
+
+def test_loaded_codes_read_at_register_edges():
+    print("codes on the pins at each register edge, LSB first")
+    time = [k * 10e-12 for k in range(1001)]
+    register_edges = [1e-9, 3e-9, 5e-9, 7e-9, 9e-9]
+    values = [0, 1, 2, 6, 5]
+    changes = [edge + 0.3e-9 for edge in register_edges]
+    pins = []
+    for bit in range(7):
+        column = []
+        for moment in time:
+            code = 0
+            for change, value in zip(changes, values):
+                if moment >= change:
+                    code = value
+            column.append(VDD if code >> bit & 1 else 0.0)
+        pins.append(column)
+    codes = clock_path.loaded_codes(time, pins, register_edges, VDD / 2)
+    assert codes == [0, 0, 1, 2, 6]
+
+
+def test_sweep_starts_at_last_code_zero():
+    print("the sweep is read from the last load of code 0 before code 1")
+    codes = [0, 0, 0] + list(range(1, 128)) + [0, 1]
+    delays = [100.0, 200.0, 300.0] + [300.0 + 7.8 * k for k in range(1, 128)] + [1300.0, 1307.8]
+    picked = clock_path.sweep_delays(delays, codes)
+    assert len(picked) == 129
+    assert picked[0] == 300.0
+    assert picked[-1] == 1300.0
+
+
+@pytest.mark.parametrize("codes", [
+    [0, 0] + list(range(1, 40)) + list(range(41, 128)) + [0, 1, 2],
+    [0, 0] + list(range(1, 5)) + [6, 5] + list(range(7, 128)) + [0],
+    [0] * 140,
+    [0, 0] + list(range(1, 100)),
+])
+def test_sweep_with_a_wrong_code_fails(codes):
+    print("a skipped, swapped, missing or short code sequence is refused")
+    with pytest.raises(clock_path.MeasureError):
+        clock_path.sweep_delays([float(k) for k in range(len(codes))], codes)
+
+
+def test_interpolator_file_without_pins_fails(tmp_path):
+    print("an interpolator waveform without the code pins is refused")
+    time, clk, ck0, rclk = interpolator_waves([700.0, 707.8, 715.6])
+    with open(tmp_path / "interpolator.txt", "w") as handle:
+        handle.write("time v(clk) v(ck0) v(rclk) v(vdd)\n")
+        for row in zip(time, clk, ck0, rclk):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + f" {VDD}\n")
+    script = os.path.join(ROOT, "benches", "clock_path.py")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, script, "interpolator"], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "step_max_ps" not in result.stdout
+
+
+def test_crossing_leaves_out_the_start_up():
+    print("a one-code step at 5 ns, while the clocks start, is not counted")
+    for lose_at in (None, 5.3e-9):
+        waves = crossing_waves(walk=[33, 32] + WALK, first=5e-9, lose_at=lose_at)
+        counted, skipped, errors, _, _, missing = clock_path.crossing_errors(waves, VDD / 2)
+        assert (counted, errors, missing) == (9, 0, [])
