@@ -250,8 +250,10 @@ def bench_clock_lines(clk, clkb, first_edge, prefix="b"):
 
 # Duty loop of the clock buffer near its settled state. Started from the operating point the loop
 # takes about 40 ns to settle, longer than the table run and a third of the PRBS run, so its
-# averaging and control nodes start where the clock buffer bench finds them settled.
-DUTY_LOOP_START = {"ctl": 0.47, "sense_clk": 0.3, "sense_clkb": 0.3}
+# control node starts where the clock buffer bench finds it settled. The averaging nodes settle
+# in a few nanoseconds by themselves, and forcing them too stopped the operating point converging
+# at fast.
+DUTY_LOOP_START = {"ctl": 0.47}
 
 
 def duty_loop_start(clkbuf_path):
