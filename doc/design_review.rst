@@ -290,4 +290,4 @@ schematic and fixed.
        the ``clk250`` cycle at slow.
      - Minor
      - None yet.
-     - ``pi_step`` at slow (18.09 ps with it), open.
+     - ``pi_step`` at slow (18.47 ps in the clean-clone run), open.

@@ -45,65 +45,61 @@ cases.
 Every figure below is from the schematic (hand-written netlists with the PDK's junction areas and
 estimated wire loads) or from the model built on the schematic's block runs, as the last column
 says; nothing is drawn or extracted yet. Each comes from one clean-clone run of `.ci/run` (pytest,
-then `signoff run signoff/devis.toml`) on the commit that added the logic and the model, and the
-last column names the bench in that run that printed it. The lane bench carries 200 PRBS7 bits
-with the PRBS9 aggressor running and compares 192 of them, which proves no low error rate. The
-statistical eye gives the estimate. It assumes 0.01 UI rms of random jitter, the deterministic
-jitter in its row, and the noise of the block runs: the front end's `.noise` integrated to 10 GHz
-with the slicer's input-referred estimate, 0.96 mV rms at typical and 0.90 mV at fast.
+then `signoff run signoff/devis.toml`) on the commit that closed the slow corner, and the last column
+names the bench in that run that printed it. The lane bench carries 200 PRBS7 bits with the PRBS9
+aggressor running and compares 184 to 192 of them, which proves no low error rate. The statistical
+eye gives the estimate. It assumes 0.01 UI rms of random jitter, the deterministic jitter in its row,
+and the noise of the block runs: the front end's `.noise` integrated to 10 GHz with the slicer's
+input-referred estimate.
 
 | Row | Limit | typ | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 in 192 | not measured, open | 0 in 192 | schematic, lane |
-| Codes from the logic trained on the model (`lane_codes_from_logic`) | 1 | 1 | not measured, open | 1 | schematic, lane |
-| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 273.3 mV | not measured, open | 289.3 mV | schematic, lane |
-| CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.788 UI | not measured, open | 0.799 UI | schematic, lane |
-| Model against transistors, CTLE eye height (`model_agreement`) | ≤ 20 % | 1.97 % | not measured, open | 1.65 % | model and schematic, lane |
-| Statistical eye before the sampling phase, BER 1e-12 (`stat_eye_early`) | ≥ 0.15 UI | 0.267 UI | not measured, open | 0.244 UI | model, model |
-| Statistical eye after the sampling phase (`stat_eye_late`) | ≥ 0.15 UI | 0.258 UI | not measured, open | 0.287 UI | model, model |
-| Random and deterministic jitter assumed (`stat_eye_rj`, `stat_eye_dj`) | ≥ 0.01 UI | 0.010, 0.093 UI | not measured | 0.010, 0.094 UI | model, model |
-| Estimated BER, aggressor 6 dB louder (`xtalk_plus_6db`, stretch) | ≥ 12 decades | ≥ 30 (cap) | not measured | ≥ 30 (cap) | model, model |
-| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.01 pJ/bit | | (3.76) | schematic, lane |
+| PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 in 184 | 0 in 184 | 0 in 192 | schematic, lane |
+| Codes from the logic trained on the model (`lane_codes_from_logic`) | 1 | 1 | 1 | 1 | schematic, lane |
+| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 271.6 mV | 251.9 mV | 290.1 mV | schematic, lane |
+| CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.780 UI | 0.773 UI | 0.800 UI | schematic, lane |
+| Model against transistors, CTLE eye height (`model_agreement`) | ≤ 20 % | 2.61 % | 2.75 % | 1.93 % | model and schematic, lane |
+| Statistical eye before the sampling phase, BER 1e-12 (`stat_eye_early`) | ≥ 0.15 UI | 0.309 UI | 0.253 UI | 0.273 UI | model, model |
+| Statistical eye after the sampling phase (`stat_eye_late`) | ≥ 0.15 UI | 0.271 UI | 0.315 UI | 0.323 UI | model, model |
+| Random and deterministic jitter assumed (`stat_eye_rj`, `stat_eye_dj`) | ≥ 0.01 UI | 0.010, 0.034 UI | 0.010, 0.032 UI | 0.010, 0.030 UI | model, model |
+| Estimated BER, aggressor 6 dB louder (`xtalk_plus_6db`, stretch) | ≥ 12 decades | ≥ 30 (cap) | ≥ 30 (cap) | ≥ 30 (cap) | model, model |
+| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.02 pJ/bit | (2.44) | (3.77) | schematic, lane |
 | Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | schematic, return_loss |
-| Interpolator largest step (`pi_step`) | ≤ 20 ps | 16.8 ps | 32.8 ps, open | 17.2 ps | schematic, interpolator |
-| Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 2.43 ps | 1.19 ps | 0.81 ps | schematic, interpolator |
-| Edges lost or added on code steps (own row `pi_crossing_edges`) | 0 | 100, open | 100, open | 100, open | schematic, pi_crossing |
-| Even and odd clock split at the slicers (own row `clk_split`) | ≤ 15 ps | 3.1 ps | 4.9 ps | 2.0 ps | schematic, clkbuf |
-| Even and odd split in the PRBS run (own row `even_odd_spacing`) | ≤ 15 ps | 4.0 ps | not measured, open | 16.5 ps, open | schematic, lane |
+| Interpolator largest step (`pi_step`) | ≤ 20 ps | 16.05 ps | 18.47 ps | 16.66 ps | schematic, interpolator |
+| Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 2.24 ps | 1.19 ps | 1.31 ps | schematic, interpolator |
+| Edges lost or added on code steps (own row `pi_crossing_edges`) | 0 | 0 | 0 | 0 | schematic, pi_crossing |
+| Even and odd clock split at the slicers (own row `clk_split`) | ≤ 15 ps | 3.14 ps | 4.91 ps | 1.85 ps | schematic, clkbuf |
+| Even and odd split in the PRBS run (own row `even_odd_spacing`) | ≤ 15 ps | 4.10 ps | 5.47 ps | 3.21 ps | schematic, lane |
 | Threshold reach, step and monotonicity (`threshold_*`) | ±150 mV, ≤ 4 mV, ≥ 0 | not measured, open | not measured, open | not measured, open | schematic, slicer_dac |
 | Data-slicer offset after trim (`slicer_offset`) | ≤ 12 mV | not measured, open | not measured, open | not measured, open | schematic, slicer_offset |
 | Logic bench: failures, cases, calibration flagged, unknown bits after reset (`logic_*`) | 0, ≥ 4, 1, 0 | 0, 11, 1, 0 | | | model and RTL, logic |
 | Pad common mode settled after power-up (own row `cm_settle_before_cal`) | ≤ 10 ms | 5.57 ms | 5.43 ms | 4.92 ms | schematic, cm_settling |
 
-The lane, model and statistical-eye rows are open at slow because the model's interpolator table,
-taken through the loaded clock path with the code stepping every 32 codes, found no clock edge for
-codes 64 and 96 there, so both benches stopped. The interpolator bench itself gives a clock at slow,
-with a largest step of 32.8 ps. `pi_crossing` counts only 7 of its 8 code steps and then prints 100
-in place of a count; no edge was lost or added on the steps it counted. The threshold and offset
-benches withhold their figures at every corner, because the DAC's bias has not recovered from a
-64-code step within the one decision that they discard after a code change. The model bench's own
-threshold search, which sets each code from the operating point, reads 2.03 mV a code at typical
-and 2.18 mV at fast, and a bisection deck of the cell met the law at typical and slow but stepped
-9.2 mV at the 63 to 64 carry at fast. Energy is a row at typical only, so fast is shown in
-brackets.
+The threshold and offset benches withhold their figures at every corner. The slicer's threshold
+depends on its previous decision by 0.1 to 0.8 mV at large DAC codes, so their searches lose the
+consistency check that resolves a threshold to 0.1 mV, and with the committed gate-switched DAC the
+bias also recovers too slowly after a large code step. The model bench's own threshold search, which
+sets each code from the operating point, reads 2.04 mV a code at typical, 1.95 mV at slow and
+2.23 mV at fast. Energy is a row at typical only, so slow and fast are shown in brackets.
 
-The logic reaches RUN on the model at typical and fast and locks the interpolator at codes 104 and
-2, with `dlev` at 79 and 72. The error slicers then read 9.8 % and 7.5 % ones on sent 1s in the
-transistor lane, not the half that a data level gives, so the model's `dlev` sits above the
-transistors' data level at the sampling instant. That is listed as open. The model bench costs 775
-to 894 CPU s a corner and the lane bench 1,815 to 2,024, and the whole of CI took about an hour on
-8 cores, against a 30-minute aim. The open list, `signoff/pending`, has every row, cell and fault
-not yet met, with its best figure.
+The logic reaches RUN on the model at every corner, locks the interpolator at codes 102, 4 and 3 at
+typical, slow and fast, with `dlev` at 80, 78 and 71, and the transistor lane carries PRBS7 without
+error on those codes. Its timing margins at the applied sampling instants are 0.33 to 0.47 UI. The
+error slicers read 13 to 15 % ones on sent 1s in the transistor lane, not the half that a data level
+gives, so the slicer's threshold for a moving input sits about a tenth above the law that the block
+runs measure with a still input. That is listed as open. The model bench costs 727 to 850 CPU
+s a corner and the lane bench 1,875 to 2,109, and the whole of CI took about 66 minutes on 8
+cores, against a 30-minute aim. The open list, `signoff/pending`, has every row, cell and fault not
+yet met, with its best figure.
 
 The training trace below is the bring-up at typical on the model from the same run: the loop locks,
-centring sweeps both phases' eyes, and the code settles near 104 while `dlev` rises to the data
-level. The statistical eye is the model's at typical about the codes the logic reached, and the
-CTLE eye is the transistor lane's at typical, folded over the bits after settling. The statistical
-eye at slow is not shown, because the model bench did not run there.
+centring sweeps both phases' eyes, and the code settles while `dlev` rises to the data level. The
+statistical eye is the model's at slow about the codes the logic reached, and the CTLE eye is the
+transistor lane's at typical, folded over the bits after settling.
 
 ![Channel loss and FEXT](doc/channel_loss.png)
 ![Training trace at typical](doc/training_typ.png)
-![Statistical eye at typical](doc/stateye_typ.png)
+![Statistical eye at slow](doc/stateye_slow.png)
 ![CTLE output eye at typical](doc/eye_ctle_typ.png)
 
 The design review and its coverage are in `doc/design_review.rst`, the design failures met on the
