@@ -45,7 +45,7 @@ cases.
 Every figure below is from the schematic (hand-written netlists with the PDK's junction areas and
 estimated wire loads) or from the model built on the schematic's block runs, as the last column
 says; nothing is drawn or extracted yet. Each comes from one clean-clone run of `.ci/run` (pytest,
-then `signoff run signoff/devis.toml`) on the commit that closed the slow corner, and the last column
+then `signoff run signoff/devis.toml`) on the commit that starts the duty loop from its control node, and the last column
 names the bench in that run that printed it. The lane bench carries 200 PRBS7 bits with the PRBS9
 aggressor running and compares 184 to 192 of them, which proves no low error rate. The statistical
 eye gives the estimate. It assumes 0.01 UI rms of random jitter, the deterministic jitter in its row,
