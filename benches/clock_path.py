@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Clock path figures from the waveforms of the interpolator, pi_crossing and clkbuf testbenches."""
 
+import bisect
 import math
 import os
 import sys
@@ -118,15 +119,15 @@ def interpolator_figures(delays, codes=128):
     return steps, figures
 
 
+def code_at(time, pins, moment, level):
+    """Code on the pins (pins[0] the LSB) at the last sample not after moment, or the first sample."""
+    index = max(bisect.bisect_right(time, moment) - 1, 0)
+    return sum(1 << bit for bit, values in enumerate(pins) if values[index] > level)
+
+
 def loaded_codes(time, pins, register_edges, level):
-    """Code on the pins (pins[0] the LSB) at each register edge, which is the code that edge loads."""
-    codes = []
-    index = 0
-    for edge in register_edges:
-        while index < len(time) - 1 and time[index + 1] <= edge:
-            index += 1
-        codes.append(sum(1 << bit for bit, values in enumerate(pins) if values[index] > level))
-    return codes
+    """Code on the pins at each register edge, which is the code that edge loads."""
+    return [code_at(time, pins, edge, level) for edge in register_edges]
 
 
 def sweep_delays(delays, codes, count=128):
@@ -163,14 +164,6 @@ def count_edges(edges, start, end):
 
 
 CROSSINGS = [(31, 32), (32, 31), (63, 64), (64, 63), (95, 96), (96, 95), (127, 0), (0, 127)]
-
-
-def code_at(time, pins, moment, level):
-    """Code on the pins (pins[0] the LSB) at the sample nearest before moment."""
-    index = 0
-    while index < len(time) - 1 and time[index + 1] <= moment:
-        index += 1
-    return sum(1 << bit for bit, values in enumerate(pins) if values[index] > level)
 
 
 def crossing_errors(waves, level, before=1e-9, after=6e-9, guard=1.5e-9, settle=2e-9, start_up=8e-9):
