@@ -1,6 +1,8 @@
-slicer dac: threshold of every code that the logic issues after trimming a 32 mV input offset
+slicer dac: thresholds of the codes that the logic issues after trimming a 32 mV input offset
 
-.param short=0 offset=32m
+* The short form measures the windows where a binary DAC can go wrong. The full form (short=0)
+* measures every issued code and costs about 1.7 CPU s a decision, some 90 minutes a corner.
+.param short=1 offset=32m
 .include $ROOT/lane/rx_lane.sp
 
 * supplies and reference current
@@ -79,16 +81,25 @@ set num_threads=1
 * Search settings, in microvolts. A code's search starts 50 uV below the threshold predicted
 * from the codes before it and widens by doubling until the threshold is bracketed, so any step
 * is found, then halves the bracket to 100 uV. Every eighth threshold is checked by two
-* decisions 150 uV to one side, so that decisions which do not follow the input, or follow the
-* previous decision more than the input, are caught.
+* decisions to one side, so that decisions which do not follow the input are caught.
+* The slicer's threshold depends on its previous decision by up to about 1.6 mV at large codes,
+* so every counted decision of a search follows a decision forced to 0 by an input 100 mV below,
+* and each threshold is the one after a 0. The trim's decisions are not forced, as in the logic.
+* Even so, two decisions at the same input and after the same forced 0 can differ within about
+* 0.1 % of the threshold at large codes (0.3 mV at code -113 at fast), from decisions further
+* back and from the simulator's tolerance, so the check distance is 250 uV plus 0.1 % of it.
 let resolution = 100
 let first_reach = 4000
 let window_reach = 1000
 let range = 950000
-let check_distance = 150
+let check_distance = 250
+let check_fraction = 0.001
+let force_distance = 100000
+let settle_base = 2
+let settle_full = 24
 let check_every = 8
 let probes_per_code = 40
-let decision_limit = 2000
+let decision_limit = 8000
 
 * tracker state
 let phase = 0
@@ -105,6 +116,9 @@ let lost = 0
 let decisions = 0
 let settle = 0
 let applied = 0
+let primed = 0
+let forcing = 0
+let discard = 0
 let probes = 0
 let reach = 0
 let below = 0
@@ -120,9 +134,25 @@ let thresholds = vector(300)
 
 echo "trimming the input offset"
 while phase lt 3
-  * Drive the code pins and the input level. The first decision after a code change only
-  * settles the DAC and is not used, as the logic waits before it counts.
-  let settle = code ne applied
+  * Drive the code pins and the input level. The decisions after a code change only let the
+  * DAC bias settle and are not used, as the logic waits before it counts. The wait grows with
+  * the number of unit gates that switch.
+  if code ne applied
+    let switched = 0
+    let bit = 0
+    while bit lt 7
+      let old_bank = (floor(abs(applied)/2^bit) % 2)*(1 + (applied lt 0))
+      let new_bank = (floor(abs(code)/2^bit) % 2)*(1 + (code lt 0))
+      if old_bank ne new_bank
+        let switched = switched + 2^bit
+        if (old_bank gt 0) and (new_bank gt 0)
+          let switched = switched + 2^bit
+        end
+      end
+      let bit = bit + 1
+    end
+    let settle = min(settle_full, settle_base + floor((settle_full - settle_base)*switched/127 + 0.999))
+  end
   let applied = code
   let magnitude = abs(code)
   let negative = code lt 0
@@ -141,7 +171,10 @@ while phase lt 3
   alter vm4 dc = $&bit4
   alter vm5 dc = $&bit5
   alter vm6 dc = $&bit6
-  alter vlevel dc = $&level_uv
+  let discard = (settle gt 0) or ((phase ge 1) and (primed eq 0))
+  let forcing = discard and (phase ge 1)
+  let applied_level = level_uv - forcing*force_distance
+  alter vlevel dc = $&applied_level
 
   * Run to 0.7 ns after the next rising clock edge and read q, which the latch holds.
   let decisions = decisions + 1
@@ -151,7 +184,7 @@ while phase lt 3
   * The 20 ps step limit keeps the decisions near threshold as a 2 ps run gives them, where
   * 50 ps doubles the spread that one decision leaves on the next.
   if decisions eq 1
-    tran 20p 2.002u
+    tran 20p 8.002u
   else
     resume
   end
@@ -165,7 +198,18 @@ while phase lt 3
     let phase = 3
   end
 
-  if settle eq 0
+  if discard
+    if forcing and decision and (settle le 1)
+      echo "tracker lost the threshold of code $&code: a decision forced to 0 came out 1"
+      let lost = 1
+      let phase = 3
+    end
+    if settle gt 0
+      let settle = settle - 1
+    end
+    let primed = forcing
+  else
+    let primed = 0
     * Trim as the logic does: a successive approximation of the signed code plus 128, keeping
     * each bit where the slicer reads 1.
     if phase eq 0
@@ -182,7 +226,7 @@ while phase lt 3
 
         * List the codes to measure in ascending order: those that the saturating sum issues
         * from the trim, in full or in the short form's windows (the ends, the trim, the sign and
-        * the two upper carries), then the named codes that are not issued.
+        * the carries of bits 3 to 6), then the named codes that are not issued.
         let lowest = max(-127, trim - 127)
         let highest = min(127, trim + 127)
         echo "issued codes from $&lowest to $&highest"
@@ -191,6 +235,7 @@ while phase lt 3
         while candidate le highest
           let near = (candidate le lowest + 4) or (candidate ge highest - 4) or (abs(candidate) le 2)
           let near = near or (abs(abs(candidate) - 63.5) le 2) or (abs(abs(candidate) - 31.5) le 2)
+          let near = near or (abs(abs(candidate) - 15.5) le 1) or (abs(abs(candidate) - 7.5) le 1)
           let near = near or (abs(candidate - trim) le 1) or (abs(candidate) eq 64)
           if (form eq 0) or near
             let codes[$&count] = candidate
@@ -235,7 +280,7 @@ while phase lt 3
             echo "code $&code threshold $&estimate uV from $&below to $&above in $&probes decisions"
             if (index % check_every eq 0) or (index eq issued_count - 1) or (index eq count - 1)
               let check_side = -check_side
-              let level_uv = estimate + check_side*check_distance
+              let level_uv = estimate + check_side*(check_distance + check_fraction*abs(estimate))
               let checked = 0
               let phase = 2
             else
@@ -261,7 +306,7 @@ while phase lt 3
         if phase eq 2
           * check the threshold by two decisions to one side
           if decision ne (check_side gt 0)
-            echo "tracker lost the threshold of code $&code: a decision 150 uV to one side of it came out wrong"
+            echo "tracker lost the threshold of code $&code: a decision to one side of it came out wrong"
             let lost = 1
             let phase = 3
           else

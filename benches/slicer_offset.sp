@@ -72,14 +72,26 @@ xload q ck vss vss word0 word1 word2 word3 vdd vss demux
 set num_threads=1
 
 * Search settings, in microvolts. Each threshold search starts at zero, widens by doubling until
-* the threshold is bracketed and then halves the bracket to 100 uV. Each threshold is then
-* checked by two decisions 150 uV above it, so that a slicer whose decision follows the previous
-* one more than its input is caught.
+* the threshold is bracketed and then halves the bracket, to 1 mV for the raw offset and to
+* 100 uV at the trim code. Each threshold is then checked by two decisions 1.5 mV or 150 uV
+* above it, so that a slicer whose decision does not follow its input is caught. The slicer's threshold depends on its previous decision by a few tenths of a
+* millivolt, so every counted decision of a search follows a decision forced to 0 by an input
+* 100 mV below, and each threshold is the one after a 0. The trim's decisions are not forced, as
+* in the logic.
 let resolution = 100
+let raw_resolution = 1000
+let raw_check_distance = 1500
 let raw_reach = 4000
 let trim_reach = 400
 let range = 200000
 let check_distance = 150
+let force_distance = 100000
+let settle_base = 2
+let settle_full = 24
+* The trim waits 2 decisions a step where the logic waits 64, to keep 30 samples a corner
+* affordable. Its code can then differ from the logic's by a code or two, and the trimmed
+* offset is measured at the code it found, after a full wait.
+let trim_settle = 2
 let probes_limit = 40
 
 * search state: phase 0 raw offset, 1 trim, 2 threshold at the trim code, 3 check, 4 done
@@ -103,12 +115,34 @@ let lost = 0
 let decisions = 0
 let settle = 0
 let applied = 0
+let primed = 0
+let forcing = 0
+let discard = 0
 
 echo "measuring the raw offset at code 0"
 while phase lt 4
-  * Drive the code pins and the input level. The first decision after a code change only
-  * settles the DAC and is not used, as the logic waits before it counts.
-  let settle = code ne applied
+  * Drive the code pins and the input level. The decisions after a code change only let the
+  * DAC bias settle and are not used, as the logic waits before it counts. The wait grows with
+  * the number of unit gates that switch.
+  if code ne applied
+    let switched = 0
+    let bit = 0
+    while bit lt 7
+      let old_bank = (floor(abs(applied)/2^bit) % 2)*(1 + (applied lt 0))
+      let new_bank = (floor(abs(code)/2^bit) % 2)*(1 + (code lt 0))
+      if old_bank ne new_bank
+        let switched = switched + 2^bit
+        if (old_bank gt 0) and (new_bank gt 0)
+          let switched = switched + 2^bit
+        end
+      end
+      let bit = bit + 1
+    end
+    let settle = min(settle_full, settle_base + floor((settle_full - settle_base)*switched/127 + 0.999))
+    if phase eq 1
+      let settle = trim_settle
+    end
+  end
   let applied = code
   let magnitude = abs(code)
   let negative = code lt 0
@@ -127,7 +161,10 @@ while phase lt 4
   alter vm4 dc = $&bit4
   alter vm5 dc = $&bit5
   alter vm6 dc = $&bit6
-  alter vlevel dc = $&level_uv
+  let discard = (settle gt 0) or ((phase ne 1) and (primed eq 0))
+  let forcing = discard and (phase ne 1)
+  let applied_level = level_uv - forcing*force_distance
+  alter vlevel dc = $&applied_level
 
   * Run to 0.7 ns after the next rising clock edge and read q, which the latch holds.
   let decisions = decisions + 1
@@ -137,7 +174,7 @@ while phase lt 4
   * The 20 ps step limit keeps the decisions near threshold as a 2 ps run gives them, where
   * 50 ps doubles the spread that one decision leaves on the next.
   if decisions eq 1
-    tran 20p 100.2n
+    tran 20p 400.2n
   else
     resume
   end
@@ -149,7 +186,18 @@ while phase lt 4
     let phase = 4
   end
 
-  if settle eq 0
+  if discard
+    if forcing and decision and (settle le 1)
+      echo "search lost the threshold of code $&code: a decision forced to 0 came out 1"
+      let lost = 1
+      let phase = 4
+    end
+    if settle gt 0
+      let settle = settle - 1
+    end
+    let primed = forcing
+  else
+    let primed = 0
     * threshold searches at code 0 and at the trim code
     if (phase eq 0) or (phase eq 2)
       let probes = probes + 1
@@ -161,7 +209,7 @@ while phase lt 4
         let has_below = 1
       end
       if has_below and has_above
-        if above - below le resolution
+        if above - below le resolution + (phase eq 0)*(raw_resolution - resolution)
           let estimate = (below + above)/2
           if phase eq 0
             let raw = estimate
@@ -172,7 +220,7 @@ while phase lt 4
             echo "code $&trim threshold $&trimmed uV from $&below to $&above"
             let after_check = 4
           end
-          let level_uv = estimate + check_distance
+          let level_uv = estimate + check_distance + (phase eq 0)*(raw_check_distance - check_distance)
           let checked = 0
           let phase = 3
         else

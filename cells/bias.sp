@@ -38,17 +38,19 @@ xrin rdn rgn rsn vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 $ matched to xrip
 xpn rdn rdn vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 m=1 $ carries the low side
 xpm rdp rdn vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 m=1 $ copies the low side into the high side
 xpdf rdp rdp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=1 $ carries the difference at about the density of xpn
-xpo dbias rdp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 $ four copies of the difference, so dbias recovers within a nanosecond
+xpo dbias rdp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=16 $ sixteen copies of the difference, for a low output resistance
 
 * reference of the DAC units
-xr3 dbias dbias vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=76 $ 76 slicer DAC units set the step near 2.5 mV
+xr3 dbias dbias vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=304 $ 304 slicer DAC units set the step near 2.5 mV
 
-* decoupling against clock kickback through the DAC gates
-* A code change moves the charge of many unit gates, so dbias must recover within a few clock
-* cycles. The reference carries about 150 uA and the capacitor is kept to 1.5 pF for that.
+* decoupling against kickback through the DAC gates
+* Every decision kicks dbias through the selected units, and the average of those kicks moves
+* dbias with the codes of all four slicers, which shifts the data slicers' trims. With 1.5 pF a
+* 112-unit code moved dbias by 10 mV. 6 pF and a reference of 600 uA bring that to about 2.5 mV,
+* and a full-scale code change settles with a time constant of about 3.5 ns at slow.
 xc1 nb1 vss cap_cmim w=20u l=20u $ 0.6 pF
 xc2 nb2 vss cap_cmim w=20u l=20u $ 0.6 pF
-xc3 dbias vss cap_cmim w=32u l=32u $ 1.5 pF
+xc3 dbias vss cap_cmim w=64u l=64u $ 6 pF, see above
 
 * wire loads
 cw1 nb1 vss 20f $ wire load estimate

@@ -69,6 +69,9 @@ xsgp2 sgnx sgnb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ static
 * high and no device that all units share carries a code-dependent current. With the magnitude
 * at zero every gate is grounded, so codes +0 and -0 are identical. Current from dn raises the
 * threshold.
+* A bank's pass and ground switches are driven by a cross-coupled nor pair, so one is off before
+* the other turns on. Driven from one inverter they overlapped for 700 ps at a code change and
+* pulled dbias down by 230 mV.
 * bit 0
 xbfn0 mb0 m0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xbfp0 mb0 m0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
@@ -80,14 +83,30 @@ xenp0a enp0 mb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sg
 xenp0b enp0 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp0c enpm0 mb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp0d enp0 sgnb enpm0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
-xpgn0 gn0 enn0 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ gate pass, one a unit so every bank recovers alike
-xpgp0 gp0 enp0 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ gate pass, one a unit so every bank recovers alike
+xpgn0 gn0 psn0 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ gate pass, one a unit so every bank recovers alike
+xpgp0 gp0 psp0 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ gate pass, one a unit so every bank recovers alike
 xinn0a ennb0 enn0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinn0b ennb0 enn0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
 xinp0a enpb0 enp0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinp0b enpb0 enp0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xgdn0 gn0 ennb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ grounds the idle bank, one a unit so both banks hold alike
-xgdp0 gp0 enpb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ grounds the idle bank, one a unit so both banks hold alike
+xgdn0 gn0 gsn0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ grounds the idle bank, one a unit so both banks hold alike
+xpdn0a psn0 ennb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdn0b psn0 gsn0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn0c pdmn0 ennb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn0d psn0 gsn0 pdmn0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggn0a gsn0 enn0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggn0b gsn0 psn0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn0c ggmn0 enn0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn0d gsn0 psn0 ggmn0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
+xgdp0 gp0 gsp0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ grounds the idle bank, one a unit so both banks hold alike
+xpdp0a psp0 enpb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdp0b psp0 gsp0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp0c pdmp0 enpb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp0d psp0 gsp0 pdmp0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggp0a gsp0 enp0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggp0b gsp0 psp0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp0c ggmp0 enp0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp0d gsp0 psp0 ggmp0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
 xsrn0 dn gn0 dsrc0 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1 $ one unit toward dn
 xsrp0 dp gp0 dsrc0 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1 $ one unit toward dp
 xclk0 dsrc0 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ one clocked switch a unit
@@ -103,14 +122,30 @@ xenp1a enp1 mb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sg
 xenp1b enp1 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp1c enpm1 mb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp1d enp1 sgnb enpm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
-xpgn1 gn1 enn1 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ gate pass, one a unit so every bank recovers alike
-xpgp1 gp1 enp1 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ gate pass, one a unit so every bank recovers alike
+xpgn1 gn1 psn1 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ gate pass, one a unit so every bank recovers alike
+xpgp1 gp1 psp1 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ gate pass, one a unit so every bank recovers alike
 xinn1a ennb1 enn1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinn1b ennb1 enn1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
 xinp1a enpb1 enp1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinp1b enpb1 enp1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xgdn1 gn1 ennb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ grounds the idle bank, one a unit so both banks hold alike
-xgdp1 gp1 enpb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ grounds the idle bank, one a unit so both banks hold alike
+xgdn1 gn1 gsn1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ grounds the idle bank, one a unit so both banks hold alike
+xpdn1a psn1 ennb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdn1b psn1 gsn1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn1c pdmn1 ennb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn1d psn1 gsn1 pdmn1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggn1a gsn1 enn1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggn1b gsn1 psn1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn1c ggmn1 enn1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn1d gsn1 psn1 ggmn1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
+xgdp1 gp1 gsp1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ grounds the idle bank, one a unit so both banks hold alike
+xpdp1a psp1 enpb1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdp1b psp1 gsp1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp1c pdmp1 enpb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp1d psp1 gsp1 pdmp1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggp1a gsp1 enp1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggp1b gsp1 psp1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp1c ggmp1 enp1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp1d gsp1 psp1 ggmp1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
 xsrn1 dn gn1 dsrc1 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=2 $ 2 units toward dn
 xsrp1 dp gp1 dsrc1 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=2 $ 2 units toward dp
 xclk1 dsrc1 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ one clocked switch a unit
@@ -126,14 +161,30 @@ xenp2a enp2 mb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sg
 xenp2b enp2 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp2c enpm2 mb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp2d enp2 sgnb enpm2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
-xpgn2 gn2 enn2 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ gate pass, one a unit so every bank recovers alike
-xpgp2 gp2 enp2 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ gate pass, one a unit so every bank recovers alike
+xpgn2 gn2 psn2 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ gate pass, one a unit so every bank recovers alike
+xpgp2 gp2 psp2 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ gate pass, one a unit so every bank recovers alike
 xinn2a ennb2 enn2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinn2b ennb2 enn2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
 xinp2a enpb2 enp2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinp2b enpb2 enp2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xgdn2 gn2 ennb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ grounds the idle bank, one a unit so both banks hold alike
-xgdp2 gp2 enpb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ grounds the idle bank, one a unit so both banks hold alike
+xgdn2 gn2 gsn2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ grounds the idle bank, one a unit so both banks hold alike
+xpdn2a psn2 ennb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdn2b psn2 gsn2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn2c pdmn2 ennb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn2d psn2 gsn2 pdmn2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggn2a gsn2 enn2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggn2b gsn2 psn2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn2c ggmn2 enn2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn2d gsn2 psn2 ggmn2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
+xgdp2 gp2 gsp2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ grounds the idle bank, one a unit so both banks hold alike
+xpdp2a psp2 enpb2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdp2b psp2 gsp2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp2c pdmp2 enpb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp2d psp2 gsp2 pdmp2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggp2a gsp2 enp2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggp2b gsp2 psp2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp2c ggmp2 enp2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp2d gsp2 psp2 ggmp2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
 xsrn2 dn gn2 dsrc2 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=4 $ 4 units toward dn
 xsrp2 dp gp2 dsrc2 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=4 $ 4 units toward dp
 xclk2 dsrc2 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ one clocked switch a unit
@@ -149,14 +200,30 @@ xenp3a enp3 mb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sg
 xenp3b enp3 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp3c enpm3 mb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp3d enp3 sgnb enpm3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
-xpgn3 gn3 enn3 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ gate pass, one a unit so every bank recovers alike
-xpgp3 gp3 enp3 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ gate pass, one a unit so every bank recovers alike
+xpgn3 gn3 psn3 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ gate pass, one a unit so every bank recovers alike
+xpgp3 gp3 psp3 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ gate pass, one a unit so every bank recovers alike
 xinn3a ennb3 enn3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinn3b ennb3 enn3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
 xinp3a enpb3 enp3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinp3b enpb3 enp3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xgdn3 gn3 ennb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ grounds the idle bank, one a unit so both banks hold alike
-xgdp3 gp3 enpb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ grounds the idle bank, one a unit so both banks hold alike
+xgdn3 gn3 gsn3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ grounds the idle bank, one a unit so both banks hold alike
+xpdn3a psn3 ennb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdn3b psn3 gsn3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn3c pdmn3 ennb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn3d psn3 gsn3 pdmn3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggn3a gsn3 enn3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggn3b gsn3 psn3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn3c ggmn3 enn3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn3d gsn3 psn3 ggmn3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
+xgdp3 gp3 gsp3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ grounds the idle bank, one a unit so both banks hold alike
+xpdp3a psp3 enpb3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdp3b psp3 gsp3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp3c pdmp3 enpb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp3d psp3 gsp3 pdmp3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggp3a gsp3 enp3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggp3b gsp3 psp3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp3c ggmp3 enp3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp3d gsp3 psp3 ggmp3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
 xsrn3 dn gn3 dsrc3 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=8 $ 8 units toward dn
 xsrp3 dp gp3 dsrc3 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=8 $ 8 units toward dp
 xclk3 dsrc3 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 $ one clocked switch a unit
@@ -172,14 +239,30 @@ xenp4a enp4 mb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sg
 xenp4b enp4 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp4c enpm4 mb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp4d enp4 sgnb enpm4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
-xpgn4 gn4 enn4 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ gate pass, one a unit so every bank recovers alike
-xpgp4 gp4 enp4 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ gate pass, one a unit so every bank recovers alike
+xpgn4 gn4 psn4 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ gate pass, one a unit so every bank recovers alike
+xpgp4 gp4 psp4 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ gate pass, one a unit so every bank recovers alike
 xinn4a ennb4 enn4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinn4b ennb4 enn4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
 xinp4a enpb4 enp4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinp4b enpb4 enp4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xgdn4 gn4 ennb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ grounds the idle bank, one a unit so both banks hold alike
-xgdp4 gp4 enpb4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ grounds the idle bank, one a unit so both banks hold alike
+xgdn4 gn4 gsn4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ grounds the idle bank, one a unit so both banks hold alike
+xpdn4a psn4 ennb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdn4b psn4 gsn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn4c pdmn4 ennb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn4d psn4 gsn4 pdmn4 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggn4a gsn4 enn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggn4b gsn4 psn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn4c ggmn4 enn4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn4d gsn4 psn4 ggmn4 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
+xgdp4 gp4 gsp4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ grounds the idle bank, one a unit so both banks hold alike
+xpdp4a psp4 enpb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdp4b psp4 gsp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp4c pdmp4 enpb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp4d psp4 gsp4 pdmp4 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggp4a gsp4 enp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggp4b gsp4 psp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp4c ggmp4 enp4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp4d gsp4 psp4 ggmp4 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
 xsrn4 dn gn4 dsrc4 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=16 $ 16 units toward dn
 xsrp4 dp gp4 dsrc4 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=16 $ 16 units toward dp
 xclk4 dsrc4 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 $ one clocked switch a unit
@@ -195,14 +278,30 @@ xenp5a enp5 mb5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sg
 xenp5b enp5 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp5c enpm5 mb5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp5d enp5 sgnb enpm5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
-xpgn5 gn5 enn5 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ gate pass, one a unit so every bank recovers alike
-xpgp5 gp5 enp5 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ gate pass, one a unit so every bank recovers alike
+xpgn5 gn5 psn5 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ gate pass, one a unit so every bank recovers alike
+xpgp5 gp5 psp5 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ gate pass, one a unit so every bank recovers alike
 xinn5a ennb5 enn5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinn5b ennb5 enn5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
 xinp5a enpb5 enp5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinp5b enpb5 enp5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xgdn5 gn5 ennb5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ grounds the idle bank, one a unit so both banks hold alike
-xgdp5 gp5 enpb5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ grounds the idle bank, one a unit so both banks hold alike
+xgdn5 gn5 gsn5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ grounds the idle bank, one a unit so both banks hold alike
+xpdn5a psn5 ennb5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdn5b psn5 gsn5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn5c pdmn5 ennb5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn5d psn5 gsn5 pdmn5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggn5a gsn5 enn5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggn5b gsn5 psn5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn5c ggmn5 enn5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn5d gsn5 psn5 ggmn5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
+xgdp5 gp5 gsp5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ grounds the idle bank, one a unit so both banks hold alike
+xpdp5a psp5 enpb5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdp5b psp5 gsp5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp5c pdmp5 enpb5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp5d psp5 gsp5 pdmp5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggp5a gsp5 enp5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggp5b gsp5 psp5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp5c ggmp5 enp5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp5d gsp5 psp5 ggmp5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
 xsrn5 dn gn5 dsrc5 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=32 $ 32 units toward dn
 xsrp5 dp gp5 dsrc5 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=32 $ 32 units toward dp
 xclk5 dsrc5 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 $ one clocked switch a unit
@@ -218,14 +317,30 @@ xenp6a enp6 mb6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sg
 xenp6b enp6 sgnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp6c enpm6 mb6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
 xenp6d enp6 sgnb enpm6 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ nor of mb and sgnb, static
-xpgn6 gn6 enn6 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ gate pass, one a unit so every bank recovers alike
-xpgp6 gp6 enp6 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ gate pass, one a unit so every bank recovers alike
+xpgn6 gn6 psn6 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ gate pass, one a unit so every bank recovers alike
+xpgp6 gp6 psp6 dbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ gate pass, one a unit so every bank recovers alike
 xinn6a ennb6 enn6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinn6b ennb6 enn6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
 xinp6a enpb6 enp6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
 xinp6b enpb6 enp6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static, minimum size
-xgdn6 gn6 ennb6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ grounds the idle bank, one a unit so both banks hold alike
-xgdp6 gp6 enpb6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ grounds the idle bank, one a unit so both banks hold alike
+xgdn6 gn6 gsn6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ grounds the idle bank, one a unit so both banks hold alike
+xpdn6a psn6 ennb6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdn6b psn6 gsn6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn6c pdmn6 ennb6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdn6d psn6 gsn6 pdmn6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggn6a gsn6 enn6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggn6b gsn6 psn6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn6c ggmn6 enn6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggn6d gsn6 psn6 ggmn6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
+xgdp6 gp6 gsp6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ grounds the idle bank, one a unit so both banks hold alike
+xpdp6a psp6 enpb6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ pass drive, nor of the request's inverse and the ground drive
+xpdp6b psp6 gsp6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp6c pdmp6 enpb6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xpdp6d psp6 gsp6 pdmp6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ rises only once the ground drive is low
+xggp6a gsp6 enp6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ ground drive, nor of the request and the pass drive
+xggp6b gsp6 psp6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp6c ggmp6 enp6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ sized for the bank's gates
+xggp6d gsp6 psp6 ggmp6 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ rises only once the pass drive is low
 xsrn6 dn gn6 dsrc6 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=64 $ 64 units toward dn
 xsrp6 dp gp6 dsrc6 vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=64 $ 64 units toward dp
 xclk6 dsrc6 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 $ one clocked switch a unit

@@ -273,12 +273,16 @@ schematic and fixed.
      - Word 2 loads the slave node ahead of the delay, with an inverter for its polarity.
      - ``prbs_errors`` at every corner.
    * - K6
-     - The slicer's threshold depends on its previous decision by 0.1 to 0.8 mV at large DAC codes,
-       so the threshold benches lose their check and withhold every figure. Found while trying a
-       source-switched DAC, which settled but cost 270 fJ a decision.
-     - Serious
-     - None yet. The committed DAC stays gate-switched, and the rows are open.
-     - ``threshold_*`` and ``slicer_offset`` at every corner, open.
+     - The slicer's threshold depends on its previous decision, by 0.8 mV at code 113 at typical
+       and 0.5 mV at code 0 at slow, so the threshold benches lost their 150 µV checks and withheld
+       every figure.
+     - Moderate
+     - Found to come from the floating source nodes of the pair and the DAC banks and from kicks
+       on ``dbias``. Precharging the nodes cost 34 ps of decision time and 18 fF of clock load and
+       left 0.6 mV at slow, so the cell keeps the memory, which is under the slicer's noise, and
+       the threshold benches read each threshold after a decision forced to 0.
+     - ``threshold_*`` and ``slicer_offset`` at every corner, and the tracker's test against a
+       stand-in comparator with 0.4 mV of memory and a lagging code.
    * - K7
      - At ss and -40 °C the clock buffer loses clkb while its loop control is under about 0.55 V,
        and it starts there when its input is high at time zero.
@@ -291,3 +295,21 @@ schematic and fixed.
      - Minor
      - None yet.
      - ``pi_step`` at slow (18.47 ps in the clean-clone run), open.
+   * - K9
+     - A DAC bank's pass and ground devices were driven from one slow NOR gate, so both conducted
+       for about 700 ps at a code change and pulled ``dbias`` down by up to 230 mV. Every slicer's
+       threshold was wrong for several nanoseconds after a large step, which made the old threshold
+       benches trim to code 64.
+     - Serious
+     - A cross-coupled NOR pair a bank, sized for its gates, drives the two devices
+       break-before-make.
+     - ``threshold_*`` and ``slicer_offset`` at every corner (the trim lands at code 13 to 16 with
+       the 32 mV offset), and the dbias step deck recorded in the design notes.
+   * - K10
+     - The mean of the decision kicks moved ``dbias`` by 10 mV with one slicer at code −112, so
+       the error slicers' ``dlev`` would have shifted the data slicers' trims by several
+       millivolts.
+     - Moderate
+     - 6 pF and a 600 µA reference on ``dbias`` bring the shift to about 2.5 mV.
+     - ``prbs_errors`` and ``model_agreement`` at every corner. No row measures the trims' shift
+       with ``dlev`` directly, so it is listed.

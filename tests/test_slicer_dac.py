@@ -160,13 +160,15 @@ def test_empty_log_fails(tmp_path, capsys):
 
 # tracker against the stand-in comparator
 
-def standin_deck(tmp_path, law=0, output=0, drop_output=False):
+def standin_deck(tmp_path, law=0, output=0, drop_output=False, lag="1p", memory=0):
     """Stand-in comparator with the bench's own control section, short form."""
     if shutil.which("ngspice") is None or shutil.which("stdbuf") is None:
         pytest.fail("ngspice and stdbuf are needed for the tracker tests")
     standin = STANDIN.read_text()
     standin = re.sub(r"\blaw=0\b", f"law={law}", standin)
     standin = re.sub(r"\boutput=0\b", f"output={output}", standin)
+    standin = re.sub(r"\blag=1p\b", f"lag={lag}", standin)
+    standin = re.sub(r"\bmemory=0\b", f"memory={memory}", standin)
     if drop_output:
         standin = re.sub(r"^bq .*$", "", standin, flags=re.M)
     bench = BENCH.read_text()
@@ -216,6 +218,19 @@ def test_tracker_reads_back_known_thresholds(tmp_path, law):
         assert result["step_max_mv"] == pytest.approx(7.458, abs=0.1)
     if law == 2:
         assert result["step_min_mv"] == pytest.approx(-3.5, abs=0.1)
+
+
+def test_tracker_waits_for_a_slow_dac_and_reads_the_threshold_after_a_0(tmp_path):
+    # The code settles with 0.5 ns and the threshold moves 0.4 mV with the previous decision.
+    log = run_tracker(standin_deck(tmp_path, lag="0.5n", memory="0.4m"))
+    track = post.read_track(log)
+    result = post.figures(track)
+    assert track["finished"], track["lost"]
+    assert abs(track["trim"] - logic_trim(0)) <= 1
+    for code, value in track["thresholds"].items():
+        assert value == pytest.approx(law_threshold_uv(0, code) - 400 - OFFSET_UV, abs=55), code
+    assert result["step_max_mv"] == pytest.approx(2.5, abs=0.1)
+    assert result["step_min_mv"] == pytest.approx(2.5, abs=0.1)
 
 
 @pytest.mark.parametrize("output", [1, 2])

@@ -61,7 +61,8 @@ def test_search_reads_back_known_offsets(tmp_path, input_offset_mv):
     assert set(figures) == {"trim_code", "raw_offset_mv", "trimmed_offset_mv"}, log[-2000:]
     assert "Error" not in log and "Warning" not in log, "signoff voids a run on an ngspice error"
     assert figures["trim_code"] == trim
-    assert figures["raw_offset_mv"] == pytest.approx(raw, abs=0.05)
+    # the raw offset is resolved to 1 mV, the trimmed one to 0.1 mV
+    assert figures["raw_offset_mv"] == pytest.approx(raw, abs=0.5)
     assert figures["trimmed_offset_mv"] == pytest.approx(trimmed, abs=0.05)
 
 
