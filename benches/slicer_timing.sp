@@ -37,7 +37,7 @@ vmag mag 0 {full*vdd}
 
 * slicer and its demux load
 xdut inp inn ck sgn mag mag mag mag mag mag mag dbias q vddut vss slicer
-xload q ck c500 c250 d0 d1 d2 d3 vdd vss demux
+xload q ck c500 c250 word0 word1 word2 word3 vdd vss demux
 
 * The latch is bistable at the operating point, which fails to converge at slow and cold without
 * a shunt on every node.
@@ -47,19 +47,21 @@ xload q ck c500 c250 d0 d1 d2 d3 vdd vss demux
 set num_threads=1
 
 * delay at 2 mV
+* Every measure has a name of its own and no node shares it, so one that fails leaves no figure
+* rather than an old value or a node's vector.
 tran 10p 6.5n
-meas tran d1 trig v(ck) val=0.6 rise=4 targ v(q) val=0.6 cross=1 td=4n
-meas tran d2 trig v(ck) val=0.6 rise=5 targ v(q) val=0.6 cross=1 td=5n
-let delay = 1e12*max(d1, d2)
+meas tran small_rise trig v(ck) val=0.6 rise=4 targ v(q) val=0.6 cross=1 td=4n
+meas tran small_fall trig v(ck) val=0.6 rise=5 targ v(q) val=0.6 cross=1 td=5n
+let delay = 1e12*max(small_rise, small_fall)
 echo "delay_2mv_ps = $&delay"
 
 * delay at 50 mV, energy and clock load
 alterparam amp = 50m
 reset
 tran 10p 10.5n
-meas tran d1 trig v(ck) val=0.6 rise=8 targ v(q) val=0.6 cross=1 td=8n
-meas tran d2 trig v(ck) val=0.6 rise=9 targ v(q) val=0.6 cross=1 td=9n
-let delay = 1e12*max(d1, d2)
+meas tran large_rise trig v(ck) val=0.6 rise=8 targ v(q) val=0.6 cross=1 td=8n
+meas tran large_fall trig v(ck) val=0.6 rise=9 targ v(q) val=0.6 cross=1 td=9n
+let delay = 1e12*max(large_rise, large_fall)
 echo "delay_50mv_ps = $&delay"
 meas tran ck20 when v(ck)=0.24 rise=6
 meas tran ck80 when v(ck)=0.96 rise=6

@@ -28,8 +28,30 @@ The locked corners stay as they are, and none of these runs is part of CI.
 
 CONFIG is a copy of ``signoff/devis.toml``. PRIVATE is a configuration of kind models that holds
 the same cells and benches, no rows, and the corners ``ss_rcfast`` and ``ff_rcslow`` of the table.
-Every figure below comes from the schematic, with the cells as they stood during the runs, and is
-recorded as printed.
+Every run used ``-j 1``. Every figure below comes from the schematic, with the cells as they stood
+during the run, and is recorded as printed.
+
+The slicer and the bias cell changed twice on 21 December, so each run names the version it used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Version
+     - Slicer and bias cell
+     - Runs
+   * - earlier
+     - DAC banks driven from one inverter, 1.5 pF on dbias, sources left floating
+     - the earlier runs kept below, marked as superseded
+   * - precharged trial
+     - floating sources of the pair and of every DAC bank precharged to vdd, DAC pass and ground
+       switches driven break-before-make, 6 pF on dbias, dbias reference about 150 µA
+     - slicer_timing at every point
+   * - committed
+     - as the precharged trial without the precharge devices (``xrst5``, ``xrst6``, ``xpre0`` to ``xpre6``),
+       and a dbias reference four times stronger (about 600 µA)
+     - clkbuf, divider_demux, slicer_timing again at slow cold, and the interpolator (which loads
+       the clocks with capacitors and uses no slicer)
 
 Front end
 ---------
@@ -78,34 +100,168 @@ way. None of these CTLE figures is a specification row. The lane's eye rows judg
 Slicer
 ------
 
+The slicer_timing testbench drives one slicer through 300 Ω a side with real clock edges and loads
+it with a demultiplexer. It ran at the four points with the slicer and bias cell of the precharged trial,
+and once more at slow cold with the committed ones.
+
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 46 20
+   :widths: 16 10 10 10 10 10 10 10 14
 
-   * - Bench
-     - Corner
-     - Figures
+   * - Point
+     - 2 mV decision (ps)
+     - 50 mV decision (ps)
+     - Clock pin (fF)
+     - Clock edge (ps)
+     - Energy (fJ)
+     - Full scale (fJ)
+     - Offset (mV)
      - Failed
-   * - slicer_timing
-     - slow cold
-     - no figure
-     - operating point did not converge with the latch bistable; mended with a 10 GΩ shunt, not rerun
-   * - slicer_timing
-     - fast hot low
-     - 2 mV decision 402 ps, 50 mV 321 ps, 169 fJ a decision, clock pin 56 fF
-     - 2 mV decision over 350 ps, as at the locked corners
-   * - slicer_dac, short form
-     - every point
-     - no figure
-     - the bench withholds its figures at every corner (see the pending list)
+   * - slow cold
+     - none
+     - 580.3
+     - 62.85
+     - 141.8
+     - 247.3
+     - 233.7
+     - 3.718
+     - 2 mV decision never made, see below
+   * - fast hot low
+     - 421.7
+     - 340.7
+     - 73.23
+     - 104.4
+     - 268.5
+     - 258.8
+     - 0.007
+     - 2 mV decision over 350 ps
+   * - ss with fast passives
+     - none
+     - 563.7
+     - 60.79
+     - 155.8
+     - 252.4
+     - 251.4
+     - 0.173
+     - 2 mV decision never made, see below
+   * - ff with slow passives
+     - 359.1
+     - 287.0
+     - 83.10
+     - 71.0
+     - 278.3
+     - 271.2
+     - 0.007
+     - 2 mV decision over 350 ps
+   * - slow cold, committed slicer
+     - none
+     - 494.1
+     - 48.89
+     - 91.4
+     - 148.0
+     - 172.9
+     - 2.112
+     - 2 mV decision never made
+
+The aperture was 107.6, 74.0, 99.3, 79.1 and 92.4 ps in the same order. The precharged trial slicer draws more than
+the 150 fJ target at every point, and the committed one draws 148.0 fJ at slow cold. In the three runs
+at ss the bench reports that its 2 mV measures found nothing. It then prints
+the demultiplexer's output node ``d1`` in place of the failed measure, so the ``delay_2mv_ps`` line of
+those logs is a vector near 1.14·10¹² and is not a figure.
+
+Two short decks (the bench's own deck at the corner with a waveform dump and an amplitude sweep) show
+the cause. At ss the latch does not resolve ±1 mV within the clock's high phase. The StrongARM needs
+about 250 ps after the clock's 50 % point to pull outp and outn from vdd to about 0.7 V, and its
+regeneration then starts near 0.55 V, where the latch's NMOS and PMOS are both close to threshold.
+At slow cold the difference between outp and outn is 1.9 mV at 240 ps, 15 mV at 400 ps and 37 mV when
+the clock falls at 480 ps, so the reset erases the decision and q never moves. At ss with fast
+passives it reaches 72 mV by the clock's fall, and is erased the same way. With the alternating input
+raised, q first toggled at 20 mV peak to peak at slow cold (656 and 607 ps) and at 6 mV at ss with
+fast passives (672 and 627 ps). The offset of 3.7 mV at slow cold is the same effect. The bench's
+bisection reads an unresolved decision as a low output, so it finds the input at which the slicer
+first decides within the window and not an offset. The slicer in the tree before 21 December read
+6.0 mV there for the same reason.
+
+The slicer figures of the earlier record (fast hot low: 402 ps at 2 mV, 321 ps at 50 mV, 169 fJ,
+56 fF) were taken before the slicer changed and are superseded by the table above. The earlier
+record's slow cold row (no figure, operating point not converged) is superseded as well, because
+the operating point now converges with the 10 GΩ shunt. The short
+slicer_dac testbench, which withheld its figures at every point in the earlier runs, was not
+rerun.
+
+Note that the testbench's clock driver (a 4 µm by 2 µm inverter) gives 142 and 156 ps edges into the
+61 to 63 fF clock pin at the two ss points, while the clock buffer gives 85 to 88 ps there (see Clock
+buffer). Part of the late start of the latch in this testbench comes from that slower edge. The
+committed slicer, without the precharge devices, has a 48.9 fF pin and a 91 ps edge at slow cold,
+decides 50 mV in 494 ps instead of 580 ps, and still does not resolve 2 mV, so the edge is not the
+whole cause. Its offset of 2.1 mV is again the smallest input that resolves in the window.
 
 Clock buffer
 ------------
 
 The clkbuf testbench drives the clock buffer from the interpolator at code 16 and loads it with four
 slicers, the divider and the demultiplexer pins. It runs 80 ns from the operating point and judges
-the last 20 ns. Its row is ``clk_split`` (at most 15 ps). The table lists every run, in order, with
-three versions of the steering stage at the buffer's input:
+the last 20 ns. Its row is ``clk_split`` (at most 15 ps). The runs below use the committed clock
+buffer and the committed slicer as the load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 10 10 10 12 18
+
+   * - Point
+     - split_error_ps
+     - split_mean_ps
+     - ctl (V)
+     - Interpolator duty (%)
+     - edge_max_ps
+     - Clock buffer (mW)
+     - Failed
+   * - slow cold
+     - 13.44
+     - 507.7
+     - 0.56611
+     - 49.855
+     - 84.85
+     - 0.93341
+     - nothing, 1.6 ps inside ``clk_split``
+   * - fast hot low
+     - 8.376
+     - 492.3
+     - 0.33052
+     - 56.446
+     - 62.81
+     - 1.0691
+     - nothing
+   * - ss with fast passives
+     - 3.629
+     - 498.8
+     - 0.49769
+     - 43.922
+     - 87.75
+     - 0.97397
+     - nothing
+   * - ff with slow passives
+     - 3.569
+     - 502.8
+     - 0.43135
+     - 57.963
+     - 46.98
+     - 1.2389
+     - nothing
+
+Every point meets ``clk_split``. At slow cold the split and the loop's settling point are those of
+the earlier run with the old slicer (13.58 ps, ctl 0.56611 V), so the heavier slicer clock pin did not
+move the loop. Slow cold stays the tightest point, because ctl settles 0.05 V above the error
+amplifier's mirror voltage there, which needs an input offset. The slowest 20 to 80 % edge is above
+the block's 60 ps target at both ss points (85 and 88 ps) and just above it at fast hot low
+(62.8 ps). None of these edges is a row.
+
+Earlier clock buffer runs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs used the slicer before 21 December. The committed cell's figures are superseded by the
+table above, and the withdrawn versions A and B are kept as the record of what was tried. The table
+lists every run, in order, with three versions of the steering stage at the buffer's input:
 
 - committed: ``xm1p`` 0.6 µm, ``xm1c`` 10 µm, floor ``xm1w`` 0.15 µm by 0.4 µm (in the tree)
 - A: ``xm1p`` 1 µm, ``xm1c`` 4 µm, floor 0.3 µm by 0.13 µm (withdrawn)
@@ -222,15 +378,90 @@ on clk250. It is inside the 15 ps row, but takes a third of it.
 Divider and demultiplexer
 -------------------------
 
-The earlier runs are kept as they were recorded. demux_startup recovered from all 17 forced states at
-every point. divider_demux, with the clock buffer driving four slicers, their demultiplexers and the
+divider_demux drives the clock buffer with a square wave and loads it with four slicers, their
+demultiplexers and the divider. Two slicers on each clock see PRBS4 bits at 2 mV and at 300 mV peak
+to peak. It starts the duty loop with ctl at 0.5 V and the sense nodes at 0.3 V, runs 44 ns and
+scores the words from 12 ns on. The runs below use the committed slicer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 8 12 12 14 20
+
+   * - Point
+     - Bit errors
+     - Sample setup / hold (ps)
+     - Shift hold (ps)
+     - Load setup / hold (ps)
+     - Word setup / hold (ps)
+     - Split, 2 mV decision even / odd (ps)
+     - Failed
+   * - slow cold
+     - 37 in 28 words
+     - 125.63 / 305.86
+     - 266.48
+     - 30.14 / 377.9
+     - 447.42 / 286.92
+     - 493.27, 323.01 / 60.48
+     - bits lost; neither 2 mV output crossed after 12 ns, so its sampling and decision figures are stale
+   * - fast hot low
+     - 0 in 24 words
+     - 263.24 / 548.72
+     - 255.96
+     - 221.11 / 237.01
+     - 305.71 / 386.47
+     - 491.89, 399.74 / 357.64
+     - nothing, every capture point 221 ps or more; divider hold 222.37 ps
+   * - ss with fast passives
+     - 11 in 24 words
+     - 66.1 / 651.36
+     - 181.41
+     - 79.12 / 380.64
+     - −4626.53 / 305.58
+     - 498.13, 669.5 / 636.39
+     - bits lost; the 2 mV outputs miss transitions, so the word setup rests on failed measures
+   * - ff with slow passives
+     - 0 in 24 words
+     - 296.78 / 552.47
+     - 158.04
+     - 294.18 / 188.47
+     - 414.95 / 405.86
+     - 503.42, 317.93 / 286.59
+     - nothing, every capture point 158 ps or more; divider hold 170.65 ps
+
+Where a measure found nothing, ngspice keeps the value of the last one that did, so the figures of
+those runs that rest on a missing crossing are stale and are recorded only as printed. At slow cold
+the 2 mV decisions (323.01 and 60.48 ps) are such values. The clock split, the 300 mV slicers and
+the divider are measured there. The two points with ff devices met every capture point, and their
+figures are within a few picoseconds of the earlier runs with the old slicer.
+
+The waveforms of the run at ss with fast passives were dumped from a copy of the bench's deck, cut
+to 26 ns. The clocks are clean. The split settles at 495 to 498 ps with ctl at 0.46 V, clk500 and
+clk250 rise every 2 and 4 ns, and the demultiplexers' sample, shift and load clocks of both phases
+come at a fixed place in every period with no missing or extra edge. dbias holds 0.4695 V. The
+300 mV slicers switch 410 to 470 ps after their clock. The errors come from the 2 mV slicers alone,
+whose outputs made 2 (even) and 4 (odd) transitions after 10 ns where the bits called for about 8.
+Inside the slicer, where the bit stays the same the latch reaches about 650 to 750 mV by the clock's
+fall, and where it changes the latch reaches only about 180 to 220 mV and q does not move. Note that
+the bench's bits change 60 to 100 ps after the rising clock at the slicer (the clock buffer places
+clk at 0.04 ns past each nanosecond and the bits move at 0.10 to 0.14 ns), which is inside the
+slicer's aperture of 74 to 107 ps. Each slicer therefore integrates a part of the old bit before the
+new one, and at 2 mV and ss that leaves too little time to resolve.
+
+Earlier divider and demultiplexer runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs used the slicer before 21 December and are superseded by the table above. They are kept
+as they were recorded.
+
+In the first runs demux_startup recovered from all 17 forced states at every point. divider_demux,
+with the clock buffer driving four slicers, their demultiplexers and the
 divider, lost bits at every crossed point. At slow cold the clock buffer lost its clkb edges (see
 Clock buffer above). At the other points the slicer's 2 mV decision (400 to 665 ps) came after the
 demultiplexer's sampling edge. Those runs used the demultiplexer before its sampling delay was
 added. The divider's toggle hold stayed at or above 165 ps everywhere.
 
-The runs below use the demultiplexer with its sampling delay, the committed clock buffer and the slicer in the
-tree at the time of each run. divider_demux now starts the duty loop with ctl at 0.5 V and the sense
+The runs in the table use the demultiplexer with its sampling delay, the committed clock buffer and
+the slicer in the tree at the time of each run. divider_demux now starts the duty loop with ctl at 0.5 V and the sense
 nodes at 0.3 V, as the other clock testbenches do, because from its own operating point the loop
 would still be slewing at the end of the 44 ns run.
 
@@ -287,29 +518,102 @@ and not as margins.
 Clock path
 ----------
 
-The interpolator testbench was not run at any crossed point. It costs about 20 CPU minutes a run,
-and the clock buffer came first.
+The interpolator testbench sweeps the 128 codes and the wrap, 2 ns a code, with the clock buffer and
+the divider behind the interpolator and the slicers and demultiplexers as capacitors on the clocks.
+Its rows are ``pi_step`` (at most 20 ps) and ``pi_monotonic`` (at least 0 ps). It uses no slicer,
+so it does not depend on the slicer's version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 22 12 10
+
+   * - Point
+     - Largest step (ps)
+     - Smallest step (ps)
+     - Span (ps)
+     - Repeat error (ps)
+     - c4 carry at 15, 47, 79, 111 (ps)
+     - Quadrant edges 31, 63, 95 and wrap (ps)
+     - Failed
+   * - slow cold
+     - 16.58 (78 to 79)
+     - 1.13
+     - 1002
+     - 3.675
+     - 2.457, 4.092, 3.608, 11.19
+     - 1.448, 1.577, 1.418, 1.328
+     - nothing
+   * - fast hot low
+     - 13.5 (4 to 5)
+     - 0.9047
+     - 999.7
+     - 1.672
+     - 8.642, 7.998, 7.846, 8.418
+     - 1.066, 1.132, 0.9047, 1.94
+     - nothing
+   * - ss with fast passives
+     - 19.11 (96 to 97)
+     - 1.109
+     - 1001
+     - 3.197
+     - 5.405, 6.38, 5.864, 10.17
+     - 3.037, 2.646, 3.08, 2.27
+     - nothing, 0.9 ps inside ``pi_step``
+   * - ff with slow passives
+     - 16.01
+     - 1.164
+     - 998.9
+     - 0.2692
+     - 8.261, 8.855, 8.472, 7.768
+     - 1.164, 1.388, 1.268, 1.362
+     - nothing
+
+The interpolator drew 0.838, 0.992, 0.812 and 1.294 mW and the clock buffer 1.031, 1.132, 1.069 and 1.317 mW
+over the sweep at slow cold, fast hot low, ss with fast passives and ff with slow passives. The ff
+run with slow passives was stopped once and run again to its end alone. The mean step is 7.84 ps at each point. At the
+two ss points the steps alternate between about 1 and 16 ps every two to four codes (30 steps over
+12 ps at slow cold). This is the register clock's feedthrough into the output edge that is known at
+slow, and it gives the largest step at ss with fast passives, 96 to 97, the same step that reads
+18.1 ps at slow. At fast hot low the steps follow the mixing curve instead, 11 to 13.5 ps at the
+start of each quadrant and 5.5 to 7 ps towards its end.
 
 What failed and what is open
 ----------------------------
 
-- At slow cold the committed clock buffer loses clkb while ctl is below about 0.55 V, and it starts
-  there in any testbench whose clock input is high at time zero. It then needs about 40 ns to recover.
-  Neither change tried (A, B) met ``clk_split`` at every corner, so the cell is unchanged and this
-  stays open. A floor that scales with the loop's own bias, rather than a fixed MOS, is the next
-  thing to try.
-- The error amplifier has a systematic offset whenever ctl settles away from its mirror's diode
-  voltage (6.9 mV at the sense nodes for 0.16 V). The committed cell meets the row at slow cold with
-  13.58 ps, within 1.5 ps of the limit.
-- The interpolator's 4 ns pattern adds about ±5 ps to the split at ss.
-- Clock edges are 85 to 91 ps at ss and 64 ps at typical, against the block's 60 ps target.
-- divider_demux at slow cold: the outputs of both 2 mV slicers made no crossing after 12 ns, so the
-  demultiplexer figures that rest on them are stale and the bench withheld them. 37 bit errors. The
-  clock buffer kept both clocks there (split 493.65 ps).
-- divider_demux at ss with fast passives: 13 bit errors, because the slicer's 2 mV decision (670 and
-  636 ps) comes after the demultiplexer's sampling edge. This is the slicer's decision time, and the
-  slicer was not changed.
-- The slicer's decision time at 2 mV, the CTLE's common mode at fast, hot and low supply, and the
-  slicer's short DAC bench at every crossed point, as recorded above.
-- Not run at any crossed point: the interpolator, and the clkbuf testbench at fast hot low, ss with
-  fast passives and ff with slow passives.
+- slicer_timing at slow cold and at ss with fast passives: the 2 mV decision is never made. The
+  latch is still resolving when the clock falls (37 and 72 mV between outp and outn) and the reset
+  erases it. The bench then prints a vector in place of ``delay_2mv_ps``, and its offset at slow
+  cold (3.7 mV) is the smallest input that resolves within the window, not an offset. The slicer
+  resolves 20 mV peak to peak at slow cold and 6 mV at ss with fast passives.
+- slicer_timing at fast hot low and ff with slow passives: the 2 mV decision takes 421.7 and
+  359.1 ps against the 350 ps target. The precharged trial slicer misses the 150 fJ energy target at every
+  point (247 to 278 fJ).
+- divider_demux at slow cold: 37 bit errors in 28 words. Neither 2 mV slicer output crossed after
+  12 ns, so the sampling and 2 mV decision figures of that run are stale.
+- divider_demux at ss with fast passives: 11 bit errors in 24 words from the 2 mV slicers, which
+  resolve only where the bit does not change (see the waveforms above). The word setup of
+  −4626.53 ps rests on failed measures.
+- divider_demux places the bits' transitions 60 to 100 ps after the rising clock at the slicer, inside
+  the slicer's aperture, rather than half a period away from it as its comments say.
+- The slicer_timing testbench's clock edge at ss (142 to 156 ps with the precharged trial slicer) is slower
+  than the clock buffer's (85 to 88 ps), so it overstates the decision time there.
+- ``clk_split`` is met at every crossed point, by 1.6 ps at slow cold (13.44 ps). The clock edges
+  are 85 to 88 ps at the ss points and 62.8 ps at fast hot low, against the block's 60 ps target.
+- At slow cold the committed clock buffer still loses clkb while ctl is under about 0.55 V, and
+  needs about 40 ns to recover from a start at ctl 0 V (see Earlier clock buffer runs). clkbuf
+  starts with ctl at its strong end and divider_demux near its settled point, so no run above
+  covers it.
+- The interpolator's 4 ns pattern (about ±5 ps on the split at ss) is still in the cells.
+- ``pi_step`` is met at every point that ran, by 0.9 ps at ss with fast passives (19.11 ps at
+  96 to 97), where the register clock's feedthrough sets the largest step.
+- The CTLE's common mode at fast, hot and low supply, and the front-end figures recorded above, were
+  not rerun and stand.
+- slicer_timing ran with the precharged trial slicer at the four points. The committed slicer
+  (no precharge devices, a stronger dbias reference) ran at slow cold only, and misses the
+  2 mV decision there too. It was not run at the other three points.
+- The interpolator testbench stands in 68 fF for each slicer's clock pin. slicer_timing read 61 to
+  83 fF with the precharged trial slicer and 48.9 fF with the committed one at slow cold, so the stand-in must
+  follow whichever slicer is kept.
+- Not rerun with the new slicer: slicer_dac (short form) at any crossed point, and demux_startup
+  (it uses no slicer).
+- ``pi_step`` and ``pi_monotonic`` are met at ff with slow passives too (16.01 and 1.164 ps).

@@ -280,9 +280,12 @@ schematic and fixed.
      - Found to come from the floating source nodes of the pair and the DAC banks and from kicks
        on ``dbias``. Precharging the nodes cost 34 ps of decision time and 18 fF of clock load and
        left 0.6 mV at slow, so the cell keeps the memory, which is under the slicer's noise, and
-       the threshold benches read each threshold after a decision forced to 0.
-     - ``threshold_*`` and ``slicer_offset`` at every corner, and the tracker's test against a
-       stand-in comparator with 0.4 mV of memory and a lagging code.
+       the threshold benches read each threshold after a decision forced to 0. The memory still
+       reaches two decisions back through ``dbias``, so slicer_dac withholds its fast figures and a
+       few slicer_offset samples give none. Open.
+     - ``threshold_*`` and ``slicer_offset`` at every corner (typical and slow met outside CI except
+       ``threshold_step`` at typical), and the tracker's test against a stand-in comparator with
+       0.4 mV of memory and a lagging code.
    * - K7
      - At ss and -40 °C the clock buffer loses clkb while its loop control is under about 0.55 V,
        and it starts there when its input is high at time zero.

@@ -44,58 +44,67 @@ cases.
 
 Every figure below is from the schematic (hand-written netlists with the PDK's junction areas and
 estimated wire loads) or from the model built on the schematic's block runs, as the last column
-says; nothing is drawn or extracted yet. Each comes from one clean-clone run of `.ci/run` (pytest,
-then `signoff run signoff/devis.toml`) on the commit that starts the duty loop from its control node, and the last column
-names the bench in that run that printed it. The lane bench carries 200 PRBS7 bits with the PRBS9
-aggressor running and compares 184 to 192 of them, which proves no low error rate. The statistical
-eye gives the estimate. It assumes 0.01 UI rms of random jitter, the deterministic jitter in its row,
-and the noise of the block runs: the front end's `.noise` integrated to 10 GHz with the slicer's
-input-referred estimate.
+says; nothing is drawn or extracted yet. This session changed the slicer's DAC drivers and the DAC
+bias, and the clean-clone run of `.ci/run` on the commit with those changes (74ad1c2) was stopped
+after every lane bench hit its 60-minute time-out under the run's load. So the rows that the
+change touches come from single bench runs outside CI on the committed cells, named in the last
+column with "outside CI", and the rows it does not touch (front end, interpolator, clock buffer,
+logic) still come from the last complete clean-clone run, on 8cbdbf2. The lane bench carries 200
+PRBS7 bits with the PRBS9 aggressor running and compares 184 to 192 of them, which proves no low
+error rate. The statistical eye gives the estimate. It assumes 0.01 UI rms of random jitter, the
+deterministic jitter in its row, and the noise of the block runs: the front end's `.noise`
+integrated to 10 GHz with the slicer's input-referred estimate.
 
 | Row | Limit | typ | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 in 184 | 0 in 184 | 0 in 192 | schematic, lane |
-| Codes from the logic trained on the model (`lane_codes_from_logic`) | 1 | 1 | 1 | 1 | schematic, lane |
-| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 271.6 mV | 251.9 mV | 290.1 mV | schematic, lane |
-| CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.780 UI | 0.773 UI | 0.800 UI | schematic, lane |
-| Model against transistors, CTLE eye height (`model_agreement`) | ≤ 20 % | 2.61 % | 2.75 % | 1.93 % | model and schematic, lane |
-| Statistical eye before the sampling phase, BER 1e-12 (`stat_eye_early`) | ≥ 0.15 UI | 0.309 UI | 0.253 UI | 0.273 UI | model, model |
-| Statistical eye after the sampling phase (`stat_eye_late`) | ≥ 0.15 UI | 0.271 UI | 0.315 UI | 0.323 UI | model, model |
-| Random and deterministic jitter assumed (`stat_eye_rj`, `stat_eye_dj`) | ≥ 0.01 UI | 0.010, 0.034 UI | 0.010, 0.032 UI | 0.010, 0.030 UI | model, model |
-| Estimated BER, aggressor 6 dB louder (`xtalk_plus_6db`, stretch) | ≥ 12 decades | ≥ 30 (cap) | ≥ 30 (cap) | ≥ 30 (cap) | model, model |
-| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.02 pJ/bit | (2.44) | (3.77) | schematic, lane |
-| Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | schematic, return_loss |
-| Interpolator largest step (`pi_step`) | ≤ 20 ps | 16.05 ps | 18.47 ps | 16.66 ps | schematic, interpolator |
-| Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 2.24 ps | 1.19 ps | 1.31 ps | schematic, interpolator |
-| Edges lost or added on code steps (own row `pi_crossing_edges`) | 0 | 0 | 0 | 0 | schematic, pi_crossing |
-| Even and odd clock split at the slicers (own row `clk_split`) | ≤ 15 ps | 3.14 ps | 4.91 ps | 1.85 ps | schematic, clkbuf |
-| Even and odd split in the PRBS run (own row `even_odd_spacing`) | ≤ 15 ps | 4.10 ps | 5.47 ps | 3.21 ps | schematic, lane |
-| Threshold reach, step and monotonicity (`threshold_*`) | ±150 mV, ≤ 4 mV, ≥ 0 | not measured, open | not measured, open | not measured, open | schematic, slicer_dac |
-| Data-slicer offset after trim (`slicer_offset`) | ≤ 12 mV | not measured, open | not measured, open | not measured, open | schematic, slicer_offset |
-| Logic bench: failures, cases, calibration flagged, unknown bits after reset (`logic_*`) | 0, ≥ 4, 1, 0 | 0, 11, 1, 0 | | | model and RTL, logic |
-| Pad common mode settled after power-up (own row `cm_settle_before_cal`) | ≤ 10 ms | 5.57 ms | 5.43 ms | 4.92 ms | schematic, cm_settling |
+| PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 in 184 | 0 in 184 | 0 in 192 | schematic, lane, outside CI |
+| Codes from the logic trained on the model (`lane_codes_from_logic`) | 1 | 1 | 1 | 1 | schematic, lane, outside CI |
+| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 271.7 mV | 253.6 mV | 283.8 mV | schematic, lane, outside CI |
+| CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.780 UI | 0.770 UI | 0.800 UI | schematic, lane, outside CI |
+| Model against transistors, CTLE eye height (`model_agreement`) | ≤ 20 % | 2.60 % | 2.07 % | 0.25 % | model and schematic, lane, outside CI |
+| Statistical eye before the sampling phase, BER 1e-12 (`stat_eye_early`) | ≥ 0.15 UI | 0.262 UI | 0.253 UI | 0.273 UI | model, lane, outside CI |
+| Statistical eye after the sampling phase (`stat_eye_late`) | ≥ 0.15 UI | 0.333 UI | 0.330 UI | 0.338 UI | model, lane, outside CI |
+| Random and deterministic jitter assumed (`stat_eye_rj`, `stat_eye_dj`) | ≥ 0.01 UI | 0.010, 0.034 UI | 0.010, 0.032 UI | 0.010, 0.030 UI | model, lane, outside CI |
+| Estimated BER, aggressor 6 dB louder (`xtalk_plus_6db`, stretch) | ≥ 12 decades | ≥ 30 (cap) | ≥ 30 (cap) | ≥ 30 (cap) | model, lane, outside CI |
+| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.31 pJ/bit | (2.65) | (4.14) | schematic, lane, outside CI |
+| Threshold reach up, after trim (`threshold_reach_up`) | ≥ 150 mV | 263.7 mV | 253.0 mV | withheld | schematic, slicer_dac short form, outside CI |
+| Threshold reach down, after trim (`threshold_reach_down`) | ≥ 150 mV | 290.5 mV | 281.8 mV | withheld | schematic, slicer_dac short form, outside CI |
+| Largest threshold step (`threshold_step`) | ≤ 4 mV | 6.04 mV, open | 2.50 mV | withheld | schematic, slicer_dac short form, outside CI |
+| Smallest threshold step (`threshold_monotonic`) | ≥ 0 mV | 0.943 mV | 1.539 mV | withheld | schematic, slicer_dac short form, outside CI |
+| Data-slicer offset after trim, worst of 30 samples (`slicer_offset`) | ≤ 12 mV | 2.95 mV, 29 of 30 | 3.15 mV, 30 of 30 | 2.75 mV, 29 of 30 | schematic, slicer_offset, outside CI (fast: stopped clean-clone run) |
+| Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | schematic, return_loss, 8cbdbf2 |
+| Interpolator largest step (`pi_step`) | ≤ 20 ps | 16.05 ps | 18.47 ps | 16.66 ps | schematic, interpolator, 8cbdbf2 |
+| Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 2.24 ps | 1.19 ps | 1.31 ps | schematic, interpolator, 8cbdbf2 |
+| Edges lost or added on code steps (own row `pi_crossing_edges`) | 0 | 0 | 0 | 0 | schematic, pi_crossing, 8cbdbf2 |
+| Even and odd clock split at the slicers (own row `clk_split`) | ≤ 15 ps | 3.14 ps | 4.91 ps | 1.85 ps | schematic, clkbuf, 8cbdbf2 |
+| Even and odd split in the PRBS run (own row `even_odd_spacing`) | ≤ 15 ps | 4.09 ps | 5.04 ps | 2.43 ps | schematic, lane, outside CI |
+| Logic bench: failures, cases, calibration flagged, unknown bits after reset (`logic_*`) | 0, ≥ 4, 1, 0 | 0, 11, 1, 0 | | | model and RTL, logic, 8cbdbf2 |
+| Pad common mode settled after power-up (own row `cm_settle_before_cal`) | ≤ 10 ms | 5.57 ms | 5.43 ms | 4.92 ms | schematic, cm_settling, 8cbdbf2 |
 
-The threshold and offset benches withhold their figures at every corner. The slicer's threshold
-depends on its previous decision by 0.1 to 0.8 mV at large DAC codes, so their searches lose the
-consistency check that resolves a threshold to 0.1 mV, and with the committed gate-switched DAC the
-bias also recovers too slowly after a large code step. The model bench's own threshold search, which
-sets each code from the operating point, reads 2.04 mV a code at typical, 1.95 mV at slow and
-2.23 mV at fast. Energy is a row at typical only, so slow and fast are shown in brackets.
+The threshold benches read every threshold after a decision forced to 0, and wait after each code
+change for a number of decisions that grows with the unit gates switched, because the slicer's
+threshold depends on its previous decisions and the DAC bias needs a few nanoseconds after a large
+change. The memory still reaches two decisions back through the DAC bias. At fast that makes
+slicer_dac lose its consistency check at code −62 and withhold its figures, and at typical it
+leaves single thresholds near the carries 1 to 2 mV off, which is where the 6.04 mV step at the
+63 to 64 carry comes from (the next step is 0.94 mV). A few slicer_offset samples lose their check
+for the same reason, and one fast sample read 0 at every level of its raw search. These rows stay
+open. Energy is a row at typical only, so slow and fast are shown in brackets.
 
-The logic reaches RUN on the model at every corner, locks the interpolator at codes 102, 4 and 3 at
-typical, slow and fast, with `dlev` at 80, 78 and 71, and the transistor lane carries PRBS7 without
-error on those codes. Its timing margins at the applied sampling instants are 0.33 to 0.47 UI. The
-error slicers read 13 to 15 % ones on sent 1s in the transistor lane, not the half that a data level
-gives, so the slicer's threshold for a moving input sits about a tenth above the law that the block
-runs measure with a still input. That is listed as open. The model bench costs 727 to 850 CPU
-s a corner and the lane bench 1,875 to 2,109, and the whole of CI took about 66 minutes on 8
-cores, against a 30-minute aim. The open list, `signoff/pending`, has every row, cell and fault not
-yet met, with its best figure.
+The logic reaches RUN on the model at every corner in the runs above, and the transistor lane
+carries PRBS7 without error on its codes. The error slicers read 15.4, 7.8 and 5.4 % ones on sent 1s in the
+transistor lane, not the half that a data level gives, so the slicer's threshold for a moving input
+sits above the law that the block runs measure with a still input. That is listed as open. With the
+DAC's break-before-make drivers each slicer has 112 more devices, and the lane bench now costs
+2,871 CPU s at slow, the model's block runs 1,236 s, the short slicer_dac about 45 minutes a corner
+and slicer_offset about 2 minutes a sample. The open list, `signoff/pending`, has every row, cell
+and fault not yet met, with its best figure.
 
-The training trace below is the bring-up at typical on the model from the same run: the loop locks,
-centring sweeps both phases' eyes, and the code settles while `dlev` rises to the data level. The
-statistical eye is the model's at slow about the codes the logic reached, and the CTLE eye is the
-transistor lane's at typical, folded over the bits after settling.
+The training trace below is the bring-up at typical on the model from the typical lane run above:
+the loop locks, centring sweeps both phases' eyes, and the code settles while `dlev` rises to the
+data level. The statistical eye is the model's at slow about the codes the logic reached, from the
+slow lane run, and the CTLE eye is the typical transistor lane's, folded over the bits after
+settling.
 
 ![Channel loss and FEXT](doc/channel_loss.png)
 ![Training trace at typical](doc/training_typ.png)
