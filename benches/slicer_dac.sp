@@ -85,15 +85,13 @@ set num_threads=1
 * The slicer's threshold depends on its previous decision by up to about 1.6 mV at large codes,
 * so every counted decision of a search follows a decision forced to 0 by an input 100 mV below,
 * and each threshold is the one after a 0. The trim's decisions are not forced, as in the logic.
-* Even so, two decisions at the same input and after the same forced 0 can differ within about
-* 0.1 % of the threshold at large codes (0.3 mV at code -113 at fast), from decisions further
-* back and from the simulator's tolerance, so the check distance is 250 uV plus 0.1 % of it.
+* Two decisions at the same input after the same forced 0 can still differ with the decisions
+* before it, by 0.3 mV at code -113 at fast, and the check then withholds the figures.
 let resolution = 100
 let first_reach = 4000
 let window_reach = 1000
 let range = 950000
-let check_distance = 250
-let check_fraction = 0.001
+let check_distance = 150
 let force_distance = 100000
 let settle_base = 2
 let settle_full = 24
@@ -280,7 +278,7 @@ while phase lt 3
             echo "code $&code threshold $&estimate uV from $&below to $&above in $&probes decisions"
             if (index % check_every eq 0) or (index eq issued_count - 1) or (index eq count - 1)
               let check_side = -check_side
-              let level_uv = estimate + check_side*(check_distance + check_fraction*abs(estimate))
+              let level_uv = estimate + check_side*check_distance
               let checked = 0
               let phase = 2
             else

@@ -73,19 +73,18 @@ set num_threads=1
 
 * Search settings, in microvolts. Each threshold search starts at zero, widens by doubling until
 * the threshold is bracketed and then halves the bracket, to 1 mV for the raw offset and to
-* 100 uV at the trim code. Each threshold is then checked by two decisions 1.5 mV or 250 uV
-* above it, so that a slicer whose decision does not follow its input is caught. Two decisions
-* at the same input after the same forced 0 can differ by about 0.2 mV, which 250 uV allows. The slicer's threshold depends on its previous decision by a few tenths of a
-* millivolt, so every counted decision of a search follows a decision forced to 0 by an input
-* 100 mV below, and each threshold is the one after a 0. The trim's decisions are not forced, as
-* in the logic.
+* 100 uV at the trim code. Each threshold is then checked by two decisions 1.5 mV or 150 uV
+* above it, so that a slicer whose decision does not follow its input is caught. The slicer's
+* threshold depends on its previous decision by a few tenths of a millivolt, so every counted
+* decision of a search follows a decision forced to 0 by an input 100 mV below, and each
+* threshold is the one after a 0. The trim's decisions are not forced, as in the logic.
 let resolution = 100
 let raw_resolution = 1000
 let raw_check_distance = 1500
 let raw_reach = 4000
 let trim_reach = 400
 let range = 200000
-let check_distance = 250
+let check_distance = 150
 let force_distance = 100000
 let settle_base = 2
 let settle_full = 24

@@ -283,8 +283,8 @@ schematic and fixed.
        the threshold benches read each threshold after a decision forced to 0. The memory still
        reaches two decisions back through ``dbias``, so slicer_dac withholds its fast figures and a
        few slicer_offset samples give none. Open.
-     - ``threshold_*`` and ``slicer_offset`` at every corner (typical and slow met outside CI except
-       ``threshold_step`` at typical), and the tracker's test against a stand-in comparator with
+     - ``threshold_*`` and ``slicer_offset`` at every corner (typical and slow read within their limits
+       outside CI, except ``threshold_step`` at typical, but only with a looser trial check), and the tracker's test against a stand-in comparator with
        0.4 mV of memory and a lagging code.
    * - K7
      - At ss and -40 °C the clock buffer loses clkb while its loop control is under about 0.55 V,

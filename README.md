@@ -67,11 +67,11 @@ integrated to 10 GHz with the slicer's input-referred estimate.
 | Random and deterministic jitter assumed (`stat_eye_rj`, `stat_eye_dj`) | ≥ 0.01 UI | 0.010, 0.034 UI | 0.010, 0.032 UI | 0.010, 0.030 UI | model, lane, outside CI |
 | Estimated BER, aggressor 6 dB louder (`xtalk_plus_6db`, stretch) | ≥ 12 decades | ≥ 30 (cap) | ≥ 30 (cap) | ≥ 30 (cap) | model, lane, outside CI |
 | Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.31 pJ/bit | (2.65) | (4.14) | schematic, lane, outside CI |
-| Threshold reach up, after trim (`threshold_reach_up`) | ≥ 150 mV | 263.7 mV | 253.0 mV | withheld | schematic, slicer_dac short form, outside CI |
-| Threshold reach down, after trim (`threshold_reach_down`) | ≥ 150 mV | 290.5 mV | 281.8 mV | withheld | schematic, slicer_dac short form, outside CI |
-| Largest threshold step (`threshold_step`) | ≤ 4 mV | 6.04 mV, open | 2.50 mV | withheld | schematic, slicer_dac short form, outside CI |
-| Smallest threshold step (`threshold_monotonic`) | ≥ 0 mV | 0.943 mV | 1.539 mV | withheld | schematic, slicer_dac short form, outside CI |
-| Data-slicer offset after trim, worst of 30 samples (`slicer_offset`) | ≤ 12 mV | 2.95 mV, 29 of 30 | 3.15 mV, 30 of 30 | 2.75 mV, 29 of 30 | schematic, slicer_offset, outside CI (fast: stopped clean-clone run) |
+| Threshold reach up, after trim (`threshold_reach_up`) | ≥ 150 mV | 263.7 mV | 253.0 mV | withheld | schematic, slicer_dac short form, outside CI, with a looser check (see below) |
+| Threshold reach down, after trim (`threshold_reach_down`) | ≥ 150 mV | 290.5 mV | 281.8 mV | withheld | schematic, slicer_dac short form, outside CI, with a looser check (see below) |
+| Largest threshold step (`threshold_step`) | ≤ 4 mV | 6.04 mV, open | 2.50 mV | withheld | schematic, slicer_dac short form, outside CI, with a looser check (see below) |
+| Smallest threshold step (`threshold_monotonic`) | ≥ 0 mV | 0.943 mV | 1.539 mV | withheld | schematic, slicer_dac short form, outside CI, with a looser check (see below) |
+| Data-slicer offset after trim, worst of 30 samples (`slicer_offset`) | ≤ 12 mV | 2.95 mV, 28 of 30 | 3.15 mV, 30 of 30 | 2.75 mV, 29 of 30 | schematic, slicer_offset (typ and fast: stopped clean-clone run; slow: outside CI) |
 | Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | schematic, return_loss, 8cbdbf2 |
 | Interpolator largest step (`pi_step`) | ≤ 20 ps | 16.05 ps | 18.47 ps | 16.66 ps | schematic, interpolator, 8cbdbf2 |
 | Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 2.24 ps | 1.19 ps | 1.31 ps | schematic, interpolator, 8cbdbf2 |
@@ -81,7 +81,11 @@ integrated to 10 GHz with the slicer's input-referred estimate.
 | Logic bench: failures, cases, calibration flagged, unknown bits after reset (`logic_*`) | 0, ≥ 4, 1, 0 | 0, 11, 1, 0 | | | model and RTL, logic, 8cbdbf2 |
 | Pad common mode settled after power-up (own row `cm_settle_before_cal`) | ≤ 10 ms | 5.57 ms | 5.43 ms | 4.92 ms | schematic, cm_settling, 8cbdbf2 |
 
-The threshold benches read every threshold after a decision forced to 0, and wait after each code
+The typical and slow threshold figures come from runs whose consistency check sat 250 µV plus
+0.1 % of the threshold to one side. The committed bench keeps the original 150 µV, and with it the
+same runs had covered 29 and 39 of their 41 codes without a lost check when they were stopped, so
+these four rows stay open until the committed bench prints them. The threshold benches read every
+threshold after a decision forced to 0, and wait after each code
 change for a number of decisions that grows with the unit gates switched, because the slicer's
 threshold depends on its previous decisions and the DAC bias needs a few nanoseconds after a large
 change. The memory still reaches two decisions back through the DAC bias. At fast that makes
