@@ -7,7 +7,7 @@ vstage2 vdd2 0 {vdd}
 
 * bias cell fed by the bench's reference current
 iref vdd iref 50u
-xbias iref nb1 nb2 dbias vdd 0 bias
+xbias iref nb1 nb2 dref0 dref1 dref2 dref3 vdd 0 bias
 
 * driver, 50 ohm a side behind the board coupling capacitors
 vdrivep drivep 0 dc 0 ac 0.5
@@ -28,10 +28,10 @@ x2 out1p out1n out2p out2n nb2 vdd2 0 ctle_stage
 
 * four slicers, two evaluating and two in reset, DAC at code 0
 vclockhigh clockhigh 0 {vdd}
-xslicer1 out2p out2n clockhigh 0 0 0 0 0 0 0 0 dbias q1 vdd 0 slicer
-xslicer2 out2p out2n clockhigh 0 0 0 0 0 0 0 0 dbias q2 vdd 0 slicer
-xslicer3 out2p out2n 0 0 0 0 0 0 0 0 0 dbias q3 vdd 0 slicer
-xslicer4 out2p out2n 0 0 0 0 0 0 0 0 0 dbias q4 vdd 0 slicer
+xslicer1 out2p out2n clockhigh 0 0 0 0 0 0 0 0 dref0 q1 vdd 0 slicer
+xslicer2 out2p out2n clockhigh 0 0 0 0 0 0 0 0 dref1 q2 vdd 0 slicer
+xslicer3 out2p out2n 0 0 0 0 0 0 0 0 0 dref2 q3 vdd 0 slicer
+xslicer4 out2p out2n 0 0 0 0 0 0 0 0 0 dref3 q4 vdd 0 slicer
 cwirep out2p 0 20f $ wire load estimate
 cwiren out2n 0 20f $ wire load estimate
 

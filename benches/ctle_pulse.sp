@@ -7,10 +7,6 @@ vsupply vdd 0 {vdd}
 ibias vdd nbias 50u
 xbias nbias nbias 0 0 sg13_lv_nmos w=12u l=0.5u ng=2 m=1
 
-* slicer DAC reference standing in for the bias cell
-idac vdd dbias 48u
-xdac dbias dbias 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=8
-
 * driver, 800 mV open circuit for one 500 ps bit, 60 ps ramps
 vdrivep drivep 0 pwl(0 0 2n 0 2.06n 0.4 2.5n 0.4 2.56n 0)
 vdriven driven 0 pwl(0 0 2n 0 2.06n -0.4 2.5n -0.4 2.56n 0)
@@ -30,10 +26,10 @@ x2 out1p out1n out2p out2n nbias vdd 0 ctle_stage
 
 * four slicers, two evaluating and two in reset, DAC at code 0
 vclockhigh clockhigh 0 {vdd}
-xslicer1 out2p out2n clockhigh 0 0 0 0 0 0 0 0 dbias q1 vdd 0 slicer
-xslicer2 out2p out2n clockhigh 0 0 0 0 0 0 0 0 dbias q2 vdd 0 slicer
-xslicer3 out2p out2n 0 0 0 0 0 0 0 0 0 dbias q3 vdd 0 slicer
-xslicer4 out2p out2n 0 0 0 0 0 0 0 0 0 dbias q4 vdd 0 slicer
+xslicer1 out2p out2n clockhigh 0 0 0 0 0 0 0 0 0 q1 vdd 0 slicer
+xslicer2 out2p out2n clockhigh 0 0 0 0 0 0 0 0 0 q2 vdd 0 slicer
+xslicer3 out2p out2n 0 0 0 0 0 0 0 0 0 0 q3 vdd 0 slicer
+xslicer4 out2p out2n 0 0 0 0 0 0 0 0 0 0 q4 vdd 0 slicer
 cwirep out2p 0 20f $ wire load estimate
 cwiren out2n 0 20f $ wire load estimate
 

@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 
 * bias cell fed by the bench's reference current
 iref vdd iref 50u
-xbias iref nb1 nb2 dbias vdd 0 bias
+xbias iref nb1 nb2 dref0 dref1 dref2 dref3 vdd 0 bias
 
 * differential input about the termination tap voltage
 .param tap={0.85*vdd/1.2}

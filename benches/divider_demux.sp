@@ -12,7 +12,7 @@ iref vdd iref 50u
 vcal cal 0 0
 
 * Front end at rest, for the DAC bias and the slicers' common mode
-xfe rxp rxn cal iref ctlep ctlen dbias vdd vss rx_frontend
+xfe rxp rxn cal iref ctlep ctlen dref0 dref1 dref2 dref3 vdd vss rx_frontend
 
 * Drive the clock buffer with a square wave, as the interpolator would
 * The buffer corrects the duty in a loop. The split between the rising edges of clk and clkb
@@ -47,7 +47,7 @@ bpos_even2 sp_even2 0 v = (v(ctlep) + v(ctlen))/2 + 2m*(v(bits_even2) - 0.5)/2
 bneg_even2 sn_even2 0 v = (v(ctlep) + v(ctlen))/2 - 2m*(v(bits_even2) - 0.5)/2
 rp_even2 sp_even2 inp_even2 300
 rn_even2 sn_even2 inn_even2 300
-xs_even2 inp_even2 inn_even2 clk vss vss vss vss vss vss vss vss dbias d_even2 vdd vss slicer
+xs_even2 inp_even2 inn_even2 clk vss vss vss vss vss vss vss vss dref0 d_even2 vdd vss slicer
 vsense_even2_d d_even2 d_pin_even2 0
 vsense_even2_clk clk clk_pin_even2 0
 vsense_even2_half clk500 clk500_pin_even2 0
@@ -63,7 +63,7 @@ bpos_even300 sp_even300 0 v = (v(ctlep) + v(ctlen))/2 + 300m*(v(bits_even300) - 
 bneg_even300 sn_even300 0 v = (v(ctlep) + v(ctlen))/2 - 300m*(v(bits_even300) - 0.5)/2
 rp_even300 sp_even300 inp_even300 300
 rn_even300 sn_even300 inn_even300 300
-xs_even300 inp_even300 inn_even300 clk vss vss vss vss vss vss vss vss dbias d_even300 vdd vss slicer
+xs_even300 inp_even300 inn_even300 clk vss vss vss vss vss vss vss vss dref1 d_even300 vdd vss slicer
 vsense_even300_d d_even300 d_pin_even300 0
 vsense_even300_clk clk clk_pin_even300 0
 vsense_even300_half clk500 clk500_pin_even300 0
@@ -79,7 +79,7 @@ bpos_odd2 sp_odd2 0 v = (v(ctlep) + v(ctlen))/2 + 2m*(v(bits_odd2) - 0.5)/2
 bneg_odd2 sn_odd2 0 v = (v(ctlep) + v(ctlen))/2 - 2m*(v(bits_odd2) - 0.5)/2
 rp_odd2 sp_odd2 inp_odd2 300
 rn_odd2 sn_odd2 inn_odd2 300
-xs_odd2 inp_odd2 inn_odd2 clkb vss vss vss vss vss vss vss vss dbias d_odd2 vdd vss slicer
+xs_odd2 inp_odd2 inn_odd2 clkb vss vss vss vss vss vss vss vss dref2 d_odd2 vdd vss slicer
 vsense_odd2_d d_odd2 d_pin_odd2 0
 vsense_odd2_clk clkb clk_pin_odd2 0
 vsense_odd2_half clk500 clk500_pin_odd2 0
@@ -95,7 +95,7 @@ bpos_odd300 sp_odd300 0 v = (v(ctlep) + v(ctlen))/2 + 300m*(v(bits_odd300) - 0.5
 bneg_odd300 sn_odd300 0 v = (v(ctlep) + v(ctlen))/2 - 300m*(v(bits_odd300) - 0.5)/2
 rp_odd300 sp_odd300 inp_odd300 300
 rn_odd300 sn_odd300 inn_odd300 300
-xs_odd300 inp_odd300 inn_odd300 clkb vss vss vss vss vss vss vss vss dbias d_odd300 vdd vss slicer
+xs_odd300 inp_odd300 inn_odd300 clkb vss vss vss vss vss vss vss vss dref3 d_odd300 vdd vss slicer
 vsense_odd300_d d_odd300 d_pin_odd300 0
 vsense_odd300_clk clkb clk_pin_odd300 0
 vsense_odd300_half clk500 clk500_pin_odd300 0

@@ -21,7 +21,7 @@ xcal rxp rxn cal vdd 0 cal_switch
 
 * Bias cell fed with the bench reference current
 iref vdd iref 50u
-xbias iref nb1 nb2 dbias vdd 0 bias
+xbias iref nb1 nb2 dref0 dref1 dref2 dref3 vdd 0 bias
 
 * CTLE
 xctle1 rxp rxn out1p out1n nb1 vdd 0 ctle_stage
@@ -29,10 +29,10 @@ xctle2 out1p out1n out2p out2n nb2 vdd 0 ctle_stage
 
 * Four slicers in reset load the second stage
 vlo lo 0 0
-xsd0 out2p out2n lo lo lo lo lo lo lo lo lo dbias qd0 vdd 0 slicer
-xse0 out2p out2n lo lo lo lo lo lo lo lo lo dbias qe0 vdd 0 slicer
-xsd1 out2p out2n lo lo lo lo lo lo lo lo lo dbias qd1 vdd 0 slicer
-xse1 out2p out2n lo lo lo lo lo lo lo lo lo dbias qe1 vdd 0 slicer
+xsd0 out2p out2n lo lo lo lo lo lo lo lo lo dref0 qd0 vdd 0 slicer
+xse0 out2p out2n lo lo lo lo lo lo lo lo lo dref1 qe0 vdd 0 slicer
+xsd1 out2p out2n lo lo lo lo lo lo lo lo lo dref2 qd1 vdd 0 slicer
+xse1 out2p out2n lo lo lo lo lo lo lo lo lo dref3 qe1 vdd 0 slicer
 
 .control
 set num_threads=1

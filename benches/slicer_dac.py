@@ -2,133 +2,288 @@
 
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
+GAIN_CODES = (-127, -64, 0, 64, 127)
 NAMED_CODES = {-127: "m127", -64: "m64", 0: "0", 64: "p64", 127: "p127"}
 
-# widest bracket the tracker may leave around a threshold
-BRACKET_UV = 100
+# Largest distance, input-referred, of the middle of three readings at one code from the line
+# through the outer two. At the bench's tolerances a reading moved by at most 4 uV of dp - dn
+# against reltol 1e-6 with a 1 ps grid (codes 0, 1 and 15 at typical), which is 16 uV at the
+# input at a gain of 0.25.
+COLLINEARITY_UV = 20
 
-CODE_LINE = re.compile(
-    r"^code (-?\d+) threshold (-?[\d.]+(?:[eE][-+]?\d+)?) uV from (-?\d+) to (-?\d+) in (\d+) decisions$"
+# A reading is refused unless its input lies at least this far below the threshold it gives.
+BELOW_UV = 300
+
+# Trim decisions further than this from the threshold that the readings give must agree with it.
+DECISION_MARGIN_UV = 3000
+
+NUMBER = r"-?[\d.]+(?:[eE][-+]?\d+)?"
+CYCLE_LINE = re.compile(
+    rf"^cycle (\d+) (\w+) code (-?\d+) level (-?\d+) decision ([01]) differential ({NUMBER}|none)$"
 )
 TRIM_LINE = re.compile(r"^trim code (-?\d+)$")
-ISSUED_LINE = re.compile(r"^issued codes from (-?\d+) to (-?\d+)$")
-OFFSET_LINE = re.compile(r"^input offset (-?[\d.]+(?:[eE][-+]?\d+)?) uV$")
-FORM_LINE = re.compile(r"^bench form ([01])$")
+OFFSET_LINE = re.compile(rf"^input offset ({NUMBER}) uV$")
+CPU_LINE = re.compile(rf"^simulator cpu ({NUMBER}) s$")
+KINDS = {"settle", "trim", "search", "force", "seek", "raw", "trimmed", "read", "gain"}
+KINDS |= {"below", "above", "one", "after_one", "zero", "after_zero"}
 
-# ngspice reports each halt on the other stream, which may land inside a tracker line
+# ngspice reports each halt on the other stream, which may land inside a line of the log
 HALT_NOTE = re.compile(r"(?<![\d.])\d+ ?: condition met: stop\s+when time > \S+\n")
 
 
 class TrackerError(ValueError):
-    """The log does not hold a complete, consistent threshold track."""
+    """The log does not hold a complete, consistent set of readings."""
 
 
-def read_track(text):
-    """Return the tracker's trim, issued range, offset, form and thresholds (uV) by code."""
-    trim = issued = offset = form = None
-    thresholds = {}
-    issued_done = finished = False
+def read_log(text):
+    """Return the cycles, trim, offset, finish, losses and simulator CPU from a bench log."""
+    cycles = []
+    trim = offset = cpu = None
+    finished = False
     lost = []
     for raw in HALT_NOTE.sub("", text).splitlines():
         line = raw.strip()
-        if line.startswith("code "):
-            match = CODE_LINE.match(line)
-            if not match:
-                raise TrackerError(f"unparsed tracker line: {line!r}")
-            code = int(match.group(1))
-            value, below, above = float(match.group(2)), int(match.group(3)), int(match.group(4))
-            if code in thresholds:
-                raise TrackerError(f"code {code} reported twice")
-            if not -127 <= code <= 127:
-                raise TrackerError(f"code {code} outside -127..127")
-            if not (below < above and above - below <= BRACKET_UV and below <= value <= above):
-                raise TrackerError(f"code {code}: threshold {value} uV not resolved by its bracket {below}..{above}")
-            thresholds[code] = value
-        elif line.startswith("tracker lost"):
+        if line.startswith("cycle "):
+            match = CYCLE_LINE.match(line)
+            if not match or match.group(2) not in KINDS:
+                raise TrackerError(f"unparsed reading line: {line!r}")
+            number, kind, code, level, decision, differential = match.groups()
+            if int(number) != len(cycles) + 1:
+                raise TrackerError(f"cycle {number} out of order")
+            cycles.append(
+                {
+                    "kind": kind,
+                    "code": int(code),
+                    "level": int(level),
+                    "decision": int(decision),
+                    "differential": None if differential == "none" else float(differential),
+                }
+            )
+        elif line.startswith("threshold reading"):
             lost.append(line)
-        elif line == "tracker finished the issued codes":
-            issued_done = True
-        elif line == "tracker finished":
+        elif line == "readings finished":
             finished = True
         elif (match := TRIM_LINE.match(line)):
             trim = int(match.group(1))
-        elif (match := ISSUED_LINE.match(line)):
-            issued = (int(match.group(1)), int(match.group(2)))
         elif (match := OFFSET_LINE.match(line)):
             offset = float(match.group(1))
-        elif (match := FORM_LINE.match(line)):
-            form = int(match.group(1))
-    for name, value in (("trim", trim), ("issued range", issued), ("input offset", offset), ("bench form", form)):
-        if value is None:
-            raise TrackerError(f"no {name} line in the log")
-    if issued != (max(-127, trim - 127), min(127, trim + 127)):
-        raise TrackerError(f"issued range {issued} does not follow from trim {trim}")
-    return {
-        "trim": trim,
-        "issued": issued,
-        "offset_uv": offset,
-        "form": form,
-        "thresholds": thresholds,
-        "issued_done": issued_done,
-        "finished": finished,
-        "lost": lost,
-    }
+        elif (match := CPU_LINE.match(line)):
+            cpu = float(match.group(1))
+    return {"cycles": cycles, "trim": trim, "offset_uv": offset, "finished": finished, "lost": lost, "cpu_s": cpu}
 
 
-def figures(track):
-    """Return the figures (mV) from a track whose issued codes were all resolved."""
-    if not track["issued_done"]:
-        reason = track["lost"][0] if track["lost"] else "the log ends before the issued codes were resolved"
-        raise TrackerError(reason)
-    low, high = track["issued"]
-    thresholds = track["thresholds"]
-    issued = {code: value for code, value in thresholds.items() if low <= code <= high}
-    if track["form"] == 0 and sorted(issued) != list(range(low, high + 1)):
-        missing = sorted(set(range(low, high + 1)) - set(issued))
-        raise TrackerError(f"issued codes without a threshold: {missing[:8]}")
-    if low not in issued or high not in issued:
-        raise TrackerError("the end codes have no threshold")
-    steps = [issued[code + 1] - issued[code] for code in sorted(issued) if code + 1 in issued]
-    if not steps:
-        raise TrackerError("no two adjacent codes were measured")
+def check_trim(cycles, trim):
+    """Replay the logic's successive approximation on the logged decisions."""
+    decisions = [cycle for cycle in cycles if cycle["kind"] == "trim"]
+    if len(decisions) != 8:
+        raise TrackerError(f"{len(decisions)} trim decisions where the search makes 8")
+    search = 0
+    for step, cycle in enumerate(decisions):
+        expected = max(-127, search + 2 ** (7 - step) - 128)
+        if cycle["code"] != expected:
+            raise TrackerError(f"trim step {step} at code {cycle['code']}, the search sets {expected}")
+        if cycle["decision"]:
+            search = cycle["code"] + 128
+    if trim != max(-127, search - 128):
+        raise TrackerError(f"trim code {trim} does not follow from the decisions")
 
-    result = {
-        "reach_up_mv": max(0.0, max(issued.values())) / 1000,
-        "reach_down_mv": max(0.0, -min(issued.values())) / 1000,
-        "step_max_mv": max(steps) / 1000,
-        "step_min_mv": min(steps) / 1000,
-        "trim_code": track["trim"],
-        "codes_measured": len(thresholds),
-    }
-    if track["trim"] in issued:
-        result["trimmed_zero_mv"] = issued[track["trim"]] / 1000
 
-    # named thresholds, referred to the slicer input
-    for code, name in NAMED_CODES.items():
-        if code in thresholds:
-            result[f"threshold_{name}_mv"] = (thresholds[code] + track["offset_uv"]) / 1000
-    if -64 in thresholds and 64 in thresholds:
-        result["step_mid_mv"] = (thresholds[64] - thresholds[-64]) / 128 / 1000
+def check_decisions(cycles, threshold_at):
+    """Raise where a trim decision disagrees with a threshold the readings put clearly aside."""
+    for cycle in cycles:
+        if cycle["kind"] != "trim":
+            continue
+        value = threshold_at(cycle["code"])
+        if abs(value - cycle["level"]) > DECISION_MARGIN_UV and cycle["decision"] != (cycle["level"] > value):
+            raise TrackerError(
+                f"the trim decision at code {cycle['code']} came out {cycle['decision']} with the input "
+                f"{(cycle['level'] - value) / 1000:.2f} mV from the threshold that the readings give"
+            )
+
+
+def after(cycles, index, previous):
+    """Raise unless the cycle before cycles[index] decided previous."""
+    if index == 0 or cycles[index - 1]["decision"] != previous:
+        cycle = cycles[index]
+        raise TrackerError(f"the {cycle['kind']} reading of code {cycle['code']} does not follow a {previous}")
+
+
+def readings(cycles):
+    """Return the accepted reading of every code and the extra readings at the gain codes."""
+    accepted = {}
+    extras = {}
+    for index, cycle in enumerate(cycles):
+        kind, code = cycle["kind"], cycle["code"]
+        if kind not in ("read", "gain", "after_one", "after_zero"):
+            continue
+        if cycle["differential"] is None:
+            raise TrackerError(f"no common-mode event in the {kind} reading of code {code}")
+        if kind == "read":
+            accepted[code] = (index, cycle)
+        elif kind == "gain":
+            after(cycles, index, 0)
+            extras.setdefault((code, "gain"), []).append(cycle)
+        else:
+            after(cycles, index, 1 if kind == "after_one" else 0)
+            extras[(code, kind)] = [cycle]
+    for cycle in cycles:
+        if cycle["kind"] in ("below", "above") and cycle["decision"] != (cycle["kind"] == "above"):
+            raise TrackerError(
+                f"the decision {cycle['kind']} the reading's threshold of code {cycle['code']} came out {cycle['decision']}"
+            )
+    for code, (index, cycle) in accepted.items():
+        after(cycles, index, 0)
+        if cycle["decision"]:
+            raise TrackerError(f"the accepted reading of code {code} decided 1")
+    return {code: cycle for code, (index, cycle) in accepted.items()}, extras
+
+
+def gains(accepted, extras):
+    """Return the gain dVd/dVin at each gain code, after the collinearity check."""
+    result = {}
+    for code in GAIN_CODES:
+        gain_cycles = extras.get((code, "gain"), [])
+        if code not in accepted or len(gain_cycles) != 2:
+            raise TrackerError(f"code {code} lacks its three gain readings")
+        first, middle, last = [accepted[code]] + gain_cycles
+        if not first["level"] > middle["level"] > last["level"]:
+            raise TrackerError(f"the gain readings of code {code} are not in falling order")
+        gain = (first["differential"] - last["differential"]) / (first["level"] - last["level"])
+        if abs(gain) < 0.01:
+            raise TrackerError(f"gain {gain:.4f} at code {code} is too small to read")
+        line = first["differential"] + gain * (middle["level"] - first["level"])
+        distance = (middle["differential"] - line) / gain
+        if abs(distance) > COLLINEARITY_UV:
+            raise TrackerError(
+                f"collinearity check failed at code {code}: the middle reading lies {distance:.1f} uV "
+                f"off the line, more than {COLLINEARITY_UV} uV"
+            )
+        result[code] = gain
+    signs = {gain > 0 for gain in result.values()}
+    if len(signs) != 1:
+        raise TrackerError("the gain changes sign between codes")
     return result
 
 
+def gain_at(gain_table, code):
+    """Interpolate the gain linearly in the code between gain codes."""
+    codes = sorted(gain_table)
+    for low, high in zip(codes, codes[1:]):
+        if low <= code <= high:
+            weight = (code - low) / (high - low)
+            return gain_table[low] + weight * (gain_table[high] - gain_table[low])
+    raise TrackerError(f"code {code} outside the gain codes")
+
+
+def threshold(cycle, gain):
+    return cycle["level"] - cycle["differential"] / gain
+
+
+def figures(log):
+    """Return the figures (mV) of a complete set of readings."""
+    if not log["finished"]:
+        reason = log["lost"][0] if log["lost"] else "the log ends before every code was read"
+        raise TrackerError(reason)
+    for name in ("trim", "offset_uv"):
+        if log[name] is None:
+            raise TrackerError(f"no {name.replace('_uv', '')} line in the log")
+    cycles, trim = log["cycles"], log["trim"]
+    check_trim(cycles, trim)
+    accepted, extras = readings(cycles)
+    missing = sorted(set(range(-127, 128)) - set(accepted))
+    if missing:
+        raise TrackerError(f"codes without a reading: {missing[:8]}")
+    gain_table = gains(accepted, extras)
+
+    thresholds = {}
+    for code, cycle in accepted.items():
+        value = threshold(cycle, gain_at(gain_table, code))
+        if cycle["level"] > value - BELOW_UV:
+            raise TrackerError(
+                f"the input of code {code} lies {cycle['level'] - value:.0f} uV from its threshold, "
+                f"not {BELOW_UV} uV below it"
+            )
+        thresholds[code] = value
+
+    check_decisions(cycles, lambda code: thresholds[code])
+
+    memory = []
+    for code in GAIN_CODES:
+        if (code, "after_one") not in extras or (code, "after_zero") not in extras:
+            raise TrackerError(f"code {code} lacks its readings after a 1 and after a 0")
+        gain = gain_at(gain_table, code)
+        memory.append(threshold(extras[(code, "after_one")][0], gain) - threshold(extras[(code, "after_zero")][0], gain))
+
+    low, high = max(-127, trim - 127), min(127, trim + 127)
+    issued = [thresholds[code] for code in range(low, high + 1)]
+    steps = [thresholds[code + 1] - thresholds[code] for code in range(-127, 127)]
+    result = {
+        "reach_up_mv": max(0.0, max(issued)) / 1000,
+        "reach_down_mv": max(0.0, -min(issued)) / 1000,
+        "step_max_mv": max(steps) / 1000,
+        "step_min_mv": min(steps) / 1000,
+        "memory_mv": max(abs(value) for value in memory) / 1000,
+        "trim_code": trim,
+        "trimmed_zero_mv": thresholds[trim] / 1000,
+        "step_mid_mv": (thresholds[64] - thresholds[-64]) / 128 / 1000,
+    }
+    for code, name in NAMED_CODES.items():
+        result[f"threshold_{name}_mv"] = (thresholds[code] + log["offset_uv"]) / 1000
+        result[f"gain_{name}"] = abs(gain_table[code])
+    return result
+
+
+def simulator_cpu():
+    """Print the CPU time of the ngspice process that runs this script through its shell."""
+    pid = os.getppid()
+    while pid > 1:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+        name = stat[stat.index("(") + 1 : stat.rindex(")")]
+        fields = stat[stat.rindex(")") + 2 :].split()
+        if name == "ngspice":
+            ticks = os.sysconf("SC_CLK_TCK")
+            print(f"simulator cpu {(int(fields[11]) + int(fields[12])) / ticks:.2f} s")
+            return 0
+        pid = int(fields[1])
+    print("no ngspice process above this script, so no simulator cpu")
+    return 0
+
+
+def print_cpu(log):
+    """Print the simulator's CPU time with this script's own."""
+    if log["cpu_s"] is None:
+        print("slicer_dac: the log has no simulator cpu line, so cpu_s is not printed")
+        return
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {log['cpu_s'] + own.ru_utime + own.ru_stime:.1f}")
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--simulator-cpu":
+        return simulator_cpu()
     if len(argv) > 1:
-        log = Path(argv[1])
+        log_path = Path(argv[1])
     elif "SIGNOFF_DIR" in os.environ:
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+        log_path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     else:
         print("slicer_dac: give the run log, or run under signoff with SIGNOFF_DIR set")
         return 2
-    if not log.is_file():
-        print(f"slicer_dac: no run log at {log}")
+    if not log_path.is_file():
+        print(f"slicer_dac: no run log at {log_path}")
         return 1
+    print(f"slicer_dac: reading {log_path}")
     try:
-        track = read_track(log.read_text(errors="replace"))
-        result = figures(track)
+        log = read_log(log_path.read_text(errors="replace"))
+    except TrackerError as error:
+        print(f"slicer_dac: no threshold figures: {error}")
+        return 1
+    print_cpu(log)
+    try:
+        result = figures(log)
     except TrackerError as error:
         print(f"slicer_dac: no threshold figures: {error}")
         return 1

@@ -1,41 +1,39 @@
-slicer dac: thresholds of the codes that the logic issues after trimming a 32 mV input offset
+slicer dac: thresholds of all 255 codes after trimming a 32 mV input offset
 
-* The short form measures the windows where a binary DAC can go wrong. The full form (short=0)
-* measures every issued code and costs about 1.7 CPU s a decision, some 90 minutes a corner.
-.param short=1 offset=32m
-.include $ROOT/lane/rx_lane.sp
+.param offset=32m
+* CTLE output common mode, taken as the supply less 0.25 V (0.95 V at typical)
+.param common_mode={vdd - 0.25}
 
 * supplies and reference current
 vsup vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 50u
-vcal cal 0 0
 
-* Front end at rest. Its bias cell feeds the DAC, and its outputs set the slicer's common mode.
-xfe rxp rxn cal iref ctlep ctlen dbias vdd vss rx_frontend
+* bias cell with the slicer on dref0 and the other references into diode loads
+xbias iref nb1 nb2 dref0 dref1 dref2 dref3 vdd vss bias
+xref1 dref1 dref1 vss vss sg13_lv_nmos w=2u l=8u ng=1 m=4 $ as a slicer's own diode
+xref2 dref2 dref2 vss vss sg13_lv_nmos w=2u l=8u ng=1 m=4 $ as a slicer's own diode
+xref3 dref3 dref3 vss vss sg13_lv_nmos w=2u l=8u ng=1 m=4 $ as a slicer's own diode
 
-* tracker input, in microvolts, smoothed to 20 ps edges
-vlevel tracker_uv 0 dc 0
-rlevel tracker_uv tracker_slow 1k
-clevel tracker_slow 0 20f
-
-* Put the input level and the offset on the front end's common mode, behind the CTLE's 300 ohm.
-bpos sp 0 v = (v(ctlep) + v(ctlen))/2 + (1e-6*v(tracker_slow) + {offset})/2
-bneg sn 0 v = (v(ctlep) + v(ctlen))/2 - (1e-6*v(tracker_slow) + {offset})/2
+* input level in microvolts with 20 ps edges, on the CTLE output common mode behind its 300 ohm
+vlevel level_uv 0 dc 0
+rlevel level_uv input_level 1k
+clevel input_level 0 20f
+voffset bench_offset_uv 0 {1e6*offset}
+bpos sp 0 v = {common_mode} + 0.5*(1e-6*v(input_level) + {offset})
+bneg sn 0 v = {common_mode} - 0.5*(1e-6*v(input_level) + {offset})
 rp sp inp 300
 rn sn inn 300
 
-* bench form and offset, read back by the tracker
-vform bench_form 0 {short}
-voffset bench_offset_uv 0 {1e6*offset}
-
-* clock, rising edges just before whole nanoseconds
-vck ckin 0 pulse(0 {vdd} 0.45n 40p 40p 460p 1n)
-xckn ck ckin vss vss sg13_lv_nmos w=9u l=0.13u ng=1 m=1 $ as the clock buffer's last stage
-xckp ck ckin vdd vdd sg13_lv_pmos w=64u l=0.13u ng=1 m=1 $ as the clock buffer's last stage
+* Drive the clock like the clock buffer's last stage, rising just before whole nanoseconds. It
+* starts low, because an operating point in evaluation leaves the DAC units in triode and their
+* gate node, whose time constant is microseconds, off by tens of millivolts for the whole run.
+vck ckin 0 pulse({vdd} 0 0.95n 40p 40p 460p 1n)
+xckn ck ckin vss vss sg13_lv_nmos w=9u l=0.13u ng=1 m=1
+xckp ck ckin vdd vdd sg13_lv_pmos w=64u l=0.13u ng=1 m=1
 cck ck 0 100f $ three more slicers, the divider, two demultiplexers and the clock wire, estimate
 
-* code pins, set as 0 or 1 by the tracker, with 10 ps edges
+* code pins, set as 0 or 1 by the control section, with 10 ps edges
 vsgn sgn_bit 0 dc 0
 vm0 m0_bit 0 dc 0
 vm1 m1_bit 0 dc 0
@@ -69,89 +67,107 @@ cm4 m4 0 10f
 cm5 m5 0 10f
 cm6 m6 0 10f
 
-* slicer and the demultiplexer it drives, whose divided clocks are held low
-xdut inp inn ck sgn m0 m1 m2 m3 m4 m5 m6 dbias q vdd vss slicer
-xload q ck vss vss word0 word1 word2 word3 vdd vss demux
+* slicer and the demultiplexer input it drives
+xdut inp inn ck sgn m0 m1 m2 m3 m4 m5 m6 dref0 q vdd vss slicer
+cq q 0 15f
 
-.option method=gear rshunt=1e10
+* Force a time step of at most 2 ps for 300 ps after each clock edge with the corners of this
+* source. Against reltol 1e-6 and 1 ps, a reading moved by up to 3.5 mV of dp - dn at default
+* tolerances and by 0.3 mV at reltol 1e-5 without the grid.
+vgrid grid 0 pwl(
++ 0p 0 2p 1 4p 0 6p 1 8p 0 10p 1 12p 0 14p 1 16p 0 18p 1 20p 0 22p 1
++ 24p 0 26p 1 28p 0 30p 1 32p 0 34p 1 36p 0 38p 1 40p 0 42p 1 44p 0 46p 1
++ 48p 0 50p 1 52p 0 54p 1 56p 0 58p 1 60p 0 62p 1 64p 0 66p 1 68p 0 70p 1
++ 72p 0 74p 1 76p 0 78p 1 80p 0 82p 1 84p 0 86p 1 88p 0 90p 1 92p 0 94p 1
++ 96p 0 98p 1 100p 0 102p 1 104p 0 106p 1 108p 0 110p 1 112p 0 114p 1 116p 0 118p 1
++ 120p 0 122p 1 124p 0 126p 1 128p 0 130p 1 132p 0 134p 1 136p 0 138p 1 140p 0 142p 1
++ 144p 0 146p 1 148p 0 150p 1 152p 0 154p 1 156p 0 158p 1 160p 0 162p 1 164p 0 166p 1
++ 168p 0 170p 1 172p 0 174p 1 176p 0 178p 1 180p 0 182p 1 184p 0 186p 1 188p 0 190p 1
++ 192p 0 194p 1 196p 0 198p 1 200p 0 202p 1 204p 0 206p 1 208p 0 210p 1 212p 0 214p 1
++ 216p 0 218p 1 220p 0 222p 1 224p 0 226p 1 228p 0 230p 1 232p 0 234p 1 236p 0 238p 1
++ 240p 0 242p 1 244p 0 246p 1 248p 0 250p 1 252p 0 254p 1 256p 0 258p 1 260p 0 262p 1
++ 264p 0 266p 1 268p 0 270p 1 450p 0 452p 1 454p 0 456p 1 458p 0 460p 1 462p 0 464p 1
++ 466p 0 468p 1 470p 0 472p 1 474p 0 476p 1 478p 0 480p 1 482p 0 484p 1 486p 0 488p 1
++ 490p 0 492p 1 494p 0 496p 1 498p 0 500p 1 502p 0 504p 1 506p 0 508p 1 510p 0 512p 1
++ 514p 0 516p 1 518p 0 520p 1 522p 0 524p 1 526p 0 528p 1 530p 0 532p 1 534p 0 536p 1
++ 538p 0 540p 1 542p 0 544p 1 546p 0 548p 1 550p 0 552p 1 554p 0 556p 1 558p 0 560p 1
++ 562p 0 564p 1 566p 0 568p 1 570p 0 572p 1 574p 0 576p 1 578p 0 580p 1 582p 0 584p 1
++ 586p 0 588p 1 590p 0 592p 1 594p 0 596p 1 598p 0 600p 1 602p 0 604p 1 606p 0 608p 1
++ 610p 0 612p 1 614p 0 616p 1 618p 0 620p 1 622p 0 624p 1 626p 0 628p 1 630p 0 632p 1
++ 634p 0 636p 1 638p 0 640p 1 642p 0 644p 1 646p 0 648p 1 650p 0 652p 1 654p 0 656p 1
++ 658p 0 660p 1 662p 0 664p 1 666p 0 668p 1 670p 0 672p 1 674p 0 676p 1 678p 0 680p 1
++ 682p 0 684p 1 686p 0 688p 1 690p 0 692p 1 694p 0 696p 1 698p 0 700p 1 702p 0 704p 1
++ 706p 0 708p 1 710p 0 712p 1 714p 0 716p 1 718p 0 720p 1 722p 0 724p 1 726p 0 728p 1
++ 730p 0 732p 1 734p 0 736p 1 738p 0 740p 1 742p 0 744p 1 746p 0 748p 1 750p 0 752p 1
++ 754p 0 756p 1 758p 0 760p 1 762p 0 764p 1 766p 0 768p 1 770p 0 950p 1 952p 0 954p 1
++ 956p 0 958p 1 960p 0 962p 1 964p 0 966p 1 968p 0 970p 1 972p 0 974p 1 976p 0 978p 1
++ 980p 0 982p 1 984p 0 986p 1 988p 0 990p 1 992p 0 994p 1 996p 0 998p 1 1000p 0) r=0
+rgrid grid 0 1k
+
+.option method=gear rshunt=1e10 reltol=1e-5
 
 .control
 set num_threads=1
+save time vdd q xdut.dp xdut.dn bench_offset_uv
 
-* Search settings, in microvolts. A code's search starts 50 uV below the threshold predicted
-* from the codes before it and widens by doubling until the threshold is bracketed, so any step
-* is found, then halves the bracket to 100 uV. Every eighth threshold is checked by two
-* decisions to one side, so that decisions which do not follow the input are caught.
-* The slicer's threshold depends on its previous decision by up to about 1.6 mV at large codes,
-* so every counted decision of a search follows a decision forced to 0 by an input 100 mV below,
-* and each threshold is the one after a 0. The trim's decisions are not forced, as in the logic.
-* Two decisions at the same input after the same forced 0 can still differ with the decisions
-* before it, by 0.3 mV at code -113 at fast, and the check then withholds the figures.
-let resolution = 100
-let first_reach = 4000
-let window_reach = 1000
-let range = 950000
-let check_distance = 150
-let force_distance = 100000
-let settle_base = 2
-let settle_full = 24
-let check_every = 8
-let probes_per_code = 40
-let decision_limit = 8000
+* Reading settings in microvolts. A reading holds the input a margin below the threshold that
+* the codes before it predict, so every decision is 0 and the history stays fixed, and the code is
+* read again where the input lands further than the tolerance from that place.
+let margin = 2000
+let spread = 2000
+let tolerance = 1000
+let force = 100000
+let large = 60000
+let check_distance = 500
+let search_low = -500000
+let search_high = 500000
+let search_width = 8000
+let cycle_limit = 1000
+let reread_limit = 4
+let settle_cycles = 2
 
-* tracker state
+* common mode of dp and dn at the reading, in volts
+let event_level = 0.7
+
+* state
+let cycle = 0
+let applied = 0
+let waits = 0
 let phase = 0
+let task = 0
 let step = 0
 let search = 0
-let code = 0
-let level_uv = 0
 let trim = 0
-let form = 0
-let count = 0
-let issued_count = 0
+let code = 0
+let input_uv = 0
 let index = 0
-let lost = 0
-let decisions = 0
-let settle = 0
-let applied = 0
-let primed = 0
-let forcing = 0
-let discard = 0
-let probes = 0
-let reach = 0
-let below = 0
-let above = 0
-let has_below = 0
-let has_above = 0
+let rereads = 0
+let gain = 0
+let low = search_low
+let high = search_high
+let pending = 0
+let accepted = 0
+let accepted_differential = 0
+let seek_level = 0
+let seek_differential = 0
 let estimate = 0
-let check_side = 1
 let advance = 0
-let checked = 0
-let codes = vector(300)
-let thresholds = vector(300)
+let cycle_phase = 0
+let lost = 0
+let thresholds = vector(255)
+set kind = trim
 
-echo "trimming the input offset"
+echo trimming the input offset
 while phase lt 3
-  * Drive the code pins and the input level. The decisions after a code change only let the
-  * DAC bias settle and are not used, as the logic waits before it counts. The wait grows with
-  * the number of unit gates that switch.
+  * Hold a new code for its settling cycles at the same input before the cycle that counts. After
+  * a change the slicer's first cycle is far off, its second within about 0.2 mV of dp - dn and
+  * its third within 2 uV.
   if code ne applied
-    let switched = 0
-    let bit = 0
-    while bit lt 7
-      let old_bank = (floor(abs(applied)/2^bit) % 2)*(1 + (applied lt 0))
-      let new_bank = (floor(abs(code)/2^bit) % 2)*(1 + (code lt 0))
-      if old_bank ne new_bank
-        let switched = switched + 2^bit
-        if (old_bank gt 0) and (new_bank gt 0)
-          let switched = switched + 2^bit
-        end
-      end
-      let bit = bit + 1
-    end
-    let settle = min(settle_full, settle_base + floor((settle_full - settle_base)*switched/127 + 0.999))
+    let waits = settle_cycles
+    let applied = code
   end
-  let applied = code
+
+  * drive the code pins and the input level
   let magnitude = abs(code)
   let negative = code lt 0
   let bit0 = magnitude % 2
@@ -169,224 +185,291 @@ while phase lt 3
   alter vm4 dc = $&bit4
   alter vm5 dc = $&bit5
   alter vm6 dc = $&bit6
-  let discard = (settle gt 0) or ((phase ge 1) and (primed eq 0))
-  let forcing = discard and (phase ge 1)
-  let applied_level = level_uv - forcing*force_distance
-  alter vlevel dc = $&applied_level
+  alter vlevel dc = $&input_uv
 
-  * Run to 0.7 ns after the next rising clock edge and read q, which the latch holds.
-  let decisions = decisions + 1
-  let halt = (decisions + 0.7)*1n
+  * run to 0.7 ns after the next rising clock edge, where the latch holds q
+  let cycle = cycle + 1
+  let halt = (cycle + 0.7)*1n
   delete all
   stop when time > $&halt
-  * The 20 ps step limit keeps the decisions near threshold as a 2 ps run gives them, where
-  * 50 ps doubles the spread that one decision leaves on the next.
-  if decisions eq 1
-    tran 20p 8.002u
+  if cycle eq 1
+    tran 20p 1002n
   else
     resume
   end
   let last = length(time) - 1
-  let decision = q[last] gt vdd[last]/2
-  let form = bench_form[last]
-  let advance = 0
   if time[last] lt halt
-    echo "tracker lost the threshold: the simulation ended before decision $&decisions"
+    echo threshold reading stopped: the simulation ended before cycle $&cycle
     let lost = 1
     let phase = 3
   end
+  let decision = q[last] gt vdd[last]/2
+  let cycle_phase = phase
 
-  if discard
-    if forcing and decision and (settle le 1)
-      echo "tracker lost the threshold of code $&code: a decision forced to 0 came out 1"
-      let lost = 1
-      let phase = 3
+  * Read dp - dn where their common mode falls through the event level. The crossing must be
+  * the only one in the window, so that a slow or absent integration is never read.
+  let window_start = (cycle - 0.1)*1n
+  let window_end = (cycle + 0.45)*1n
+  let first = floor(mean(time lt window_start)*length(time) + 0.5)
+  let final = floor(mean(time le window_end)*length(time) + 0.5) - 1
+  let drain_p = v(xdut.dp)
+  let drain_n = v(xdut.dn)
+  let common = (drain_p[first,final] + drain_n[first,final])/2
+  let difference = drain_p[first,final] - drain_n[first,final]
+  let points = length(common)
+  let above = floor(mean(common gt event_level)*points + 0.5)
+  let event = 0
+  let differential = 0
+  if (above gt 0) and (above lt points)
+    let before = above - 1
+    if vecmin(common[0,before]) gt event_level
+      if vecmax(common[above,points - 1]) le event_level
+        let event = 1
+        let fraction = (common[before] - event_level)/(common[before] - common[above])
+        let differential = 1e6*(difference[before] + fraction*(difference[above] - difference[before]))
+      end
     end
-    if settle gt 0
-      let settle = settle - 1
-    end
-    let primed = forcing
+  end
+  set shown = $kind
+  if waits gt 0
+    set shown = settle
+  end
+  if event
+    echo cycle $&cycle $shown code $&code level $&input_uv decision $&decision differential $&differential
   else
-    let primed = 0
-    * Trim as the logic does: a successive approximation of the signed code plus 128, keeping
-    * each bit where the slicer reads 1.
+    echo cycle $&cycle $shown code $&code level $&input_uv decision $&decision differential none
+  end
+
+  if waits gt 0
+    let waits = waits - 1
+  else
     if phase eq 0
+      * Trim as the logic does: a successive approximation of the signed code plus 128, keeping
+      * each bit where the slicer reads 1.
       if decision
         let search = floor(code + 128 + 0.5)
       end
       let step = step + 1
       if step lt 8
-        let trial = search + 2^(7 - step)
-        let code = max(-127, trial - 128)
+        let code = max(-127, search + 2^(7 - step) - 128)
       else
         let trim = max(-127, search - 128)
-        echo "trim code $&trim"
-
-        * List the codes to measure in ascending order: those that the saturating sum issues
-        * from the trim, in full or in the short form's windows (the ends, the trim, the sign and
-        * the carries of bits 3 to 6), then the named codes that are not issued.
-        let lowest = max(-127, trim - 127)
-        let highest = min(127, trim + 127)
-        echo "issued codes from $&lowest to $&highest"
-        let count = 0
-        let candidate = lowest
-        while candidate le highest
-          let near = (candidate le lowest + 4) or (candidate ge highest - 4) or (abs(candidate) le 2)
-          let near = near or (abs(abs(candidate) - 63.5) le 2) or (abs(abs(candidate) - 31.5) le 2)
-          let near = near or (abs(abs(candidate) - 15.5) le 1) or (abs(abs(candidate) - 7.5) le 1)
-          let near = near or (abs(candidate - trim) le 1) or (abs(candidate) eq 64)
-          if (form eq 0) or near
-            let codes[$&count] = candidate
-            let count = count + 1
-          end
-          let candidate = candidate + 1
-        end
-        let issued_count = count
-        if lowest gt -127
-          let codes[$&count] = -127
-          let count = count + 1
-        end
-        if highest lt 127
-          let codes[$&count] = 127
-          let count = count + 1
-        end
-        echo "measuring $&count codes"
-        let index = 0
-        let code = codes[0]
-        let reach = first_reach
-        let level_uv = floor((code - trim)*2500 - reach/2)
-        let probes = 0
-        let has_below = 0
-        let has_above = 0
+        echo trim code $&trim
+        let code = -127
+        let input_uv = floor((search_low + search_high)/2)
         let phase = 1
+        set kind = search
       end
     else
       if phase eq 1
-        * threshold search of one code
-        let probes = probes + 1
-        if decision
-          let above = level_uv
-          let has_above = 1
-        else
-          let below = level_uv
-          let has_below = 1
-        end
-        if has_below and has_above
-          if above - below le resolution
-            let estimate = (below + above)/2
-            let thresholds[$&index] = estimate
-            echo "code $&code threshold $&estimate uV from $&below to $&above in $&probes decisions"
-            if (index % check_every eq 0) or (index eq issued_count - 1) or (index eq count - 1)
-              let check_side = -check_side
-              let level_uv = estimate + check_side*check_distance
-              let checked = 0
-              let phase = 2
-            else
-              let advance = 1
-            end
-          else
-            let level_uv = floor((below + above)/2)
-          end
-        else
-          if has_above
-            let level_uv = above - reach
-          else
-            let level_uv = below + reach
-          end
-          let reach = 2*reach
-        end
-        if (phase eq 1) and ((abs(level_uv) gt range) or (probes ge probes_per_code))
-          echo "tracker lost the threshold of code $&code after $&probes decisions"
-          let lost = 1
-          let phase = 3
-        end
-      else
-        if phase eq 2
-          * check the threshold by two decisions to one side
-          if decision ne (check_side gt 0)
-            echo "tracker lost the threshold of code $&code: a decision to one side of it came out wrong"
+        * Bracket the first threshold by decisions, a forced 0 following every 1.
+        if task eq 1
+          if decision
+            echo threshold reading lost code $&code: the input at $&input_uv uV decided 1, below the search range
             let lost = 1
             let phase = 3
+          end
+          let task = 0
+          set kind = search
+        else
+          if decision
+            let high = input_uv
+            let task = 1
+            set kind = force
           else
-            let checked = checked + 1
-            if checked ge 2
-              let advance = 1
+            let low = input_uv
+          end
+        end
+        if phase eq 1
+          if high - low le search_width
+            if task eq 1
+              let input_uv = search_low
+            else
+              let input_uv = low - margin
+              let phase = 2
+              let task = 8
+              set kind = seek
+            end
+          else
+            if task eq 1
+              let input_uv = search_low
+            else
+              let input_uv = floor((low + high)/2)
             end
           end
+        end
+      else
+        if event eq 0
+          echo threshold reading lost code $&code: no common-mode event in cycle $&cycle
+          let lost = 1
+          let phase = 3
         end
       end
     end
 
-    * Predict the next threshold. An adjacent code takes the step measured where the same
-    * magnitude bits last switched, else the last step, and a code after a gap the mean slope.
-    if advance
-      let index = index + 1
-      if index eq issued_count
-        echo "tracker finished the issued codes"
-      end
-      if index ge count
-        let phase = 3
+
+    if (cycle_phase eq 2) and (phase eq 2)
+      let advance = 0
+      if task eq 8
+        * two readings well below the first threshold give the first gain
+        let seek_level = input_uv
+        let seek_differential = differential
+        let input_uv = input_uv - 2*spread
+        let task = 9
       else
-        let previous = codes[index - 1]
-        let code = codes[index]
-        let slope = 2500
-        if index ge 2
-          let slope = (thresholds[index - 1] - thresholds[0])/(previous - codes[0])
-        end
-        let reach = window_reach
-        if code - previous eq 1
-          let reach = resolution
-          * Test the index first, because ngspice evaluates both sides of an and.
-          if index ge 2
-            if codes[index - 2] eq previous - 1
-              let slope = thresholds[index - 1] - thresholds[index - 2]
+        if task eq 9
+          let gain = (seek_differential - differential)/(seek_level - input_uv)
+          * A positive input lowers dp - dn, so the gain must be negative.
+          if gain gt -0.01
+            echo threshold reading lost code $&code: gain $&gain is not negative enough to read
+            let lost = 1
+            let phase = 3
+          end
+          let input_uv = floor(seek_level - seek_differential/gain - margin)
+          let task = 0
+          set kind = read
+        else
+          if task eq 0
+            * sweep reading, read again where the input is not just below the threshold
+            let estimate = input_uv - differential/gain
+            if abs(estimate) gt 500000
+              echo threshold reading lost code $&code: the reading puts the threshold at $&estimate uV, outside the input range
+              let lost = 1
+              let phase = 3
             end
-          end
-          let switched = 0
-          if previous ge 0
-            let switched = code
-          end
-          if code le -1
-            let switched = abs(previous)
-          end
-          if switched gt 0
-            let zeros = 0
-            while (floor(switched/2)*2 eq switched) and (zeros lt 7)
-              let switched = switched/2
-              let zeros = zeros + 1
+            if decision
+              let rereads = rereads + 1
+              let pending = floor(min(estimate, input_uv) - margin)
+              let input_uv = input_uv - force
+              let task = 1
+              set kind = force
+            else
+              if abs(input_uv - estimate + margin) gt tolerance
+                let rereads = rereads + 1
+                let input_uv = floor(estimate - margin)
+              else
+                let accepted = input_uv
+                let accepted_differential = differential
+                let thresholds[$&index] = estimate
+                let advance = 1
+                if (code eq -127) or (code eq -64) or (code eq 0) or (code eq 64) or (code eq 127)
+                  let advance = 0
+                  let input_uv = accepted - spread
+                  let task = 2
+                  set kind = gain
+                end
+              end
             end
-            let shift = 2^(zeros + 1)
-            let reference = index - shift
-            if reference ge 1
-              if (codes[reference] eq code - shift) and (codes[reference - 1] eq previous - shift)
-                if (previous - shift ge 0) or (code le -1)
-                  let slope = thresholds[reference] - thresholds[reference - 1]
+            if rereads gt reread_limit
+              echo threshold reading lost code $&code: $&rereads readings did not settle below the threshold
+              let lost = 1
+              let phase = 3
+            end
+          else
+            if task eq 1
+              if decision
+                echo threshold reading lost code $&code: a decision forced to 0 came out 1
+                let lost = 1
+                let phase = 3
+              end
+              let input_uv = pending
+              let task = 0
+              set kind = read
+            else
+              if task eq 2
+                let input_uv = accepted - 2*spread
+                let task = 3
+              else
+                if task eq 3
+                  * gain from the outer readings of three, and the threshold again with it
+                  let gain = (accepted_differential - differential)/(2*spread)
+                  let thresholds[$&index] = accepted - accepted_differential/gain
+                  let input_uv = floor(thresholds[index] - check_distance)
+                  let task = 11
+                  set kind = below
+                else
+                  if task eq 11
+                    * decisions just either side of the threshold that the readings give
+                    if decision
+                      echo threshold reading lost code $&code: a decision $&check_distance uV below the reading's threshold came out 1
+                      let lost = 1
+                      let phase = 3
+                    end
+                    let input_uv = floor(thresholds[index] + check_distance)
+                    let task = 12
+                    set kind = above
+                  else
+                  if task eq 12
+                    if decision eq 0
+                      echo threshold reading lost code $&code: a decision $&check_distance uV above the reading's threshold came out 0
+                      let lost = 1
+                      let phase = 3
+                    end
+                    let input_uv = floor(thresholds[index] + large)
+                    let task = 4
+                    set kind = one
+                  else
+                  if task eq 4
+                    if decision eq 0
+                      echo threshold reading lost code $&code: a decision well above the threshold came out 0
+                      let lost = 1
+                      let phase = 3
+                    end
+                    let input_uv = accepted
+                    let task = 5
+                    set kind = after_one
+                  else
+                    if task eq 5
+                      let input_uv = floor(thresholds[index] - large)
+                      let task = 6
+                      set kind = zero
+                    else
+                      if task eq 6
+                        if decision
+                          echo threshold reading lost code $&code: a decision well below the threshold came out 1
+                          let lost = 1
+                          let phase = 3
+                        end
+                        let input_uv = accepted
+                        let task = 7
+                        set kind = after_zero
+                      else
+                        let advance = 1
+                      end
+                  end
+                  end
+                    end
+                  end
                 end
               end
             end
           end
-          let slope = max(-4000, min(8000, slope))
         end
-        if index ge issued_count
-          let nearest = 0
-          if abs(code - codes[issued_count - 1]) lt abs(code - codes[0])
-            let nearest = issued_count - 1
-          end
-          let previous = codes[nearest]
-          let level_uv = floor(thresholds[nearest] + (code - previous)*slope - reach/2)
+      end
+
+      * next code, predicted from the step before it
+      if (advance eq 1) and (phase eq 2)
+        let index = index + 1
+        if index ge 255
+          let phase = 3
+          echo readings finished
         else
-          let level_uv = floor(thresholds[index - 1] + (code - previous)*slope - reach/2)
+          let code = index - 127
+          let slope = 2500
+          if index ge 2
+            let slope = max(-5000, min(9000, thresholds[index - 1] - thresholds[index - 2]))
+          end
+          let input_uv = floor(thresholds[index - 1] + slope - margin)
+          let rereads = 0
+          let task = 0
+          set kind = read
         end
-        let probes = 0
-        let has_below = 0
-        let has_above = 0
-        let phase = 1
       end
     end
   end
 
-  if (phase lt 3) and (decisions ge decision_limit)
-    echo "tracker lost the threshold of code $&code: $&decisions decisions used"
+  if (phase lt 3) and (cycle ge cycle_limit)
+    echo threshold reading lost code $&code: $&cycle cycles used
     let lost = 1
     let phase = 3
   end
@@ -394,12 +477,8 @@ end
 
 let last = length(time) - 1
 let offset_uv = bench_offset_uv[last]
-let simulated_ns = time[last]/1n
-echo "input offset $&offset_uv uV"
-echo "bench form $&form"
-echo "decisions $&decisions in $&simulated_ns ns"
-if lost eq 0
-  echo "tracker finished"
-end
+echo input offset $&offset_uv uV
+echo event level $&event_level V
+shell python3 $ROOT/benches/slicer_dac.py --simulator-cpu
 .endc
 .end

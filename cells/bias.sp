@@ -1,6 +1,6 @@
-* Lane bias and DAC replica
+* Lane bias and DAC references
 
-.subckt bias iref nb1 nb2 dbias vdd vss
+.subckt bias iref nb1 nb2 dref0 dref1 dref2 dref3 vdd vss
 
 * input mirror
 xin iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 $ takes the bench's 50 uA
@@ -16,44 +16,42 @@ xr1 nb1 nb1 vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=1 $ reference of the CTLE t
 xr2 nb2 nb2 vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=1 $ reference of the CTLE tails, stage 2
 
 * replica gate voltages
-* The common mode follows the CTLE output, because xra carries a copy of a CTLE reference
-* through rppd from the supply. The input difference is the bench's current across an rppd,
-* about 120 mV, which rises at the slow corner where the slicer's pair is weaker.
-xra rgp nb1 vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=1 $ copy of the stage 1 reference, 50 uA
-xdv1 vdd rgp vss rppd w=0.5u l=3.74u b=0 $ 2.1 kohm puts the common mode near 0.95 V
-xdv2 rgp rgn vss rppd w=0.5u l=9.07u b=0 $ 4.8 kohm sets the replica's input difference
+* The common mode follows the CTLE output, because xra carries a quarter of a CTLE reference
+* through four times the CTLE's load resistance from the supply.
+xra rgp nb1 vss vss sg13_lv_nmos w=3u l=0.5u ng=1 m=1 $ a quarter of the stage 1 reference
+xdv1 vdd rgp vss rppd w=0.5u l=15u b=0 $ 8.4 kohm puts the common mode near 0.95 V
+xdv2 rgp rgn vss rppd w=0.5u l=3.1u b=0 $ 1.6 kohm sets a 40 mV replica input
 
-* slicer input pair replica
-* One third of the slicer's pair, split tails and source resistor, with the tail gates at the
-* supply as the clock holds them during integration.
-xrtp rsp vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ a third of the slicer's tail
-xrtn rsn vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ matched to xrtp
-xrrs rsp rsn vss rppd w=0.5u l=9.54u b=0 $ three times the slicer's source resistor
-xrip rdp rgp rsp vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 $ one finger of the slicer's pair
-xrin rdn rgn rsn vss sg13_lv_nmos w=2u l=0.2u ng=1 m=1 $ matched to xrip
+* slicer input stage replica
+* Three sixteenths of the slicer's input stage, with the tail gates at the supply as the clock
+* holds them while it integrates.
+xrtp rsp vdd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ three sixteenths of the slicer's tail
+xrtn rsn vdd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ matched to xrtp
+xrrs rsp rsn vss rppd w=0.5u l=21.3u b=0 $ sixteen thirds of the slicer's source resistor
+xrip rdp rgp rsp vss sg13_lv_nmos w=1.5u l=0.3u ng=1 m=1 $ three sixteenths of the slicer's pair
+xrin rdn rgn rsn vss sg13_lv_nmos w=1.5u l=0.3u ng=1 m=1 $ matched to xrip
 
 * difference of the replica currents
-* The PMOS devices run at low overdrive, so the replica's drains sit near 0.7 V, in saturation
-* as the slicer's are while it integrates.
-xpn rdn rdn vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 m=1 $ carries the low side
-xpm rdp rdn vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 m=1 $ copies the low side into the high side
-xpdf rdp rdp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=1 $ carries the difference at about the density of xpn
-xpo dbias rdp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=16 $ sixteen copies of the difference, for a low output resistance
+* The loads hold the replica drains near 0.75 V, where the slicer's drains are while it
+* integrates.
+xpn rdn rdn vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=1 $ carries the low side
+xpm rdp rdn vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=1 $ copies the low side into the high side
+xpdf rdp rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=9 $ carries the difference
+xpo0 dref0 rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 $ two ninths of the difference, one slicer
+xpo1 dref1 rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 $ matched to xpo0
+xpo2 dref2 rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 $ matched to xpo0
+xpo3 dref3 rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 $ matched to xpo0
 
-* reference of the DAC units
-xr3 dbias dbias vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 m=304 $ 304 slicer DAC units set the step near 2.5 mV
-
-* decoupling against kickback through the DAC gates
-* Every decision kicks dbias through the selected units, and the average of those kicks moves
-* dbias with the codes of all four slicers, which shifts the data slicers' trims. With 1.5 pF a
-* 112-unit code moved dbias by 10 mV. 6 pF and a reference of 600 uA bring that to about 2.5 mV,
-* and a full-scale code change settles with a time constant of about 3.5 ns at slow.
+* decoupling
 xc1 nb1 vss cap_cmim w=20u l=20u $ 0.6 pF
 xc2 nb2 vss cap_cmim w=20u l=20u $ 0.6 pF
-xc3 dbias vss cap_cmim w=64u l=64u $ 6 pF, see above
+xc3 rdp vdd cap_cmim w=20u l=20u $ holds the mirror gates against the slicers' diode kicks
 
 * wire loads
 cw1 nb1 vss 20f $ wire load estimate
 cw2 nb2 vss 20f $ wire load estimate
-cw3 dbias vss 40f $ wire load estimate, four slicers
+cw3 dref0 vss 10f $ wire load estimate, one slicer
+cw4 dref1 vss 10f $ wire load estimate, one slicer
+cw5 dref2 vss 10f $ wire load estimate, one slicer
+cw6 dref3 vss 10f $ wire load estimate, one slicer
 .ends bias

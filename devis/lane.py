@@ -31,6 +31,11 @@ BER = 1e-12
 # Plus 6 dB of aggressor coupling
 XTALK_GAIN = 2.0
 
+# The model's share of 1s on sent 1s is counted over these bits, past the channel's start and
+# clear of the bits that follow the sequence
+SHARE_FIRST_BIT = 24
+SHARE_LAST_BITS = 8
+
 
 def say(text):
     print(f"[lane] {text}", flush=True)
@@ -99,7 +104,7 @@ def run_model(setup, bench):
     print(f"dlev = {result['dlev']}")
     for slicer in SLICERS:
         print(f"{slicer}_code = {result['codes'][slicer]}")
-    return params, result, block_figures["aperture_ps"] * 1e-12
+    return params, result
 
 
 # Lane with PRBS7 and the aggressor
@@ -195,7 +200,18 @@ def even_odd_error(t, clk, clkb, vdd, after):
     return float(worst)
 
 
-def run_lane(setup, params, result, aperture):
+def model_shares(params, bits, aggressor, pi_code, dac_codes):
+    """The model's share of 1s on sent 1s at each error slicer, from its own decisions in time."""
+    from devis.link import ones_on_sent_ones, slicer_decisions
+
+    shares = {}
+    for slicer in ("e0", "e1"):
+        decided, decisions = slicer_decisions(params, bits, aggressor, pi_code, dac_codes[slicer], slicer)
+        shares[slicer], _ = ones_on_sent_ones(decided, decisions, bits, SHARE_FIRST_BIT, len(bits) - SHARE_LAST_BITS)
+    return shares
+
+
+def run_lane(setup, params, result):
     """The transistor lane on the logic's codes, compared with what was sent and with the model."""
     from devis.stateye import ctle_eye_from_bits
 
@@ -212,6 +228,7 @@ def run_lane(setup, params, result, aperture):
     streams, word_edges = words(setup, waves)
     settle = SETTLE_WORDS * 4
     errors, checked, false_ones, ones, sent_ones = 0, 0, 0, 0, 0
+    lane_shares = {}
 
     # The even and odd slicers must carry opposite halves of the bits
     pairs = []
@@ -230,18 +247,27 @@ def run_lane(setup, params, result, aperture):
         false_ones += wrong
         ones += read_ones
         sent_ones += compared
+        lane_shares[error] = read_ones / compared
         say(f"{error}: {wrong} 1s on {zeros} sent 0s, {read_ones} 1s on {compared} sent 1s")
+
+    # Error slicers in the model on the same bits and codes
+    shares = model_shares(params, bits, aggressor, pi_code, dac_codes)
+    for error in ("e0", "e1"):
+        say(f"{error}: 1s on sent 1s {100 * lane_shares[error]:.1f} % in the lane, {100 * shares[error]:.1f} % in the model")
+        figure(f"{error}_lane_ones_pct", 100 * lane_shares[error], 1)
+        figure(f"{error}_model_ones_pct", 100 * shares[error], 1)
+    share_pp = max(abs(lane_shares[e] - shares[e]) for e in ("e0", "e1")) * 100
 
     # Eye at the CTLE output, and the margins at the sampling instants applied
     diff = waves["v(xlane.ctlep)"] - waves["v(xlane.ctlen)"]
     first = measure.find_bit_delay(t, diff, bits, UI, (START, START + 6e-9))
     eye = measure.eye(t, diff, bits, UI, first, phases=64, skip=16)
+    # Sample the CTLE eye at each data slicer's window centroid after its clock edge
     margins = []
-    for clock in ("v(xlane.clk)", "v(xlane.clkb)"):
-        times = crossings(t, waves[clock], setup.vdd / 2) + aperture
+    for clock, slicer in (("v(xlane.clk)", "d0"), ("v(xlane.clkb)", "d1")):
+        times = crossings(t, waves[clock], setup.vdd / 2) + params.window_centroid(slicer)
         phase = float(np.median(np.mod(times[times > first + 20 * UI] - first, UI)) / UI)
         margins.append(measure.timing_margin(eye, phase))
-    # Judge the spacing over the words that are compared
     # Judge the spacing once the clock buffer's duty loop has settled from its start-up
     spacing = even_odd_error(t, waves["v(xlane.clk)"], waves["v(xlane.clkb)"], setup.vdd,
                              max(word_edges[SETTLE_WORDS], START + DUTY_LOOP_SETTLE))
@@ -263,6 +289,7 @@ def run_lane(setup, params, result, aperture):
     figure("ctle_eye_width_ui", eye["width_ui"])
     figure("eye_height_error_pct", abs(model_mv - height_mv) / height_mv * 100, 2)
     figure("error_slicer_ones_pct", 100 * ones / sent_ones, 1)
+    figure("error_slicer_share_pp", share_pp, 1)
     print(f"error_slicer_false_ones = {false_ones}")
     figure("even_odd_error_ps", spacing * 1e12, 2)
     figure("energy_pj_per_bit", energy, 3)
@@ -278,11 +305,11 @@ def main(argv):
         return 2
     bench = argv[1]
     setup = blocks.Setup()
-    params, result, aperture = run_model(setup, bench)
+    params, result = run_model(setup, bench)
     if bench == "model":
         figure("model_cpu_s", cpu_seconds(), 0)
         return 0
-    pad = run_lane(setup, params, result, aperture)
+    pad = run_lane(setup, params, result)
     figure("lane_cpu_s", cpu_seconds(), 0)
     if pad > PAD_LIMIT:
         say(f"differential pad voltage at time zero is {pad * 1e3:.1f} mV, over {PAD_LIMIT * 1e3:.0f} mV")

@@ -69,6 +69,49 @@ def superpose(pulse, symbols, times, period, delay=0.0):
     return total
 
 
+def slicer_decisions(params, victim_bits, aggressor_bits, pi_code, code, slicer, xtalk_gain=1.0):
+    """Noiseless decisions of one slicer in time, bits launched k UI after time 0, at a PI code and DAC code.
+
+    The slicer decides once a clock period at its edge from the PI table, on the responses seen
+    through its own window, against its offset plus its code's threshold. Returns the index of
+    the bit each decision belongs to (the bit with the largest cursor at the edge) and the
+    decisions, for every period whose bit lies in the sequence.
+    """
+    ui = params.ui
+    seen_victim, seen_fext = params.windowed(slicer)
+    victim = Pulse(seen_victim, params.pulse_dt, params.pulse_t0)
+    fext = Pulse(seen_fext, params.pulse_dt, params.pulse_t0)
+    table = params.sample_even_s if slicer in ("d0", "e0") else params.sample_odd_s
+    instant = float(table[pi_code])
+    phase = instant % ui
+    values, lags = victim.cursors(phase, ui)
+    main = int(lags[int(np.argmax(values))])
+
+    count = len(victim_bits)
+    times = instant + params.clock_period * np.arange(int(np.ceil((count + main + 2) * ui / params.clock_period)) + 1)
+    bits = np.round((times - phase) / ui).astype(int) - main
+    keep = (bits >= 0) & (bits < count)
+    times, bits = times[keep], bits[keep]
+    samples = superpose(victim, 2.0 * np.asarray(victim_bits, dtype=float) - 1.0, times, ui)
+    samples += xtalk_gain * superpose(fext, 2.0 * np.asarray(aggressor_bits, dtype=float) - 1.0, times, ui)
+    limit = params.slicer_offsets_v[slicer] + params.threshold_v(code)
+    return bits, samples > limit
+
+
+def ones_on_sent_ones(bits, decisions, sent, first=0, last=None):
+    """Share of 1s that a slicer read on the sent 1s among the bits first..last, and the count compared."""
+    sent = np.asarray(sent)
+    last = len(sent) if last is None else last
+    bits = np.asarray(bits)
+    decisions = np.asarray(decisions, dtype=bool)
+    chosen = (bits >= first) & (bits < last)
+    chosen &= sent[np.clip(bits, 0, len(sent) - 1)] == 1
+    compared = int(np.count_nonzero(chosen))
+    if not compared:
+        raise ValueError("no sent 1 among the bits compared")
+    return float(np.count_nonzero(decisions[chosen]) / compared), compared
+
+
 def cursor_table(victim, fext, period, count, rows):
     """Cursors of both responses at each phase of a bit period, by phase, then lag (oldest first), then response.
 
@@ -118,10 +161,10 @@ class LaneModel:
         y(t) = sum_k b_k p(t - k T) + g sum_j a_j f(t - j T) + n
 
     with b and a the victim's and aggressor's symbols (+-1, or 0 while the far end is
-    idle), p and f the victim and FEXT symbol responses, g the coupling gain, n Gaussian
-    noise of noise_rms_v and T the far end's bit period, UI (1 - ppm 1e-6). A slicer reads 1
-    when y exceeds its offset plus the DAC threshold of its code, at the PI table's
-    sampling instant plus Gaussian random jitter.
+    idle), p and f the victim and FEXT symbol responses seen through the slicer's own
+    sensitivity window, g the coupling gain, n Gaussian noise of noise_rms_v and T the far
+    end's bit period, UI (1 - ppm 1e-6). A slicer reads 1 when y exceeds its offset plus the
+    DAC threshold of its code, at its clock edge from the PI table plus Gaussian random jitter.
 
     The aggressor's driver launches its bits at the same instants as the victim's, as the
     two bench drivers do in the transistor lane. With `noise` False the model drops both
@@ -152,18 +195,20 @@ class LaneModel:
         self.even = np.asarray(params.sample_even_s)
         self.odd = np.asarray(params.sample_odd_s)
 
-        # Responses and their cursor tables, the aggressor's scaled by its gain
+        # Responses through each slicer's window and their cursor tables, the aggressor's scaled by its gain
         self.victim = Pulse(params.pulse, params.pulse_dt, params.pulse_t0)
-        self.fext = Pulse(params.fext, params.pulse_dt, params.pulse_t0)
+        self.seen = {name: tuple(Pulse(values, params.pulse_dt, params.pulse_t0) for values in params.windowed(name))
+                     for name in SLICERS}
         self.cursor_count = self.victim.cursor_count(self.bit_period)
-        table, self.rows = cursor_table(self.victim, self.fext, self.bit_period, self.cursor_count,
-                                        rows=TABLE_ROWS)
-        table[:, :, 1] *= self.xtalk_gain if self.aggressor else 0.0
-        # Scale the FEXT with the victim while the switch is closed, because the aggressor's far-end
-        # crosstalk reaches the pads along the victim's own line and is shorted with it
-        shorted = table.copy()
-        shorted *= params.cal_leak
-        self.tables = {False: table.reshape(self.rows, -1), True: shorted.reshape(self.rows, -1)}
+        self.tables = {False: {}, True: {}}
+        for name, (victim, fext) in self.seen.items():
+            table, self.rows = cursor_table(victim, fext, self.bit_period, self.cursor_count, rows=TABLE_ROWS)
+            table[:, :, 1] *= self.xtalk_gain if self.aggressor else 0.0
+
+            # Scale the FEXT with the victim while the switch is closed, because the aggressor's far-end
+            # crosstalk reaches the pads along the victim's own line and is shorted with it
+            self.tables[False][name] = table.reshape(self.rows, -1)
+            self.tables[True][name] = (table * params.cal_leak).reshape(self.rows, -1)
         self.row_scale = self.rows / self.bit_period
 
         # Symbol history of (victim, aggressor), indexed by bit number plus the cursor count
@@ -255,7 +300,7 @@ class LaneModel:
             strides=(2 * flat.itemsize, flat.itemsize), writeable=False)
 
     def _samples(self, times, cal_short):
-        """Noiseless slicer input at each time: victim and aggressor FEXT.
+        """Noiseless input that each slicer decides on, the even times for d0 and e0, the odd for d1 and e1.
 
         A cycle holds only eight samples, so the instants are placed with plain floats,
         which cost less here than array expressions.
@@ -268,7 +313,16 @@ class LaneModel:
 
         # History row k + cursor_count holds bit k, so the window from row newest + 1 ends at the newest bit
         rows = [place[1] for place in places]
-        return np.einsum("ij,ij->i", self.tables[cal_short][rows], self.windows[newest]).tolist()
+        histories = self.windows[newest]
+        tables = self.tables[cal_short]
+        even, odd = rows[:PERIODS_PER_CYCLE], rows[PERIODS_PER_CYCLE:]
+        half = PERIODS_PER_CYCLE
+        return {
+            "d0": np.einsum("ij,ij->i", tables["d0"][even], histories[:half]).tolist(),
+            "e0": np.einsum("ij,ij->i", tables["e0"][even], histories[:half]).tolist(),
+            "d1": np.einsum("ij,ij->i", tables["d1"][odd], histories[half:]).tolist(),
+            "e1": np.einsum("ij,ij->i", tables["e1"][odd], histories[half:]).tolist(),
+        }
 
     def _limits(self, codes):
         """Decision threshold of each demux bit in slicer order d0, e0, d1, e1."""
@@ -302,18 +356,20 @@ class LaneModel:
         if self.noise:
             draws = self._draw()
             times = [t + jitter for t, jitter in zip(times, draws)]
-            samples = [v + noise for v, noise in zip(self._samples(times, short), draws[2 * PERIODS_PER_CYCLE:])]
+            samples = self._samples(times, short)
+            noise = draws[2 * PERIODS_PER_CYCLE:]
+            for name, first in (("d0", 0), ("e0", 0), ("d1", PERIODS_PER_CYCLE), ("e1", PERIODS_PER_CYCLE)):
+                samples[name] = [v + n for v, n in zip(samples[name], noise[first:first + PERIODS_PER_CYCLE])]
         else:
             samples = self._samples(times, short)
         self.cycle_count += 1
 
-        # Slice, even samples to d0 and e0, odd to d1 and e1
+        # Slice each slicer's own samples
         limits = self._limits(codes)
-        even, odd = samples[:PERIODS_PER_CYCLE], samples[PERIODS_PER_CYCLE:]
         words = {}
-        for name, values in zip(SLICERS, (even, even, odd, odd)):
+        for name in SLICERS:
             limit = limits[name]
-            words[name] = [1 if v > limit else 0 for v in values]
+            words[name] = [1 if v > limit else 0 for v in samples[name]]
         for name, value in self.stuck.items():
             words[name] = [value] * PERIODS_PER_CYCLE
         return words
@@ -327,12 +383,13 @@ class LaneModel:
         return base
 
     def eye_margins(self):
-        """Noiseless PRBS7 eye margin at threshold 0 for every code, even and odd."""
-        fext = self.fext if self.aggressor else None
+        """Noiseless PRBS7 eye margin at threshold 0 for every code, even (d0) and odd (d1)."""
         margins = {}
-        for label, odd in (("even", False), ("odd", True)):
+        for label, odd, name in (("even", False, "d0"), ("odd", True, "d1")):
+            victim, fext = self.seen[name]
+            fext = fext if self.aggressor else None
             margins[label] = np.array([
-                eye_margin(self.victim, fext, self.instant(code, odd) % self.bit_period, self.bit_period,
+                eye_margin(victim, fext, self.instant(code, odd) % self.bit_period, self.bit_period,
                            self.victim_sequence, self.xtalk_gain)
                 for code in range(CODE_COUNT)])
         return margins

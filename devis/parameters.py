@@ -17,6 +17,10 @@ RANDOM_JITTER_UI = 0.01
 DETERMINISTIC_JITTER_UI = 0.01
 
 
+# A stored window's area may differ from 1 by this much, from the printed digits
+WINDOW_AREA_TOLERANCE = 1e-6
+
+
 class ParameterError(ValueError):
     """A parameter file or set that the model cannot use."""
 
@@ -39,6 +43,9 @@ class LinkParameters:
     rj_ui_rms: float
     dj_ui: float
     cal_leak: float
+    window_dt: float
+    window_t0: float
+    windows: dict
 
     def __post_init__(self):
         validate(self)
@@ -65,6 +72,22 @@ class LinkParameters:
     def dac_step_v(self):
         """Mean step of the two codes either side of code 0."""
         return (self.threshold_v(1) - self.threshold_v(-1)) / 2
+
+    def window_times(self):
+        """Times of the window samples after the clock's mid-rail rising crossing at the slicer pin."""
+        return self.window_t0 + self.window_dt * np.arange(len(self.windows[SLICERS[0]]))
+
+    def window_centroid(self, slicer):
+        weights = np.asarray(self.windows[slicer])
+        return float(np.sum(weights * self.window_times()) * self.window_dt)
+
+    def windowed(self, slicer):
+        """Victim and FEXT responses seen through one slicer's window, on the pulse grid.
+
+        Sampled at a clock edge, they give what that slicer decides on.
+        """
+        return (convolve_window(self.pulse, self.pulse_dt, self.pulse_t0, self.windows[slicer], self.window_dt, self.window_t0),
+                convolve_window(self.fext, self.pulse_dt, self.pulse_t0, self.windows[slicer], self.window_dt, self.window_t0))
 
     def save(self, path):
         path = pathlib.Path(path)
@@ -97,6 +120,29 @@ class LinkParameters:
             return cls(**data)
         except ParameterError as error:
             raise ParameterError(f"{source}: {error}") from None
+
+
+def normalise_window(weights, dt):
+    """Scale a window to unit area; a window whose area is not positive is refused."""
+    weights = np.asarray(weights, dtype=float)
+    area = float(np.sum(weights) * dt)
+    if not np.all(np.isfinite(weights)) or not area > 0:
+        raise ParameterError(f"a window of area {area:g} can't be normalised")
+    return weights / area
+
+
+def convolve_window(values, dt, t0, weights, window_dt, window_t0):
+    """Response r(t) = sum_k w_k r0(t + t0_w + k dt_w) dt_w on the response's own grid.
+
+    The response is taken as zero outside its grid and linear between its samples.
+    """
+    values = np.asarray(values, dtype=float)
+    grid = t0 + dt * np.arange(len(values))
+    result = np.zeros(len(values))
+    for k, weight in enumerate(weights):
+        if weight:
+            result += weight * window_dt * np.interp(grid + window_t0 + k * window_dt, grid, values, left=0.0, right=0.0)
+    return result
 
 
 def save(params, path):
@@ -170,6 +216,19 @@ def validate(params):
     if not isinstance(offsets, dict) or sorted(offsets) != sorted(SLICERS):
         raise ParameterError(f"slicer_offsets_v must have exactly the keys {', '.join(SLICERS)}")
     params.slicer_offsets_v = {name: _number(offsets[name], f"slicer_offsets_v[{name}]") for name in SLICERS}
+
+    # Sensitivity windows on one grid, each of unit area
+    params.window_dt = _positive(params.window_dt, "window_dt")
+    params.window_t0 = _number(params.window_t0, "window_t0")
+    windows = params.windows
+    if not isinstance(windows, dict) or sorted(windows) != sorted(SLICERS):
+        raise ParameterError(f"windows must have exactly the keys {', '.join(SLICERS)}")
+    length = len(windows[SLICERS[0]]) if isinstance(windows[SLICERS[0]], (list, tuple)) else None
+    params.windows = {name: _numbers(windows[name], f"windows[{name}]", length=length) for name in SLICERS}
+    for name, weights in params.windows.items():
+        area = sum(weights) * params.window_dt
+        if abs(area - 1) > WINDOW_AREA_TOLERANCE:
+            raise ParameterError(f"windows[{name}] has area {area:.6f}, not 1")
 
     # Sampling instants
     for name in ("sample_even_s", "sample_odd_s"):
@@ -290,8 +349,8 @@ def provisional_typical(path):
                        f"{CTLE_PEAKING_DB} dB peaking a stage, zero {CTLE_ZERO / 1e6:g} MHz, output pole "
                        f"{CTLE_OUTPUT_POLE / 1e9:g} GHz, DC gain {dc_gain:.3f} a stage fitted to the {LANE_EYE_TYP_MV:g} mV "
                        "CTLE eye of the typical transistor lane run; PI table a straight line of 2 UI over 128 codes "
-                       f"behind {CLOCK_DELAY * 1e12:.0f} ps of clock delay; DAC 2.5 mV a code; noise, offsets and "
-                       "cal_leak estimated"),
+                       f"behind {CLOCK_DELAY * 1e12:.0f} ps of clock delay; every window a unit impulse at the clock "
+                       "edge, as the delay holds the aperture; DAC 2.5 mV a code; noise, offsets and cal_leak estimated"),
             ui=ui,
             pulse_dt=PROVISIONAL_SAMPLE,
             pulse_t0=t0,
@@ -306,6 +365,9 @@ def provisional_typical(path):
             rj_ui_rms=RANDOM_JITTER_UI,
             dj_ui=DETERMINISTIC_JITTER_UI,
             cal_leak=float(leak),
+            window_dt=PROVISIONAL_SAMPLE,
+            window_t0=0.0,
+            windows={name: [1 / PROVISIONAL_SAMPLE] for name in SLICERS},
         )
 
     # Fit the DC gain to the lane's eye on the lane bench's bits (the eye scales with the gain)

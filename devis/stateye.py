@@ -146,15 +146,16 @@ def offset_grid():
     return np.arange(-count, count + 1) * OFFSET_STEP_UI
 
 
-def offset_cursors(params, instant, offsets, launches, xtalk_gain=1.0):
+def offset_cursors(params, instant, offsets, launches, xtalk_gain=1.0, slicer="d0"):
     """Main cursor, ISI cursors and FEXT cursors (one array for each aggressor launch) at each offset.
 
-    The bit decided is the one with the largest cursor at the instant, and stays that bit
-    at every offset.
+    The responses are those seen through the slicer's window, sampled at its clock edge. The bit
+    decided is the one with the largest cursor at the instant, and stays that bit at every offset.
     """
     ui = params.ui
-    victim = Pulse(params.pulse, params.pulse_dt, params.pulse_t0)
-    fext = Pulse(params.fext, params.pulse_dt, params.pulse_t0)
+    seen_victim, seen_fext = params.windowed(slicer)
+    victim = Pulse(seen_victim, params.pulse_dt, params.pulse_t0)
+    fext = Pulse(seen_fext, params.pulse_dt, params.pulse_t0)
     phase = instant % ui
     values, lags = victim.cursors(phase, ui)
     main_lag = lags[int(np.argmax(values))]
@@ -182,7 +183,7 @@ def row_distribution(params, isi, coupled, half):
     return pdf, params.noise_rms_v**2 + variance
 
 
-def bathtub(params, instant, xtalk_gain=1.0, aggressor_phases=AGGRESSOR_PHASES, threshold=None):
+def bathtub(params, instant, xtalk_gain=1.0, aggressor_phases=AGGRESSOR_PHASES, threshold=None, slicer="d0"):
     """Natural log of the jitter-free BER against phase offset (UI) about one sampling instant.
 
     The aggressor's launch is tried at `aggressor_phases` phases over a UI and the worst BER
@@ -191,7 +192,7 @@ def bathtub(params, instant, xtalk_gain=1.0, aggressor_phases=AGGRESSOR_PHASES, 
     threshold = params.dac_step_v() / 2 if threshold is None else threshold
     offsets = offset_grid()
     launches = np.arange(aggressor_phases) / aggressor_phases
-    main, isi, coupled = offset_cursors(params, instant, offsets, launches, xtalk_gain)
+    main, isi, coupled = offset_cursors(params, instant, offsets, launches, xtalk_gain, slicer)
     half = grid_half(isi, coupled)
 
     # Build the victim's distribution once an offset, then add each aggressor launch to it
@@ -209,13 +210,13 @@ def bathtub(params, instant, xtalk_gain=1.0, aggressor_phases=AGGRESSOR_PHASES, 
     return offsets, log_ber
 
 
-def sample_density(params, instant, xtalk_gain=1.0, aggressor_launch=0.0, voltage_step=1e-3):
+def sample_density(params, instant, xtalk_gain=1.0, aggressor_launch=0.0, voltage_step=1e-3, slicer="d0"):
     """Density of the slicer input against phase offset, both symbols, noise included, for a plot.
 
     Returns the offsets (UI), the voltage bin centres (V) and the density (1/V), one row an offset.
     """
     offsets = offset_grid()
-    main, isi, coupled = offset_cursors(params, instant, offsets, [aggressor_launch], xtalk_gain)
+    main, isi, coupled = offset_cursors(params, instant, offsets, [aggressor_launch], xtalk_gain, slicer)
     half = grid_half(isi, coupled) + int(np.ceil(max(abs(main)) / VOLTAGE_STEP))
     merge = max(1, int(round(voltage_step / VOLTAGE_STEP)))
     half = (half // merge + 8) * merge + merge // 2
@@ -287,8 +288,9 @@ def statistical_eye(params, even_code, odd_code, ber=1e-12, xtalk_gain=1.0, dith
     dj, parts = jitter_budget(params, even_code, odd_code, dither_codes)
     threshold = params.dac_step_v() / 2
     phases = {}
-    for label, instant in (("even", params.sample_even_s[even_code]), ("odd", params.sample_odd_s[odd_code])):
-        offsets, raw = bathtub(params, instant, xtalk_gain, aggressor_phases, threshold)
+    for label, instant, slicer in (("even", params.sample_even_s[even_code], "d0"),
+                                   ("odd", params.sample_odd_s[odd_code], "d1")):
+        offsets, raw = bathtub(params, instant, xtalk_gain, aggressor_phases, threshold, slicer)
         fine, log_ber = add_jitter(offsets, raw, params.rj_ui_rms, dj)
         early, late = opening(fine, log_ber, ber)
         centre = float(log_ber[int(np.argmin(np.abs(fine)))])

@@ -139,29 +139,93 @@ def test_integration_figures_fail_without_a_discharge():
 
 # DAC law
 
-def test_threshold_plan_puts_every_slicer_at_zero_first():
-    print("threshold plan over nine codes")
-    plan = blocks.threshold_plan(blocks.DAC_CODES)
-    assert plan[0] == {s: 0 for s in blocks.SLICERS}
-    measured = sorted(code for group in plan[1:] for code in group.values() if code != 0)
-    assert measured == [c for c in blocks.DAC_CODES if c != 0]
-    with pytest.raises(ValueError):
-        blocks.threshold_plan([-16, 16])
+def test_threshold_groups_hold_the_lane_code_mix():
+    print("threshold groups: calibration mix first, then two small and two large codes a group")
+    groups = blocks.THRESHOLD_GROUPS
+    assert groups[0] == {s: 0 for s in blocks.SLICERS}
+    for group in groups[1:]:
+        assert max(abs(group["d0"]), abs(group["d1"])) <= 32
+        assert min(abs(group["e0"]), abs(group["e1"])) >= 40
+    codes = [code for group in groups[1:] for code in group.values() if code != 0]
+    assert len(codes) == len(set(codes))
+    assert min(codes) == -127 and max(codes) == 127 and 1 in codes and -1 in codes
 
 
 def test_dac_law_takes_each_code_from_its_own_slicers_zero():
     print("DAC law from four slicers with unequal offsets")
-    plan = blocks.threshold_plan([-32, -16, 0, 16, 32])
+    plan = [{s: 0 for s in blocks.SLICERS}, {"d0": 16, "e0": -16, "d1": 32, "e1": -32}]
     offsets = {"d0": 2e-3, "e0": -1e-3, "d1": 0.5e-3, "e1": -3e-3}
     found = [{s: offsets[s] + 2.5e-3 * group[s] for s in blocks.SLICERS} for group in plan]
-    owner = {code: slicer for slicer, code in plan[1].items()}
-    found[1][owner[16]] += 1e-3
+    found[1]["d0"] += 1e-3
     codes, law, found_offsets = blocks.dac_law(plan, found)
     assert codes == [-32, -16, 0, 16, 32]
     assert law == pytest.approx([-80e-3, -40e-3, 0.0, 41e-3, 80e-3])
     assert found_offsets == pytest.approx(offsets)
     with pytest.raises(ValueError):
         blocks.dac_law(plan[1:], found[1:])
+
+
+# Sensitivity windows
+
+def test_pulse_centroids_refer_to_each_clock_edge():
+    print("two pin pulses, their areas and their centroids after the clock edge")
+    t = np.arange(0, 4e-9, 1e-12)
+    centres = np.array([1.05e-9, 2.12e-9])
+    edges = np.array([1.0e-9, 2.0e-9])
+    difference = sum(5e-3 * np.exp(-0.5 * ((t - c) / 8e-12) ** 2) for c in centres)
+    areas, centroids = blocks.pulse_centroids(t, difference, centres, edges)
+    assert areas == pytest.approx(5e-3 * 8e-12 * np.sqrt(2 * np.pi), rel=1e-3)
+    assert centroids == pytest.approx([50e-12, 120e-12], abs=0.05e-12)
+    with pytest.raises(RuntimeError):
+        blocks.pulse_centroids(t, -difference, centres, edges)
+
+
+def test_window_from_samples_normalises_and_keeps_the_area():
+    print("a triangle window from unevenly spaced samples")
+    centroids = np.array([-100, -81, -58, -42, -19, 3, 18, 41, 62, 79, 103, 121, 142, 160, 181, 199, 221, 238, 262]) * 1e-12
+    triangle = lambda x: np.clip(1 - np.abs(x - 60e-12) / 80e-12, 0, None) / 80e-12
+    first, weights, area = blocks.window_from_samples(centroids, 0.93 * triangle(centroids), 10e-12)
+    assert np.sum(weights) * 10e-12 == pytest.approx(1.0)
+    assert area == pytest.approx(0.93, rel=0.03)
+    grid = first + 10e-12 * np.arange(len(weights))
+    assert np.sum(weights * grid) * 10e-12 == pytest.approx(60e-12, abs=1.5e-12)
+
+
+def test_window_from_samples_refuses_a_window_cut_by_the_sweep():
+    print("a window whose samples end on its peak")
+    centroids = np.linspace(-100e-12, 60e-12, 9)
+    with pytest.raises(RuntimeError, match="ends"):
+        blocks.window_from_samples(centroids, np.exp(-0.5 * (centroids / 60e-12) ** 2), 10e-12)
+
+
+def test_common_window_grid_aligns_windows_of_unequal_spans():
+    print("windows of two spans on one grid, each of unit area")
+    dt = 10e-12
+    found = {s: {"t0": -20e-12, "weights": np.full(5, 1 / (5 * dt))} for s in ("d0", "d1")}
+    found |= {s: {"t0": 10e-12, "weights": np.full(8, 1 / (8 * dt))} for s in ("e0", "e1")}
+    first, windows = blocks.common_window_grid(found, dt)
+    assert first == pytest.approx(-20e-12)
+    assert all(len(w) == 11 for w in windows.values())
+    assert all(sum(w) * dt == pytest.approx(1.0) for w in windows.values())
+    assert windows["e0"][:3] == [0.0, 0.0, 0.0]
+
+
+def test_data_level_code_reads_the_law_backwards():
+    print("code of the main cursor on a bent law")
+    codes = [-64, 0, 32, 64, 96]
+    law = [-0.16, 0.0, 0.08, 0.17, 0.25]
+    assert blocks.data_level_code(codes, law, 0.17) == 64
+    assert blocks.data_level_code(codes, law, 0.125) == 48
+    assert blocks.data_level_code(codes, law, 0.9) == 96
+
+
+def test_kickback_ripple_sees_a_periodic_kick_and_ignores_a_slow_pulse():
+    print("clock-rate ripple against a slow pulse")
+    t = np.arange(0, 12e-9, 10e-12)
+    slow = 0.02 * np.exp(-0.5 * ((t - 6e-9) / 4e-9) ** 2)
+    kick = 2e-3 * np.sign(np.sin(2 * np.pi * t / PERIOD))
+    assert blocks.kickback_ripple(slow + kick, 100) == pytest.approx(4e-3, rel=0.1)
+    assert blocks.kickback_ripple(slow, 100) < 0.1e-3
 
 
 # Interpolator table
@@ -258,12 +322,12 @@ def test_counter_refuses_a_stride_that_is_not_a_power_of_two():
         blocks.counter_lines(1.2, 24)
 
 
-def test_sampling_instants_add_the_aperture_in_the_launch_frame():
+def test_sampling_instants_are_the_clock_edges_in_the_launch_frame():
     print("sampling instants modulo 1 ns, bit k launched at k UI")
     table = {c: (blocks.START + 37e-9 + 0.98e-9, blocks.START + 40e-9 + 0.49e-9) for c in range(128)}
-    even, odd = blocks.sampling_instants(table, 30e-12)
-    assert even[3] == pytest.approx(0.01e-9, abs=1e-15)
-    assert odd[3] == pytest.approx(0.52e-9, abs=1e-15)
+    even, odd = blocks.sampling_instants(table)
+    assert even[3] == pytest.approx(0.98e-9, abs=1e-15)
+    assert odd[3] == pytest.approx(0.49e-9, abs=1e-15)
     assert all(0 <= value < PERIOD for value in even + odd)
 
 
@@ -350,3 +414,63 @@ def test_settled_split_refuses_a_short_hold_or_a_lost_clkb():
     even, odd = split_edges(5e-12, lose=9)
     with pytest.raises(RuntimeError):
         blocks.settled_split(even, odd, even[-1] + PERIOD + 1e-12)
+
+
+def test_window_parts_hold_their_own_references_and_the_probes_first():
+    print("window search decks: a reference of each kind in every deck, every delay once, the probes in the first")
+    parts = blocks.window_parts({"data": 0, "error": 66}, {"data": -1e-3, "error": 0.17})
+    assert len(parts) == blocks.WINDOW_DECKS
+    for part in parts:
+        for kind in ("data", "error"):
+            assert sum(1 for c in part if c["kind"] == kind and c["delay"] is None) == 1
+    delays = sorted(c["delay"] for part in parts for c in part if c["kind"] == "error" and c["delay"] is not None)
+    assert delays == pytest.approx(blocks.window_delays())
+    assert all(c["code"] == 66 for part in parts for c in part if c["kind"] == "error")
+    assert [c["kind"] for c in parts[0][:2]] == ["probe", "probe"]
+    assert not any(c["kind"] == "probe" for part in parts[1:] for c in part)
+
+
+def test_windows_from_search_turn_threshold_shifts_into_a_window():
+    print("threshold shifts of a known window give it back, each deck against its own reference")
+    parts = blocks.window_parts({"data": 0, "error": 66}, {"data": 0.0, "error": 0.17})
+    shape = {"data": lambda x: np.clip(1 - np.abs(x - 50e-12) / 90e-12, 0, None) / 90e-12,
+             "error": lambda x: np.clip(1 - np.abs(x - 80e-12) / 90e-12, 0, None) / 90e-12}
+    area, lag, skew = 0.8e-12, 4e-12, 10e-12
+    found = []
+    for index, part in enumerate(parts):
+        values = []
+        for copy in part:
+            base = (0.003 if copy["kind"] == "error" else -0.001) + 0.005 * index
+            if copy["delay"] is None or copy["kind"] == "probe":
+                values.append(base)
+            else:
+                values.append(base - area * shape[copy["kind"]](copy["delay"] + lag - skew))
+        found.append(values)
+    windows = blocks.windows_from_search(parts, found, area, lag, skew)
+    assert windows["data"]["centroid"] == pytest.approx(50e-12, abs=2e-12)
+    assert windows["error"]["centroid"] == pytest.approx(80e-12, abs=2e-12)
+    assert windows["data"]["area"] == pytest.approx(1.0, rel=0.05)
+
+
+def test_search_forces_a_zero_before_every_comparison():
+    print("search sources: a forced period before each comparing period, moves halving")
+    lines, read = blocks.search_lines("clk", 1e-9, 4, 0.1)
+    force = np.array(lines[2].split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+    edges = 1e-9 + PERIOD * np.arange(blocks.search_periods(4))
+    level = np.interp(edges + 0.1e-9, force[:, 0], force[:, 1])
+    settle = blocks.TRACK_SETTLE
+    assert level[:settle] == pytest.approx(0.0)
+    assert level[settle::2][:4] == pytest.approx(blocks.TRACK_FORCE)
+    assert level[settle + 1::2][:4] == pytest.approx(0.0)
+    assert read > edges[settle + 7] + blocks.TRACK_UPDATE
+
+
+def test_forced_points_put_a_corner_every_step_after_each_edge():
+    print("forced time points after two clock edges")
+    line = blocks.forced_points([2e-9, 1e-9])[0]
+    points = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(points[:, 0]) > 0)
+    count = int(round(blocks.DECISION_POINT_SPAN / blocks.DECISION_POINT_STEP)) + 1
+    assert len(points) == 2 * count + 1
+    after = points[(points[:, 0] >= 1e-9) & (points[:, 0] <= 1e-9 + blocks.DECISION_POINT_SPAN), 0]
+    assert np.diff(after) == pytest.approx(np.full(count - 1, blocks.DECISION_POINT_STEP))

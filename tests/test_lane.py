@@ -147,3 +147,73 @@ def test_bench_name_is_required(capsys):
     print("unknown bench name")
     assert lane.main(["lane.py"]) == 2
     assert lane.main(["lane.py", "eye"]) == 2
+
+
+# Model's share of 1s on sent 1s
+
+def synthetic_set(**changes):
+    from tests.test_link import synthetic
+    return synthetic(**changes)
+
+
+def test_data_slicer_in_time_reads_the_sent_bits_at_the_peak():
+    print("noiseless data slicer at the pulse peak, both phases")
+    from devis.link import slicer_decisions
+    from tests.test_link import peak_code
+
+    params = synthetic_set(neighbours=0.2)
+    bits, aggressor = lane.prbs(7, 120), lane.prbs(9, 120)
+    for slicer, odd in (("d0", False), ("d1", True)):
+        decided, decisions = slicer_decisions(params, bits, aggressor, peak_code(params, odd), 0, slicer)
+        assert len(decided) >= 55 and np.all(np.diff(decided) == 2)
+        assert np.array_equal(decisions, bits[decided] == 1)
+
+
+def test_error_slicer_share_counts_isi_above_the_main_cursor():
+    print("error slicer at the main cursor reads 1 only where both neighbours are 1")
+    from devis.link import ones_on_sent_ones, slicer_decisions
+    from tests.test_link import AMPLITUDE, peak_code
+
+    params = synthetic_set(neighbours=0.25, dac_step=AMPLITUDE / 40)
+    bits, aggressor = lane.prbs(7, 200), lane.prbs(9, 200)
+    code = peak_code(params)
+    for threshold_code, wanted in ((41, lambda before, after: before & after),
+                                   (39, lambda before, after: before | after)):
+        decided, decisions = slicer_decisions(params, bits, aggressor, code, threshold_code, "e0")
+        share, compared = ones_on_sent_ones(decided, decisions, bits, 10, 190)
+        chosen = decided[(decided >= 10) & (decided < 190) & (bits[np.clip(decided, 0, 199)] == 1)]
+        expected = np.mean(wanted(bits[chosen - 1] == 1, bits[chosen + 1] == 1))
+        assert compared == len(chosen)
+        assert share == pytest.approx(expected)
+        assert 0.1 < share < 0.9
+
+
+def test_window_delay_moves_the_decision_with_the_clock():
+    print("an impulse window 60 ps late decides as a clock edge 60 ps late")
+    from devis.link import slicer_decisions
+    from tests.test_link import DT
+
+    bits, aggressor = lane.prbs(7, 150), lane.prbs(9, 150)
+    late = synthetic_set(neighbours=0.3, clock_delay=160e-12)
+    early = synthetic_set(neighbours=0.3, clock_delay=100e-12,
+                          windows={s: [0.0] * 12 + [1 / DT] for s in lane.SLICERS})
+    for code in (0, 20, 45):
+        assert np.array_equal(slicer_decisions(late, bits, aggressor, code, 30, "e1")[1],
+                              slicer_decisions(early, bits, aggressor, code, 30, "e1")[1])
+
+
+def test_model_shares_give_each_error_slicer():
+    print("model shares at both error slicers on a set whose error slicers sit below the main cursor")
+    from tests.test_link import peak_code
+
+    params = synthetic_set(neighbours=0.1)
+    bits, aggressor = lane.prbs(7, 200), lane.prbs(9, 200)
+    shares = lane.model_shares(params, bits, aggressor, peak_code(params), {"d0": 0, "e0": 20, "d1": 0, "e1": 60})
+    assert shares == {"e0": 1.0, "e1": 0.0}
+
+
+def test_share_needs_a_sent_one():
+    print("share over bits that hold no 1")
+    from devis.link import ones_on_sent_ones
+    with pytest.raises(ValueError):
+        ones_on_sent_ones([2, 4, 6], [1, 0, 1], np.zeros(10, dtype=int))

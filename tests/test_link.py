@@ -27,7 +27,7 @@ def triangle(t):
 
 
 def synthetic(amplitude=AMPLITUDE, fext=0.0, noise=1e-3, clock_delay=0.0, odd_skew=0.0, dac_step=2.5e-3,
-              rj=0.0, dj=0.0, offsets=None, cal_leak=0.5, neighbours=0.0):
+              rj=0.0, dj=0.0, offsets=None, cal_leak=0.5, neighbours=0.0, windows=None):
     """Triangle pulse two UI wide at its base, peaking PEAK after launch, so each phase has
     one main cursor and one neighbour; FEXT is a one-UI rectangle of height `fext` centred
     on the same peak, so it adds exactly one cursor at any phase. With `neighbours` the
@@ -44,7 +44,8 @@ def synthetic(amplitude=AMPLITUDE, fext=0.0, noise=1e-3, clock_delay=0.0, odd_sk
         pulse_t0=PEAK - 2 * UI, pulse=pulse.tolist(), fext=coupled.tolist(), noise_rms_v=noise,
         dac_codes=codes, dac_thresholds_v=[dac_step * code for code in codes],
         slicer_offsets_v=offsets or {"d0": 0.0, "e0": 0.0, "d1": 0.0, "e1": 0.0},
-        sample_even_s=even, sample_odd_s=odd, rj_ui_rms=rj, dj_ui=dj, cal_leak=cal_leak)
+        sample_even_s=even, sample_odd_s=odd, rj_ui_rms=rj, dj_ui=dj, cal_leak=cal_leak,
+        window_dt=DT, window_t0=0.0, windows=windows or {name: [1 / DT] for name in CODES})
 
 
 def peak_code(params, odd=False):

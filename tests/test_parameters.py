@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from devis.parameters import LinkParameters, ParameterError, load, save
+from devis.parameters import LinkParameters, ParameterError, convolve_window, load, normalise_window, save
 
 CASES = Path(__file__).parent / "cases"
 
@@ -34,6 +34,9 @@ def small_set(**changes):
         "rj_ui_rms": 0.01,
         "dj_ui": 0.01,
         "cal_leak": 0.5,
+        "window_dt": 10e-12,
+        "window_t0": -10e-12,
+        "windows": {name: [25e9, 50e9, 25e9] for name in ("d0", "e0", "d1", "e1")},
     }
     data.update(changes)
     return data
@@ -126,3 +129,64 @@ def test_nan_in_file_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(ParameterError, match="finite"):
         load(path)
+
+
+# Sensitivity windows
+
+def test_window_is_normalised_to_unit_area():
+    say("a window scaled to unit area, and windows that can't be")
+    weights = normalise_window([1.0, 3.0, 4.0, 2.0], 10e-12)
+    assert np.sum(weights) * 10e-12 == pytest.approx(1.0, rel=1e-12)
+    assert weights / weights[0] == pytest.approx([1.0, 3.0, 4.0, 2.0])
+    for bad in ([0.0, 0.0], [1.0, -2.0], [1.0, float("nan")]):
+        with pytest.raises(ParameterError):
+            normalise_window(bad, 10e-12)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"windows": {name: [25e9, 50e9, 30e9] for name in ("d0", "e0", "d1", "e1")}}, "area"),
+    ({"windows": {"d0": [1e11], "e0": [1e11], "d1": [1e11]}}, "keys"),
+    ({"windows": {"d0": [1e11], "e0": [5e10, 5e10], "d1": [1e11], "e1": [1e11]}}, "holds"),
+    ({"window_dt": 0.0}, "positive"),
+])
+def test_bad_windows_fail(change, words):
+    say(f"rejects a window set with bad {list(change)[0]}")
+    with pytest.raises(ParameterError, match=words):
+        LinkParameters(**small_set(**change))
+
+
+def test_impulse_window_shifts_the_response():
+    say("a unit impulse 30 ps after the edge reads the response 30 ps later")
+    dt = 5e-12
+    t = np.arange(200) * dt
+    values = np.sin(2 * np.pi * t / 1e-9) * np.exp(-t / 0.3e-9)
+    shifted = convolve_window(values, dt, 0.0, [1 / dt], dt, 30e-12)
+    assert shifted[:-6] == pytest.approx(values[6:], abs=1e-12)
+    assert shifted[-6:] == pytest.approx(np.zeros(6))
+
+
+def test_box_window_averages_and_keeps_the_area():
+    say("a 40 ps box window averages the response over 40 ps and keeps its area")
+    dt = 5e-12
+    t = np.arange(400) * dt
+    values = np.exp(-0.5 * ((t - 1e-9) / 80e-12) ** 2)
+    box = normalise_window(np.ones(8), dt)
+    seen = convolve_window(values, dt, 0.0, box, dt, -20e-12)
+    assert np.sum(seen) == pytest.approx(np.sum(values), rel=1e-9)
+    centre = int(round(1e-9 / dt))
+    assert seen[centre] == pytest.approx(np.mean(values[centre - 4:centre + 4]), rel=1e-9)
+    assert seen[centre] < values[centre]
+
+
+def test_windowed_responses_use_each_slicers_window(tmp_path):
+    say("d0 through an impulse at 0 and e1 through an impulse 50 ps late, after a save and load")
+    dt = 50e-12
+    windows = {"d0": [1 / dt, 0.0], "e0": [1 / dt, 0.0], "d1": [1 / dt, 0.0], "e1": [0.0, 1 / dt]}
+    params = load(save(LinkParameters(**small_set(window_t0=0.0, window_dt=dt, windows=windows)), tmp_path / "w.json"))
+    victim, fext = params.windowed("d0")
+    assert victim == pytest.approx(params.pulse)
+    assert fext == pytest.approx(params.fext)
+    victim, _ = params.windowed("e1")
+    assert victim == pytest.approx(params.pulse[1:] + [0.0])
+    assert params.window_centroid("e1") == pytest.approx(dt)
+    assert params.window_centroid("d0") == pytest.approx(0.0)

@@ -1,4 +1,4 @@
-"""slicer_dac tracker and figure tests"""
+"""slicer_dac reading and figure tests"""
 
 import importlib.util
 import re
@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "slicer_dac.sp"
 STANDIN = ROOT / "tests" / "cases" / "slicer_dac_standin.sp"
 OFFSET_UV = 32000
+GAIN = -6.0
 
 spec = importlib.util.spec_from_file_location("slicer_dac_post", ROOT / "benches" / "slicer_dac.py")
 post = importlib.util.module_from_spec(spec)
@@ -19,12 +20,14 @@ spec.loader.exec_module(post)
 
 
 def law_threshold_uv(law, code):
-    """Threshold of the stand-in comparator at a signed code, in microvolts."""
+    """Threshold of the stand-in slicer at a signed code, in microvolts."""
     if law == 0:
         return 2500 * code - 300
     if law == 1:
-        return 2000 * code + 0.1137 * code**3
-    return 2500 * code - (6000 if code > 63.5 else 0)
+        return 2000 * code + 0.08 * code**3
+    if law == 2:
+        return 2500 * code - (6000 if code > 63.5 else 0)
+    return -2500 * code - 300
 
 
 def logic_trim(law):
@@ -37,113 +40,231 @@ def logic_trim(law):
     return max(-127, search - 128)
 
 
-def make_log(thresholds, trim=2, form=0, offset=OFFSET_UV, finished=True, extra=()):
-    """Write a tracker log as the bench prints it, with 100 uV brackets."""
-    lines = ["trimming the input offset", f"trim code {trim}"]
-    lines.append(f"issued codes from {max(-127, trim - 127)} to {min(127, trim + 127)}")
-    for code, value in thresholds.items():
-        lines.append(f"code {code} threshold {value} uV from {value - 50:.0f} to {value + 50:.0f} in 3 decisions")
+def law_track(law=0):
+    return {code: law_threshold_uv(law, code) - OFFSET_UV for code in range(-127, 128)}
+
+
+def trim_of(thresholds):
+    search = 0
+    for bit in range(7, -1, -1):
+        code = max(-127, search + 2**bit - 128)
+        if 0 > thresholds[code]:
+            search = code + 128
+    return max(-127, search - 128)
+
+
+def make_log(thresholds, gain=GAIN, memory=0, bend=0, finished=True, extra=(), trim=None):
+    """Write a bench log for known thresholds (uV), as the bench prints its cycles."""
+    lines = ["trimming the input offset"]
+    cycles = []
+
+    def cycle(kind, code, level, decision, differential):
+        text = "none" if differential is None else f"{differential:.3f}"
+        cycles.append(f"cycle {len(cycles) + 1} {kind} code {code} level {level} decision {decision} differential {text}")
+
+    def reading(code, level, shift=0):
+        distance = level - thresholds[code] - shift
+        return gain * (distance + bend * distance * abs(distance) / 1000)
+
+    search = 0
+    for bit in range(7, -1, -1):
+        code = max(-127, search + 2**bit - 128)
+        decision = int(0 > thresholds[code])
+        cycle("settle", code, 0, decision, reading(code, 0))
+        cycle("trim", code, 0, decision, reading(code, 0))
+        if decision:
+            search = code + 128
+    trim = max(-127, search - 128) if trim is None else trim
+    lines += cycles
+    cycles.clear()
+    lines.append(f"trim code {trim}")
+    start = round(thresholds[-127] - 6000)
+    cycle("search", -127, start, 0, reading(-127, start))
+    cycle("seek", -127, start - 4000, 0, reading(-127, start - 4000))
+    for code in range(-127, 128):
+        level = round(thresholds[code] - 2000)
+        cycle("read", code, level, 0, reading(code, level))
+        if code in post.GAIN_CODES:
+            cycle("gain", code, level - 2000, 0, reading(code, level - 2000))
+            cycle("gain", code, level - 4000, 0, reading(code, level - 4000))
+            cycle("below", code, level + 1500, 0, reading(code, level + 1500))
+            cycle("above", code, level + 2500, 1, reading(code, level + 2500))
+            cycle("one", code, level + 62000, 1, reading(code, level + 62000))
+            cycle("after_one", code, level, 0, reading(code, level, memory))
+            cycle("zero", code, level - 58000, 0, reading(code, level - 58000))
+            cycle("after_zero", code, level, 0, reading(code, level))
+    lines = renumber(lines + cycles)
     lines += list(extra)
     if finished:
-        lines.append("tracker finished the issued codes")
-    lines += [f"input offset {offset} uV", f"bench form {form}", "decisions 700 in 700.7 ns"]
-    if finished:
-        lines.append("tracker finished")
+        lines.append("readings finished")
+    lines += [f"input offset {OFFSET_UV} uV", "event level 0.7 V", "simulator cpu 12.50 s"]
     return "\n".join(lines) + "\n"
 
 
-def linear_track(trim=2, step=2500, form=0):
-    low, high = max(-127, trim - 127), min(127, trim + 127)
-    return {code: step * code - OFFSET_UV for code in range(low, high + 1)}
+def renumber(lines):
+    """Number the cycle lines from 1 in the order they stand."""
+    count = 0
+    result = []
+    for line in lines:
+        if line.startswith("cycle "):
+            count += 1
+            line = re.sub(r"^cycle \d+ ", f"cycle {count} ", line)
+        result.append(line)
+    return result
 
 
-# figures from a printed track
+# figures from a printed log
 
 def test_linear_track_figures():
-    result = post.figures(post.read_track(make_log(linear_track())))
-    assert result["reach_up_mv"] == pytest.approx(2.5 * 127 - 32)
-    assert result["reach_down_mv"] == pytest.approx(2.5 * 125 + 32)
+    thresholds = law_track()
+    result = post.figures(post.read_log(make_log(thresholds)))
+    trim = trim_of(thresholds)
+    assert result["trim_code"] == trim == 12
+    assert result["reach_up_mv"] == pytest.approx((2500 * 127 - 300 - OFFSET_UV) / 1000)
+    assert result["reach_down_mv"] == pytest.approx(-(2500 * (trim - 127) - 300 - OFFSET_UV) / 1000)
     assert result["step_max_mv"] == pytest.approx(2.5)
     assert result["step_min_mv"] == pytest.approx(2.5)
-    assert result["trim_code"] == 2
-    assert result["threshold_p64_mv"] == pytest.approx(160)
-    assert "threshold_m127_mv" not in result
+    assert result["memory_mv"] == pytest.approx(0)
+    assert result["threshold_p64_mv"] == pytest.approx(159.7)
+    assert result["gain_0"] == pytest.approx(6)
+
+
+def test_cpu_is_the_simulator_and_the_script(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(make_log(law_track()))
+    assert post.main(["slicer_dac.py", str(log)]) == 0
+    cpu = float(re.search(r"^cpu_s = (\S+)$", capsys.readouterr().out, re.M).group(1))
+    assert 12.5 <= cpu < 20
 
 
 @pytest.mark.parametrize("where", [-100, 90])
 def test_worst_steps_found_in_either_order(where):
-    thresholds = linear_track()
+    thresholds = law_track()
     for code in thresholds:
         if code >= where:
             thresholds[code] += 4200
         if code >= -where:
             thresholds[code] -= 1300
-    result = post.figures(post.read_track(make_log(thresholds)))
+    result = post.figures(post.read_log(make_log(thresholds)))
     assert result["step_max_mv"] == pytest.approx(2.5 + 4.2)
     assert result["step_min_mv"] == pytest.approx(2.5 - 1.3)
 
 
 def test_negative_step_keeps_its_sign():
-    thresholds = linear_track()
-    for code in thresholds:
-        if code >= 64:
-            thresholds[code] -= 6000
-    result = post.figures(post.read_track(make_log(thresholds)))
+    result = post.figures(post.read_log(make_log(law_track(2))))
     assert result["step_min_mv"] == pytest.approx(-3.5)
 
 
 def test_reach_down_is_a_magnitude_and_never_negative():
-    thresholds = {code: value + 400000 for code, value in linear_track().items()}
-    result = post.figures(post.read_track(make_log(thresholds)))
+    thresholds = {code: value + 400000 for code, value in law_track().items()}
+    result = post.figures(post.read_log(make_log(thresholds)))
+    assert result["trim_code"] == -127
     assert result["reach_down_mv"] == 0
-    assert result["reach_up_mv"] == pytest.approx(2.5 * 127 - 32 + 400)
+    assert result["reach_up_mv"] == pytest.approx(thresholds[0] / 1000)
 
 
-def test_reach_takes_the_extremes_not_the_end_codes():
-    thresholds = linear_track()
-    thresholds[120] = thresholds[127] + 3000
-    result = post.figures(post.read_track(make_log(thresholds)))
-    assert result["reach_up_mv"] == pytest.approx(2.5 * 127 - 32 + 3)
+def test_memory_is_the_worst_magnitude():
+    result = post.figures(post.read_log(make_log(law_track(), memory=-350)))
+    assert result["memory_mv"] == pytest.approx(0.35)
+
+
+def test_gain_follows_the_readings():
+    result = post.figures(post.read_log(make_log(law_track(), gain=2.2)))
+    assert result["gain_p127"] == pytest.approx(2.2)
+    assert result["step_max_mv"] == pytest.approx(2.5)
+
+
+def test_collinearity_check_refuses_a_bent_reading():
+    with pytest.raises(post.TrackerError, match="collinearity"):
+        post.figures(post.read_log(make_log(law_track(), bend=0.05)))
+
+
+def test_missing_event_fails():
+    text = make_log(law_track())
+    broken = re.sub(r"(read code 40 level -?\d+ decision 0 differential) \S+", r"\1 none", text)
+    assert broken != text
+    with pytest.raises(post.TrackerError, match="no common-mode event"):
+        post.figures(post.read_log(broken))
+
+
+def test_reading_after_a_1_fails():
+    text = make_log(law_track())
+    lines = text.splitlines()
+    index = next(i for i, line in enumerate(lines) if " read code 40 " in line)
+    lines[index - 1] = lines[index - 1].replace("decision 0", "decision 1")
+    with pytest.raises(post.TrackerError, match="does not follow a 0|decided 1"):
+        post.figures(post.read_log("\n".join(lines) + "\n"))
+
+
+def test_input_above_the_threshold_fails():
+    text = make_log(law_track())
+    broken = re.sub(
+        r"read code 40 level (-?\d+) decision 0 differential \S+",
+        lambda match: f"read code 40 level {match.group(1)} decision 0 differential -3000.000",
+        text,
+    )
+    with pytest.raises(post.TrackerError, match="below it"):
+        post.figures(post.read_log(broken))
+
+
+def test_decision_above_the_reading_threshold_must_be_1():
+    text = make_log(law_track())
+    broken = re.sub(r"(above code 64 level -?\d+ decision) 1", r"\1 0", text)
+    assert broken != text
+    with pytest.raises(post.TrackerError, match="above the reading's threshold of code 64"):
+        post.figures(post.read_log(broken))
+
+
+def test_trim_decision_against_the_readings_fails():
+    text = make_log(law_track())
+    broken = re.sub(r"(trim code 64 level 0 decision) 0", r"\1 1", text, count=1)
+    assert broken != text
+    with pytest.raises(post.TrackerError):
+        post.figures(post.read_log(broken))
 
 
 @pytest.mark.parametrize(
     "garble",
     [
-        lambda text: text.replace("code 10 threshold", "code 10 threshould"),
-        lambda text: text.replace("code 10 threshold -7000 uV", "code 10 threshold nan uV"),
-        lambda text: text.replace("code 11 threshold", "code 10 threshold"),
-        lambda text: text.replace("trim code 2", "trim code"),
-        lambda text: text.replace("issued codes from -125 to 127", "issued codes from -120 to 127"),
-        lambda text: text.replace("from -7050 to -6950", "from -7250 to -6950"),
+        lambda text: text.replace(" read code 10 ", " reed code 10 "),
+        lambda text: re.sub(r"(read code 10 level -?\d+ decision 0 differential) \S+", r"\1 nan", text),
+        lambda text: text.replace(" read code 11 ", " read code 10 ", 1),
+        lambda text: text.replace("trim code 12\n", "trim code\n"),
+        lambda text: text.replace("trim code 12\n", "trim code 13\n"),
         lambda text: text.replace("input offset", "offset"),
+        lambda text: re.sub(r"^cycle 30 ", "cycle 31 ", text, flags=re.M),
     ],
 )
 def test_garbled_log_fails(garble):
-    text = make_log(linear_track())
+    text = make_log(law_track())
     garbled = garble(text)
     assert garbled != text
     with pytest.raises(post.TrackerError):
-        post.figures(post.read_track(garbled))
+        post.figures(post.read_log(garbled))
 
 
-def test_missing_issued_code_fails_in_full_form():
-    thresholds = linear_track()
-    del thresholds[40]
-    with pytest.raises(post.TrackerError, match="without a threshold"):
-        post.figures(post.read_track(make_log(thresholds)))
+def test_missing_code_fails():
+    text = make_log(law_track())
+    broken = "\n".join(line for line in text.splitlines() if " read code 40 " not in line) + "\n"
+    with pytest.raises(post.TrackerError):
+        post.figures(post.read_log(renumber_text(broken)))
 
 
-def test_lost_track_withholds_figures():
-    text = make_log(linear_track(), finished=False, extra=["tracker lost the threshold of code 50 after 40 decisions"])
+def renumber_text(text):
+    return "\n".join(renumber(text.splitlines())) + "\n"
+
+
+def test_lost_reading_withholds_figures():
+    text = make_log(law_track(), finished=False, extra=["threshold reading lost code 50: 5 readings did not settle below the threshold"])
     with pytest.raises(post.TrackerError, match="code 50"):
-        post.figures(post.read_track(text))
+        post.figures(post.read_log(text))
 
 
 def test_halt_note_inside_a_line_is_removed():
-    text = make_log(linear_track())
-    split = text.replace("in 3 decisions\ncode 5 ", "in 3 decision12 : condition met: stop  when time > 1.27e-08\ns\ncode 5 ", 1)
+    text = make_log(law_track())
+    split = text.replace(" decision 0 differential", " dec12 : condition met: stop  when time > 1.27e-08\nision 0 differential", 1)
     assert split != text
-    assert post.figures(post.read_track(split))["step_max_mv"] == pytest.approx(2.5)
+    assert post.figures(post.read_log(split))["step_max_mv"] == pytest.approx(2.5)
 
 
 def test_missing_log_fails(tmp_path, capsys):
@@ -158,92 +279,107 @@ def test_empty_log_fails(tmp_path, capsys):
     assert "no threshold figures" in capsys.readouterr().out
 
 
-# tracker against the stand-in comparator
+# the bench's control section against the stand-in slicer
 
-def standin_deck(tmp_path, law=0, output=0, drop_output=False, lag="1p", memory=0):
-    """Stand-in comparator with the bench's own control section, short form."""
+def standin_deck(tmp_path, drop_output=False, **settings):
+    """Stand-in slicer with the bench's own control section."""
     if shutil.which("ngspice") is None or shutil.which("stdbuf") is None:
-        pytest.fail("ngspice and stdbuf are needed for the tracker tests")
+        pytest.fail("ngspice and stdbuf are needed for the reading tests")
     standin = STANDIN.read_text()
-    standin = re.sub(r"\blaw=0\b", f"law={law}", standin)
-    standin = re.sub(r"\boutput=0\b", f"output={output}", standin)
-    standin = re.sub(r"\blag=1p\b", f"lag={lag}", standin)
-    standin = re.sub(r"\bmemory=0\b", f"memory={memory}", standin)
+    parameters = re.search(r"^\.param .*$", standin, re.M).group(0)
+    for name, value in settings.items():
+        parameters, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", parameters)
+        assert count == 1, name
+    standin = re.sub(r"^\.param .*$", parameters, standin, count=1, flags=re.M)
     if drop_output:
         standin = re.sub(r"^bq .*$", "", standin, flags=re.M)
     bench = BENCH.read_text()
     control = bench[bench.index("\n.control") + 1 : bench.index("\n.endc") + len("\n.endc")]
     deck = tmp_path / "standin.sp"
-    deck.write_text(f"{standin}\n{control}\n.end\n")
+    deck.write_text(f"{standin}\n{control.replace('$ROOT', str(ROOT))}\n.end\n")
     return deck
 
 
-def run_tracker(deck):
+def run_bench(deck):
     print(f"running ngspice on {deck.name}")
     completed = subprocess.run(
         ["stdbuf", "-oL", "ngspice", "-b", deck.name],
         cwd=deck.parent,
         capture_output=True,
         text=True,
-        timeout=120,
+        timeout=180,
     )
     log = completed.stdout + completed.stderr
     (deck.parent / "run.log").write_text(log)
     return log
 
 
-@pytest.mark.parametrize("law", [0, 1, 2])
-def test_tracker_reads_back_known_thresholds(tmp_path, law):
-    log = run_tracker(standin_deck(tmp_path, law=law))
-    track = post.read_track(log)
-    result = post.figures(track)
-    assert track["finished"]
+@pytest.mark.parametrize("law", [0, 1, 2, 3])
+def test_bench_reads_back_known_thresholds(tmp_path, law):
+    log = run_bench(standin_deck(tmp_path, law=law))
+    parsed = post.read_log(log)
+    result = post.figures(parsed)
     assert "Error" not in log and "Warning" not in log, "signoff voids a run on an ngspice error"
-    assert track["trim"] == logic_trim(law)
-    assert len(track["thresholds"]) >= 30
+    assert parsed["trim"] == logic_trim(law)
+    assert parsed["cpu_s"] is not None
 
-    # every threshold within its 100 uV bracket of the law
-    for code, value in track["thresholds"].items():
-        assert value == pytest.approx(law_threshold_uv(law, code) - OFFSET_UV, abs=55), code
-
-    # figures within 0.1 mV of the law over the same codes
-    low, high = track["issued"]
-    expected = {code: law_threshold_uv(law, code) - OFFSET_UV for code in track["thresholds"] if low <= code <= high}
-    steps = [expected[code + 1] - expected[code] for code in expected if code + 1 in expected]
-    assert result["reach_up_mv"] == pytest.approx(max(expected.values()) / 1000, abs=0.1)
-    assert result["reach_down_mv"] == pytest.approx(-min(expected.values()) / 1000, abs=0.1)
+    # every step within 0.1 mV of the law, and the figures over the issued codes
+    expected = {code: law_threshold_uv(law, code) - OFFSET_UV for code in range(-127, 128)}
+    steps = [expected[code + 1] - expected[code] for code in range(-127, 127)]
+    low, high = max(-127, parsed["trim"] - 127), min(127, parsed["trim"] + 127)
+    issued = [expected[code] for code in range(low, high + 1)]
     assert result["step_max_mv"] == pytest.approx(max(steps) / 1000, abs=0.1)
     assert result["step_min_mv"] == pytest.approx(min(steps) / 1000, abs=0.1)
+    assert result["reach_up_mv"] == pytest.approx(max(0, max(issued)) / 1000, abs=0.1)
+    assert result["reach_down_mv"] == pytest.approx(max(0, -min(issued)) / 1000, abs=0.1)
+    assert result["memory_mv"] == pytest.approx(0, abs=0.02)
     if law == 1:
-        assert result["step_max_mv"] == pytest.approx(7.458, abs=0.1)
+        assert result["step_max_mv"] == pytest.approx(5.841, abs=0.1)
     if law == 2:
         assert result["step_min_mv"] == pytest.approx(-3.5, abs=0.1)
+    if law == 3:
+        assert result["step_max_mv"] == pytest.approx(-2.5, abs=0.1)
 
 
-def test_tracker_waits_for_a_slow_dac_and_reads_the_threshold_after_a_0(tmp_path):
-    # The code settles with 0.5 ns and the threshold moves 0.4 mV with the previous decision.
-    log = run_tracker(standin_deck(tmp_path, lag="0.5n", memory="0.4m"))
-    track = post.read_track(log)
-    result = post.figures(track)
-    assert track["finished"], track["lost"]
-    assert abs(track["trim"] - logic_trim(0)) <= 1
-    for code, value in track["thresholds"].items():
-        assert value == pytest.approx(law_threshold_uv(0, code) - 400 - OFFSET_UV, abs=55), code
+def test_bench_reads_the_memory(tmp_path):
+    # The code settles with 20 ps and the threshold moves 0.4 mV each way with the previous decision.
+    log = run_bench(standin_deck(tmp_path, lag="20p", memory="0.4m"))
+    result = post.figures(post.read_log(log))
+    assert result["memory_mv"] == pytest.approx(0.8, abs=0.02)
     assert result["step_max_mv"] == pytest.approx(2.5, abs=0.1)
     assert result["step_min_mv"] == pytest.approx(2.5, abs=0.1)
 
 
-@pytest.mark.parametrize("output", [1, 2])
-def test_tracker_refuses_a_stuck_or_toggling_output(tmp_path, output):
-    log = run_tracker(standin_deck(tmp_path, output=output))
-    track = post.read_track(log)
-    assert not track["finished"]
-    assert track["lost"]
-    with pytest.raises(post.TrackerError):
-        post.figures(track)
+def test_bench_refuses_an_unsettled_code(tmp_path):
+    # A code that settles with 1 ns is still 10 % short of its threshold at the first reading.
+    log = run_bench(standin_deck(tmp_path, lag="1n"))
+    with pytest.raises(post.TrackerError, match="collinearity"):
+        post.figures(post.read_log(log))
 
 
-def test_tracker_refuses_a_missing_output(tmp_path):
-    log = run_tracker(standin_deck(tmp_path, drop_output=True))
+def test_bench_refuses_a_bent_reading(tmp_path):
+    log = run_bench(standin_deck(tmp_path, shape=1))
+    with pytest.raises(post.TrackerError, match="collinearity|above the reading"):
+        post.figures(post.read_log(log))
+
+
+def test_bench_refuses_a_missing_event(tmp_path):
+    log = run_bench(standin_deck(tmp_path, event=0))
+    assert "no common-mode event" in log
     assert post.main(["slicer_dac.py", str(tmp_path / "run.log")]) == 1
-    assert "tracker finished" not in log
+
+
+@pytest.mark.parametrize("output", [1, 2])
+def test_bench_refuses_a_stuck_or_toggling_output(tmp_path, output):
+    log = run_bench(standin_deck(tmp_path, output=output))
+    parsed = post.read_log(log)
+    assert parsed["lost"]
+    with pytest.raises(post.TrackerError):
+        post.figures(parsed)
+
+
+def test_bench_refuses_a_missing_output(tmp_path, capsys):
+    log = run_bench(standin_deck(tmp_path, drop_output=True))
+    assert "Error" in log
+    assert post.main(["slicer_dac.py", str(tmp_path / "run.log")]) == 1
+    assert "no threshold figures" in capsys.readouterr().out

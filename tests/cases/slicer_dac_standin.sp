@@ -1,19 +1,21 @@
-slicer dac test fixture: behavioural comparator of known thresholds for the tracker
+slicer dac test fixture: behavioural slicer of known thresholds for the threshold benches
 
-* This deck is a test fixture, not a circuit. It has the nets and sources that the slicer_dac
-* bench's control section drives and reads, and a clocked comparator whose threshold follows
-* one law of the code (law 0 linear, 1 superlinear, 2 one negative step at 63 to 64). Output
-* 0 is the decision, 1 holds q low and 2 toggles q every cycle whatever the input. The code
-* reaches the law through a time constant (lag), and the threshold moves by memory, up after a 1
-* and down after a 0, as the slicer's does.
-.param vdd=1.2 short=1 offset=32m law=0 output=0 lag=1p memory=0
+* This deck is a test fixture, not a circuit. It has the nets and sources that the threshold
+* benches' control sections drive and read, and a behavioural slicer whose threshold follows one
+* law of the code (law 0 linear, 1 superlinear, 2 one negative step at 63 to 64, 3 reversed
+* sign). Its integrating nodes dp and dn fall from vdd while the clock is high, with a difference
+* that is linear in the input's distance from the threshold (shape 0), or bent (shape 1). With
+* event=0 their common mode stops short of 0.7 V. Output 0 is the decision, 1 holds q
+* low and 2 toggles q every cycle whatever the input. The code reaches the law through a time
+* constant (lag), and the threshold moves by memory, up after a 1 and down after a 0.
+.param vdd=1.2 offset=32m law=0 output=0 lag=1p memory=0 shape=0 event=1
 
 vsup vdd 0 {vdd}
-vform bench_form 0 {short}
 voffset bench_offset_uv 0 {1e6*offset}
+vcycles cycle_budget 0 dc 130
 
-* sources the tracker alters
-vlevel tracker_uv 0 dc 0
+* sources the control section alters
+vlevel level_uv 0 dc 0
 vsgn sgn_bit 0 dc 0
 vm0 m0_bit 0 dc 0
 vm1 m1_bit 0 dc 0
@@ -22,28 +24,58 @@ vm3 m3_bit 0 dc 0
 vm4 m4_bit 0 dc 0
 vm5 m5_bit 0 dc 0
 vm6 m6_bit 0 dc 0
+bsgn sgn 0 v = {vdd}*v(sgn_bit)
+bm0 m0 0 v = {vdd}*v(m0_bit)
+bm1 m1 0 v = {vdd}*v(m1_bit)
+bm2 m2 0 v = {vdd}*v(m2_bit)
+bm3 m3 0 v = {vdd}*v(m3_bit)
+bm4 m4 0 v = {vdd}*v(m4_bit)
+bm5 m5 0 v = {vdd}*v(m5_bit)
+bm6 m6 0 v = {vdd}*v(m6_bit)
+
+* input, as the bench puts it on the slicer
+rlevel level_uv input_level 1k
+clevel input_level 0 20f
+binput inp 0 v = 0.95 + 0.5*(1e-6*v(input_level) + {offset})
+binputn inn 0 v = 0.95 - 0.5*(1e-6*v(input_level) + {offset})
 
 * clock as in the bench, rising edges just before whole nanoseconds
-vck ckin 0 pulse(0 {vdd} 0.45n 40p 40p 460p 1n)
+vck ckin 0 pulse({vdd} 0 0.95n 40p 40p 460p 1n)
 bck ck 0 v = {vdd} - v(ckin)
-bckb ckb 0 v = v(ckin)
+
+xdut inp inn ck sgn m0 m1 m2 m3 m4 m5 m6 dref0 q vdd 0 slicer
+vdref dref0 0 0
+
+.subckt slicer inp inn clk sgn m0 m1 m2 m3 m4 m5 m6 dref q vdd vss
 
 * signed code and the threshold law, in volts
-bcode signed_code 0 v = (1 - 2*v(sgn_bit))*(v(m0_bit) + 2*v(m1_bit) + 4*v(m2_bit) + 8*v(m3_bit)
-+ + 16*v(m4_bit) + 32*v(m5_bit) + 64*v(m6_bit))
+bcode signed_code vss v = (1 - 2*(v(sgn) > {vdd/2}))*((v(m0) > {vdd/2}) + 2*(v(m1) > {vdd/2})
++ + 4*(v(m2) > {vdd/2}) + 8*(v(m3) > {vdd/2}) + 16*(v(m4) > {vdd/2}) + 32*(v(m5) > {vdd/2})
++ + 64*(v(m6) > {vdd/2}))
 rlag signed_code settled_code 1k
-clag settled_code 0 {lag/1k}
-blaw law_threshold 0 v = {memory}*(2*v(previous) - 1) + ({law} == 0 ? 2.5m*v(settled_code) - 0.3m :
-+ {law} == 1 ? 2m*v(settled_code) + 1.137e-7*v(settled_code)*v(settled_code)*v(settled_code) :
-+ 2.5m*v(settled_code) - (v(settled_code) > 63.5 ? 6m : 0))
+clag settled_code vss {lag/1k}
+blaw law_threshold vss v = {memory}*(2*v(previous) - 1) + ({law} == 0 ? 2.5m*v(settled_code) - 0.3m :
++ {law} == 1 ? 2m*v(settled_code) + 0.8e-7*v(settled_code)*v(settled_code)*v(settled_code) :
++ {law} == 2 ? 2.5m*v(settled_code) - (v(settled_code) > 63.5 ? 6m : 0) : -2.5m*v(settled_code) - 0.3m)
 
-* Compare the input with the threshold, track while the clock is high and hold while it is low.
-bcompare above_law 0 v = 0.5 + 0.5*tanh((1e-6*v(tracker_uv) + {offset} - v(law_threshold))/1e-7)
-shold above_law held ck 0 track
-.model track sw vt=0.6 vh=0.1 ron=10 roff=1e12
-chold held 0 10f
-bheld held_copy 0 v = v(held)
-sprevious held_copy previous ckb 0 track
-cprevious previous 0 10f
-vtoggle toggle 0 pulse(0 1 0.2n 10p 10p 0.99n 2n)
-bq q 0 v = {output} == 0 ? {vdd}*v(held) : {output} == 1 ? 0 : {vdd}*v(toggle)
+* Integrate while the clock is high: the ramp rises from 0 and dp, dn fall from vdd about it.
+bramp vss ramp i = (v(clk) > {vdd/2} ? 60u*(1 - v(ramp)/({event} ? 1.3 : 0.4)) : 0)
+cramp ramp vss 10f
+sreset ramp vss clockb vss resetting
+.model resetting sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
+bdistance distance vss v = v(inp) - v(inn) - v(law_threshold)
+bdp dp vss v = {vdd} - v(ramp)*(1 + 5*({shape} ? v(distance) + 60*v(distance)*abs(v(distance)) : v(distance)))
+bdn dn vss v = {vdd} - v(ramp)*(1 - 5*({shape} ? v(distance) + 60*v(distance)*abs(v(distance)) : v(distance)))
+
+* Decide while the clock is high and hold while it is low.
+bcompare above_law vss v = 0.5 + 0.5*tanh(v(distance)/1e-7)
+shold above_law held clk vss tracking
+.model tracking sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+chold held vss 10f
+bheld held_copy vss v = v(held)
+bclockb clockb vss v = {vdd} - v(clk)
+sprevious held_copy previous clockb vss tracking
+cprevious previous vss 10f
+vtoggle toggle vss pulse(0 1 0.2n 10p 10p 0.99n 2n)
+bq q vss v = {output} == 0 ? {vdd}*v(held) : {output} == 1 ? 0 : {vdd}*v(toggle)
+.ends slicer

@@ -1,0 +1,180 @@
+"""Offset and carry figures of the slicer_offset bench"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from slicer_dac import (  # noqa: E402
+    BELOW_UV,
+    COLLINEARITY_UV,
+    TrackerError,
+    after,
+    check_decisions,
+    check_trim,
+    read_log,
+)
+
+CARRY_PAIRS = ((-64, -63), (-32, -31), (-16, -15), (15, 16), (31, 32), (63, 64))
+GAIN_CODES = (-64, 63)
+
+
+def threshold(cycle, gain):
+    return cycle["level"] - cycle["differential"] / gain
+
+
+def last_reading(cycles, kind, code=None):
+    """Return the last reading of a kind (and code) with the index of its cycle."""
+    found = None
+    for index, cycle in enumerate(cycles):
+        if cycle["kind"] == kind and (code is None or cycle["code"] == code):
+            found = index
+    if found is None:
+        raise TrackerError(f"no {kind} reading" + ("" if code is None else f" of code {code}"))
+    cycle = cycles[found]
+    if cycle["differential"] is None:
+        raise TrackerError(f"no common-mode event in the {kind} reading of code {cycle['code']}")
+    after(cycles, found, 0)
+    return found, cycle
+
+
+def gain_after(cycles, index):
+    """Return the gain from the reading at index and the gain readings that follow it."""
+    group = [cycles[index]]
+    for cycle in cycles[index + 1 :]:
+        if cycle["kind"] != "gain":
+            break
+        if cycle["differential"] is None:
+            raise TrackerError(f"no common-mode event in a gain reading of code {cycle['code']}")
+        group.append(cycle)
+    if len(group) < 2:
+        raise TrackerError(f"code {cycles[index]['code']} has no gain reading")
+    group.sort(key=lambda cycle: -cycle["level"])
+    first, last = group[0], group[-1]
+    gain = (first["differential"] - last["differential"]) / (first["level"] - last["level"])
+    if abs(gain) < 0.01:
+        raise TrackerError(f"gain {gain:.4f} at code {first['code']} is too small to read")
+    for middle in group[1:-1]:
+        line = first["differential"] + gain * (middle["level"] - first["level"])
+        distance = (middle["differential"] - line) / gain
+        if abs(distance) > COLLINEARITY_UV:
+            raise TrackerError(
+                f"collinearity check failed at code {first['code']}: the middle reading lies "
+                f"{distance:.1f} uV off the line, more than {COLLINEARITY_UV} uV"
+            )
+    return gain
+
+
+def checked_threshold(cycle, gain):
+    value = threshold(cycle, gain)
+    if cycle["level"] > value - BELOW_UV:
+        raise TrackerError(
+            f"the input of code {cycle['code']} lies {cycle['level'] - value:.0f} uV from its threshold, "
+            f"not {BELOW_UV} uV below it"
+        )
+    return value
+
+
+def figures(log):
+    if not log["finished"]:
+        reason = log["lost"][0] if log["lost"] else "the log ends before every code was read"
+        raise TrackerError(reason)
+    if log["trim"] is None:
+        raise TrackerError("no trim line in the log")
+    cycles = log["cycles"]
+    check_trim(cycles, log["trim"])
+
+    raw_index, raw_cycle = last_reading(cycles, "raw", 0)
+    gains = {0: gain_after(cycles, raw_index)}
+    raw = checked_threshold(raw_cycle, gains[0])
+    for code in GAIN_CODES:
+        index, _ = last_reading(cycles, "read", code)
+        gains[code] = gain_after(cycles, index)
+    if len({gain > 0 for gain in gains.values()}) != 1:
+        raise TrackerError("the gain changes sign between codes")
+
+    def gain_at(code):
+        low, high = (-64, 0) if code <= 0 else (0, 63)
+        weight = min(1.0, max(0.0, (code - low) / (high - low)))
+        return gains[low] + weight * (gains[high] - gains[low])
+
+    _, trimmed_cycle = last_reading(cycles, "trimmed", log["trim"])
+    trimmed = checked_threshold(trimmed_cycle, gain_at(log["trim"]))
+    thresholds = {}
+    steps = {}
+    for low, high in CARRY_PAIRS:
+        for code in (low, high):
+            thresholds[code] = checked_threshold(last_reading(cycles, "read", code)[1], gain_at(code))
+        steps[(low, high)] = thresholds[high] - thresholds[low]
+
+    known = {0: raw, log["trim"]: trimmed}
+    for (low, high), value in steps.items():
+        known[low] = thresholds[low]
+        known[high] = thresholds[high]
+
+    def threshold_at(code):
+        codes = sorted(known)
+        if code <= codes[0]:
+            low, high = codes[0], codes[1]
+        elif code >= codes[-1]:
+            low, high = codes[-2], codes[-1]
+        else:
+            low = max(known_code for known_code in codes if known_code <= code)
+            high = min(known_code for known_code in codes if known_code > code)
+        return known[low] + (code - low) * (known[high] - known[low]) / (high - low)
+
+    check_decisions(cycles, threshold_at)
+
+    result = {
+        "trim_code": log["trim"],
+        "raw_offset_mv": abs(raw) / 1000,
+        "trimmed_offset_mv": abs(trimmed) / 1000,
+        "carry_step_max_mv": max(steps.values()) / 1000,
+        "carry_step_min_mv": min(steps.values()) / 1000,
+    }
+    for (low, high), value in steps.items():
+        name = f"{'m' if low < 0 else 'p'}{abs(low)}_{abs(high)}"
+        result[f"carry_step_{name}_mv"] = value / 1000
+    return result
+
+
+def print_cpu(log):
+    """Print the simulator's CPU time with this script's own."""
+    if log["cpu_s"] is None:
+        print("slicer_offset: the log has no simulator cpu line, so cpu_s is not printed")
+        return
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {log['cpu_s'] + own.ru_utime + own.ru_stime:.1f}")
+
+
+def main(argv):
+    if len(argv) > 1:
+        log_path = Path(argv[1])
+    elif "SIGNOFF_DIR" in os.environ:
+        log_path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("slicer_offset: give the run log, or run under signoff with SIGNOFF_DIR set")
+        return 2
+    if not log_path.is_file():
+        print(f"slicer_offset: no run log at {log_path}")
+        return 1
+    print(f"slicer_offset: reading {log_path}")
+    try:
+        log = read_log(log_path.read_text(errors="replace"))
+    except TrackerError as error:
+        print(f"slicer_offset: no offset figures: {error}")
+        return 1
+    print_cpu(log)
+    try:
+        result = figures(log)
+    except TrackerError as error:
+        print(f"slicer_offset: no offset figures: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
