@@ -253,43 +253,48 @@ def simulator_cpu():
     return 0
 
 
-def print_cpu(log):
+def print_cpu(bench, log):
     """Print the simulator's CPU time with this script's own."""
     if log["cpu_s"] is None:
-        print("slicer_dac: the log has no simulator cpu line, so cpu_s is not printed")
+        print(f"{bench}: the log has no simulator cpu line, so cpu_s is not printed")
         return
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {log['cpu_s'] + own.ru_utime + own.ru_stime:.1f}")
 
 
-def main(argv):
-    if len(argv) > 1 and argv[1] == "--simulator-cpu":
-        return simulator_cpu()
+def post(bench, argv, figures_of, refusal):
+    """Read the run log named in argv or under SIGNOFF_DIR and print its figures, or say why not."""
     if len(argv) > 1:
         log_path = Path(argv[1])
     elif "SIGNOFF_DIR" in os.environ:
         log_path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     else:
-        print("slicer_dac: give the run log, or run under signoff with SIGNOFF_DIR set")
+        print(f"{bench}: give the run log, or run under signoff with SIGNOFF_DIR set")
         return 2
     if not log_path.is_file():
-        print(f"slicer_dac: no run log at {log_path}")
+        print(f"{bench}: no run log at {log_path}")
         return 1
-    print(f"slicer_dac: reading {log_path}")
+    print(f"{bench}: reading {log_path}")
     try:
         log = read_log(log_path.read_text(errors="replace"))
     except TrackerError as error:
-        print(f"slicer_dac: no threshold figures: {error}")
+        print(f"{bench}: {refusal}: {error}")
         return 1
-    print_cpu(log)
+    print_cpu(bench, log)
     try:
-        result = figures(log)
+        result = figures_of(log)
     except TrackerError as error:
-        print(f"slicer_dac: no threshold figures: {error}")
+        print(f"{bench}: {refusal}: {error}")
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
+
+
+def main(argv):
+    if len(argv) > 1 and argv[1] == "--simulator-cpu":
+        return simulator_cpu()
+    return post("slicer_dac", argv, figures, "no threshold figures")
 
 
 if __name__ == "__main__":

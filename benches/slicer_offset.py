@@ -1,7 +1,5 @@
 """Offset and carry figures of the slicer_offset bench"""
 
-import os
-import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ from slicer_dac import (  # noqa: E402
     after,
     check_decisions,
     check_trim,
+    post,
     read_log,
 )
 
@@ -139,41 +138,8 @@ def figures(log):
     return result
 
 
-def print_cpu(log):
-    """Print the simulator's CPU time with this script's own."""
-    if log["cpu_s"] is None:
-        print("slicer_offset: the log has no simulator cpu line, so cpu_s is not printed")
-        return
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {log['cpu_s'] + own.ru_utime + own.ru_stime:.1f}")
-
-
 def main(argv):
-    if len(argv) > 1:
-        log_path = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        log_path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("slicer_offset: give the run log, or run under signoff with SIGNOFF_DIR set")
-        return 2
-    if not log_path.is_file():
-        print(f"slicer_offset: no run log at {log_path}")
-        return 1
-    print(f"slicer_offset: reading {log_path}")
-    try:
-        log = read_log(log_path.read_text(errors="replace"))
-    except TrackerError as error:
-        print(f"slicer_offset: no offset figures: {error}")
-        return 1
-    print_cpu(log)
-    try:
-        result = figures(log)
-    except TrackerError as error:
-        print(f"slicer_offset: no offset figures: {error}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return post("slicer_offset", argv, figures, "no offset figures")
 
 
 if __name__ == "__main__":

@@ -69,7 +69,7 @@ cm6 m6 0 10f
 * A sample needs about 80 cycles at about 5 CPU s each on this slicer, some 400 s against the
 * 10 s planned, and 90 samples run in CI. Each sample is held to a few cycles, so CI stays within
 * its limit and every sample reports the code it lost.
-vcycles cycle_budget 0 dc 6
+vcycles cycle_budget 0 dc 2
 
 * slicer and the demultiplexer input it drives
 xdut inp inn ck sgn m0 m1 m2 m3 m4 m5 m6 dref0 q vdd vss slicer

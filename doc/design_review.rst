@@ -316,3 +316,105 @@ schematic and fixed.
      - 6 pF and a 600 µA reference on ``dbias`` bring the shift to about 2.5 mV.
      - ``prbs_errors`` and ``model_agreement`` at every corner. No row measures the trims' shift
        with ``dlev`` directly, so it is listed.
+
+
+Review of the trained lane, the slicer
+--------------------------------------
+
+Four reviewers read the trained lane, one on each part, and a fifth read the plan that their fixes
+changed. The slicer's findings are below. The clock path's (T5 to T13, Q1 and the
+demultiplexer's part of Q4) are taken with the clock path and capture. A row marked open is in
+``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The StrongARM slicer could not resolve inputs under about ±1 to ±10 mV before its clock fell
+       at ss, 1.14 V and −40 °C, where the error slicers and offset calibration work.
+     - Serious
+     - A double-tail latch: an integrating input stage with the degenerated pair and PMOS
+       precharge, and a latch stage clocked from an inverter of ``clk`` that regenerates from the
+       rails. The 1 mV decision takes at most 553 ps over the corners and temperatures, never
+       erased. The 10 mV decision takes 406 and 414 ps at slow against 400 ps, which is open.
+     - The own rows ``slicer_decision_1mv``, ``slicer_decision_lost`` and
+       ``slicer_decision_10mv`` on ``slicer_timing`` at −40 and 125 °C at every corner.
+   * - T2
+     - The gate-switched DAC hung every slicer's history and code on one slow shared bias line
+       and needed 112 break-before-make devices a slicer.
+     - Serious
+     - Every unit gate sits on the slicer's own reference diode, fed by its own current from the
+       bias cell and decoupled by a cap_cmim. Each bit's two halves are steered to ``dp`` or
+       ``dn``, so no gate line switches and +0 and −0 are one state. The clocked switch of the
+       plan could not stop matched units within the low phase, so the units conduct in both
+       phases. 192 devices a slicer. The law's deck still saw an error slicer move 3 to 5.6 mV
+       with the other slicers' codes, which is open.
+     - The ``threshold_*`` rows and the own row ``slicer_memory`` on ``slicer_dac``, which
+       withholds its figures on the present cell (T3), so all are open.
+   * - T3
+     - The threshold benches resolved below the simulator's accuracy. The 63 to 64 carry read
+       6.04 mV on one bench and 3.84 mV on another.
+     - Serious
+     - A convergence run on the StrongARM cell put that carry at 3.85 mV at default tolerances and
+       2.21 to 2.22 mV at reltol 1e-5 or 1e-6 with a fine time grid after each clock edge. Both
+       threshold benches now run at reltol 1e-5 with a time point every 2 ps for 300 ps after each
+       edge, read each threshold at the drains' common-mode event with every decision 0, and
+       check the readings for collinearity and against decisions. On the present cell the
+       readings disagree with the decisions (8.2 mV at +64, 23.7 mV at −127), because the precharge
+       carries the DAC's current in reset, so the benches refuse them. Open.
+     - ``slicer_dac`` and ``slicer_offset`` at every corner, and their tests against a stand-in
+       slicer with known laws, a bent reading, a missing event and an unsettled code.
+   * - T4
+     - The model sampled at an instant what the slicer integrates over a window, so the ``dlev``
+       that the logic found sat above the transistors' data level.
+     - Serious
+     - The model convolves the victim and crosstalk pulses with each slicer's sensitivity window,
+       measured by decisions at the corner at the lane's codes. The pulses are taken with the four
+       slicers clocking, and the DAC law with four slicers on their own references at the lane's
+       code mix. The searches run at the lane's tolerances, which is open. At typical the error
+       slicer on ``clkb`` reads 42.6 % ones on sent 1s against the model's 41.9 %, but the one on
+       ``clk`` reads 0 % at every corner (item S1), so the row is open at 39.5 to 41.9 points.
+     - The own row ``error_slicer_share`` on the lane bench at every corner.
+   * - Q2
+     - A bit at 0 split between two switches puts their mismatch on every carry.
+     - Serious
+     - Each bit's units are two equal halves, each always switched wholly to one drain, so the
+       zero rests on unit matching. The units are 1 µm by 10 µm.
+     - The own rows ``carry_step`` and ``carry_step_monotonic`` on ``slicer_offset``, whose
+       samples give no figure on the present cell, so both are open.
+   * - Q3
+     - A slope at ±380 mV within 1.6 times its slope at zero allowed a step past the limit.
+     - Serious
+     - The pair's DC slope at 360 mV is 0.88 of its slope at zero at ss and −40 °C and 0.92 to
+       0.93 at typical and fast (DC sweeps of the cell). The model's law at typical reads 2.5 mV a
+       code at mid-scale and 2.53 mV a code on average out to ±127.
+     - ``threshold_step`` at every corner, open with the other threshold rows.
+   * - Q4
+     - A slicer meeting 400 ps for 10 mV at ss and −40 °C decides a large input at ff and −40 °C
+       in about 140 ps, short of the demultiplexer's hold.
+     - Serious
+     - ``slicer_timing`` prints the fastest decision, for 350 mV: 153 ps at fast and −40 °C, 191 ps
+       at typical. The demultiplexer's capture is changed with the clock path.
+     - The printed ``decision_fastest_ps``, and the demultiplexer's own margin row with the clock
+       path.
+   * - S1
+     - Found in the clean-clone run on ba51c72. The lane deck solves its operating point with
+       ``clk`` high, so the slicers on ``clk`` start with their DAC units in triode, and the
+       reference node, with a time constant of microseconds, stays off for the whole run. The
+       error slicer on ``clk`` reads 0 % ones on sent 1s at every corner.
+     - Serious
+     - None yet. The slicer benches start with the clock low. The lane and model decks must do the
+       same for both clocks, or the reference must recover within the run's settling time.
+     - ``error_slicer_share`` at every corner, open.
+   * - S2
+     - Found in the same run. At slow the crossing bench counted no step from code 95 to 96 and
+       withheld its figure, after the slicers' clock-pin load fell from 50 to 56 fF to about 35 fF.
+     - Moderate
+     - None yet. It is taken with the clock path, whose crossing bench is rebuilt there.
+     - ``pi_crossing_edges`` at slow, open.

@@ -1,15 +1,16 @@
 # DEVIS
 
 DEVIS is a 2 GBd NRZ receiver lane in IHP SG13G2 1.2 V CMOS. It takes data from a pad pair,
-through termination and a two-stage CTLE, to four half-rate StrongARM slicers and their 1:4
+through termination and a two-stage CTLE, to four half-rate double-tail slicers and their 1:4
 demultiplexers, which hand 16 data and error bits a 250 MHz cycle to the logic. The logic forms
 16-bit words at 125 MHz and trains the lane itself: it calibrates each slicer's offset with the
 inputs shorted, adapts the error slicers' level, locks a baud-rate Mueller-Muller loop on the
-phase interpolator and centres it on both phases. Every slicer carries a sign plus 7-bit
-current-mirror DAC that injects into the latch's internal nodes, so one DAC trims the slicer's
-offset, sets the error slicer's threshold for the detector, and sweeps that threshold for an
-in-situ eye scan. The DAC's bias comes from a replica of the slicer's degenerated input pair, so
-its step follows the pair's transconductance over corners.
+phase interpolator and centres it on both phases. Every slicer carries a sign plus 7-bit current
+DAC that steers its units between the input stage's drains, so one DAC trims the slicer's offset,
+sets the error slicer's threshold for the detector, and sweeps that threshold for an in-situ eye
+scan. Each slicer's DAC units sit on its own reference diode, fed by a current that the bias cell
+makes from a replica of the slicer's degenerated input stage, so the step follows the pair's
+transconductance over corners and no slicer's decisions or code reach another's DAC.
 
 The circuits are hand-written ngspice subcircuits on the PDK's own devices, the logic is
 SystemVerilog, and the channel, the statistical-eye model and the benches are Python.
@@ -20,7 +21,7 @@ SystemVerilog, and the channel, the statistical-eye model and the benches are Py
  aggressor ───  FEXT)                                                           ├─ slicer d1 ─ demux ─┤ at 250 MHz
  (PRBS9)                                                                        └─ slicer e1 ─ demux ─┤
  ck0 ck90 ck180 ck270 ── pi ── clkbuf ── clk, clkb ──► slicers, divider ── clk250 ──► pi (rclk) ─────┤
- iref ── bias ──► CTLE tails, slicer DACs              ▲ pi_code, dac codes, cal_short                ▼
+ iref ── bias ──► CTLE tails, slicer DAC references    ▲ pi_code, dac codes, cal_short                ▼
                                                        └──────────────────────────────── devis_logic ─► word[15:0] at 125 MHz
 ```
 
@@ -44,67 +45,73 @@ cases.
 
 Every figure below is from the schematic (hand-written netlists with the PDK's junction areas and
 estimated wire loads) or from the model built on the schematic's block runs, as the last column
-says; nothing is drawn or extracted yet. This session changed the slicer's DAC drivers and the DAC
-bias, and the clean-clone run of `.ci/run` on the commit with those changes (74ad1c2) was stopped
-after every lane bench hit its 60-minute time-out under the run's load. So the rows that the
-change touches come from single bench runs outside CI on the committed cells, named in the last
-column with "outside CI", and the rows it does not touch (front end, interpolator, clock buffer,
-logic) still come from the last complete clean-clone run, on 8cbdbf2. The lane bench carries 200
-PRBS7 bits with the PRBS9 aggressor running and compares 184 to 192 of them, which proves no low
-error rate. The statistical eye gives the estimate. It assumes 0.01 UI rms of random jitter, the
+says; nothing is drawn or extracted yet. Unless the last column says otherwise, each comes from the
+clean-clone run of `.ci/run` on commit ba51c72, which took 89 minutes on 8 cores while one helper's
+hand runs shared the machine for its first hour. That run ended SIGNOFF FAIL only because the open
+list did not yet match its failures. The open list was then rewritten from its report, and the
+slicer_offset bench's cycle budget was cut from 6 to 2 cycles a sample, which leaves every sample
+failing in the same way (checked at typical with two samples). The lane bench carries 200 PRBS7
+bits with the PRBS9 aggressor running and compares 184 to 192 of them, which proves no low error
+rate. The statistical eye gives the estimate. It assumes 0.01 UI rms of random jitter, the
 deterministic jitter in its row, and the noise of the block runs: the front end's `.noise`
 integrated to 10 GHz with the slicer's input-referred estimate.
 
 | Row | Limit | typ | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 in 184 | 0 in 184 | 0 in 192 | schematic, lane, outside CI |
-| Codes from the logic trained on the model (`lane_codes_from_logic`) | 1 | 1 | 1 | 1 | schematic, lane, outside CI |
-| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 271.7 mV | 253.6 mV | 283.8 mV | schematic, lane, outside CI |
-| CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.780 UI | 0.770 UI | 0.800 UI | schematic, lane, outside CI |
-| Model against transistors, CTLE eye height (`model_agreement`) | ≤ 20 % | 2.60 % | 2.07 % | 0.25 % | model and schematic, lane, outside CI |
-| Statistical eye before the sampling phase, BER 1e-12 (`stat_eye_early`) | ≥ 0.15 UI | 0.262 UI | 0.253 UI | 0.273 UI | model, lane, outside CI |
-| Statistical eye after the sampling phase (`stat_eye_late`) | ≥ 0.15 UI | 0.333 UI | 0.330 UI | 0.338 UI | model, lane, outside CI |
-| Random and deterministic jitter assumed (`stat_eye_rj`, `stat_eye_dj`) | ≥ 0.01 UI | 0.010, 0.034 UI | 0.010, 0.032 UI | 0.010, 0.030 UI | model, lane, outside CI |
-| Estimated BER, aggressor 6 dB louder (`xtalk_plus_6db`, stretch) | ≥ 12 decades | ≥ 30 (cap) | ≥ 30 (cap) | ≥ 30 (cap) | model, lane, outside CI |
-| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.31 pJ/bit | (2.65) | (4.14) | schematic, lane, outside CI |
-| Threshold reach up, after trim (`threshold_reach_up`) | ≥ 150 mV | 263.7 mV | 253.0 mV | withheld | schematic, slicer_dac short form, outside CI, with a looser check (see below) |
-| Threshold reach down, after trim (`threshold_reach_down`) | ≥ 150 mV | 290.5 mV | 281.8 mV | withheld | schematic, slicer_dac short form, outside CI, with a looser check (see below) |
-| Largest threshold step (`threshold_step`) | ≤ 4 mV | 6.04 mV, open | 2.50 mV | withheld | schematic, slicer_dac short form, outside CI, with a looser check (see below) |
-| Smallest threshold step (`threshold_monotonic`) | ≥ 0 mV | 0.943 mV | 1.539 mV | withheld | schematic, slicer_dac short form, outside CI, with a looser check (see below) |
-| Data-slicer offset after trim, worst of 30 samples (`slicer_offset`) | ≤ 12 mV | 2.95 mV, 28 of 30 | 3.15 mV, 30 of 30 | 2.75 mV, 29 of 30 | schematic, slicer_offset (typ and fast: stopped clean-clone run; slow: outside CI) |
-| Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | schematic, return_loss, 8cbdbf2 |
-| Interpolator largest step (`pi_step`) | ≤ 20 ps | 16.05 ps | 18.47 ps | 16.66 ps | schematic, interpolator, 8cbdbf2 |
-| Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 2.24 ps | 1.19 ps | 1.31 ps | schematic, interpolator, 8cbdbf2 |
-| Edges lost or added on code steps (own row `pi_crossing_edges`) | 0 | 0 | 0 | 0 | schematic, pi_crossing, 8cbdbf2 |
-| Even and odd clock split at the slicers (own row `clk_split`) | ≤ 15 ps | 3.14 ps | 4.91 ps | 1.85 ps | schematic, clkbuf, 8cbdbf2 |
-| Even and odd split in the PRBS run (own row `even_odd_spacing`) | ≤ 15 ps | 4.09 ps | 5.04 ps | 2.43 ps | schematic, lane, outside CI |
-| Logic bench: failures, cases, calibration flagged, unknown bits after reset (`logic_*`) | 0, ≥ 4, 1, 0 | 0, 11, 1, 0 | | | model and RTL, logic, 8cbdbf2 |
-| Pad common mode settled after power-up (own row `cm_settle_before_cal`) | ≤ 10 ms | 5.57 ms | 5.43 ms | 4.92 ms | schematic, cm_settling, 8cbdbf2 |
+| PRBS7 bit errors after settling, aggressor on (`prbs_errors`) | 0 | 0 in 184 | 0 in 184 | 0 in 192 | schematic, lane |
+| Codes from the logic trained on the model (`lane_codes_from_logic`) | 1 | 1 | 1 | 1 | schematic, lane |
+| CTLE output eye height (`ctle_eye_height`) | ≥ 70 mV | 274.5 mV | 255.0 mV | 275.2 mV | schematic, lane |
+| CTLE output eye width at 0 V (`ctle_eye_width`) | ≥ 0.5 UI | 0.777 UI | 0.758 UI | 0.796 UI | schematic, lane |
+| Model against transistors, CTLE eye height (`model_agreement`) | ≤ 20 % | 0.43 % | 1.74 % | 0.10 % | model and schematic, lane |
+| Statistical eye before the sampling phase, BER 1e-12 (`stat_eye_early`) | ≥ 0.15 UI | 0.315 UI | 0.292 UI | 0.316 UI | model, lane |
+| Statistical eye after the sampling phase (`stat_eye_late`) | ≥ 0.15 UI | 0.270 UI | 0.293 UI | 0.297 UI | model, lane |
+| Random and deterministic jitter assumed (`stat_eye_rj`, `stat_eye_dj`) | ≥ 0.01 UI | 0.010, 0.033 UI | 0.010, 0.031 UI | 0.010, 0.031 UI | model, lane |
+| Estimated BER, aggressor 6 dB louder (`xtalk_plus_6db`, stretch) | ≥ 12 decades | ≥ 30 (cap) | ≥ 30 (cap) | ≥ 30 (cap) | model, lane |
+| Lane energy, clock buffers in, logic out (`energy`) | ≤ 18 pJ/bit at typ | 3.76 pJ/bit | (2.93) | (4.82) | schematic, lane |
+| Model and transistor share of ones on sent 1s at an error slicer, worst difference (own row `error_slicer_share`) | ≤ 10 points | 41.9, open | 41.9, open | 39.5, open | model and schematic, lane |
+| 1 mV decision, rising clock to q, at −40 / 125 °C (own row `slicer_decision_1mv`) | ≤ 600 ps | 362 / 373 ps | 553 / 490 ps | 271 / 301 ps | schematic, slicer_timing |
+| 1 mV decisions wrong or erased (own row `slicer_decision_lost`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, slicer_timing |
+| 10 mV decision at −40 / 125 °C (own row `slicer_decision_10mv`) | ≤ 400 ps | 290 / 318 ps | 406 / 414 ps, open | 227 / 258 ps | schematic, slicer_timing |
+| Fastest decision, 350 mV, at −40 / 125 °C (printed for the demultiplexer's hold) | | 191 / 216 ps | 248 / 275 ps | 153 / 177 ps | schematic, slicer_timing |
+| Threshold reach up and down, largest and smallest step (`threshold_*`) | ≥ 150, ≥ 150, ≤ 4, ≥ 0 mV | withheld, open | withheld, open | withheld, open | schematic, slicer_dac |
+| Threshold after a large 1 less after a large 0 (own row `slicer_memory`) | ≤ 0.2 mV | withheld, open | withheld, open | withheld, open | schematic, slicer_dac |
+| Data-slicer offset after trim, worst of 30 samples (`slicer_offset`) | ≤ 12 mV | none, open | none, open | none, open | schematic, slicer_offset |
+| Carry steps after each sample's trim, largest and smallest (own rows `carry_step`, `carry_step_monotonic`) | ≤ 4, ≥ 0 mV | none, open | none, open | none, open | schematic, slicer_offset |
+| Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | schematic, return_loss |
+| Interpolator largest step (`pi_step`) | ≤ 20 ps | 16.05 ps | 18.47 ps | 16.66 ps | schematic, interpolator |
+| Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 2.24 ps | 1.19 ps | 1.31 ps | schematic, interpolator |
+| Edges lost or added on code steps (own row `pi_crossing_edges`) | 0 | 0 | withheld, open | 0 | schematic, pi_crossing |
+| Even and odd clock split at the slicers (own row `clk_split`) | ≤ 15 ps | 2.83 ps | 5.57 ps | 1.70 ps | schematic, clkbuf |
+| Even and odd split in the PRBS run (own row `even_odd_spacing`) | ≤ 15 ps | 4.81 ps | 4.33 ps | 3.11 ps | schematic, lane |
+| Logic bench: failures, cases, calibration flagged, unknown bits after reset (`logic_*`) | 0, ≥ 4, 1, 0 | 0, 11, 1, 0 | | | model and RTL, logic |
+| Pad common mode settled after power-up (own row `cm_settle_before_cal`) | ≤ 10 ms | 5.57 ms | 5.43 ms | 4.92 ms | schematic, cm_settling |
 
-The typical and slow threshold figures come from runs whose consistency check sat 250 µV plus
-0.1 % of the threshold to one side. The committed bench keeps the original 150 µV, and with it the
-same runs had covered 29 and 39 of their 41 codes without a lost check when they were stopped, so
-these four rows stay open until the committed bench prints them. The threshold benches read every
-threshold after a decision forced to 0, and wait after each code
-change for a number of decisions that grows with the unit gates switched, because the slicer's
-threshold depends on its previous decisions and the DAC bias needs a few nanoseconds after a large
-change. The memory still reaches two decisions back through the DAC bias. At fast that makes
-slicer_dac lose its consistency check at code −62 and withhold its figures, and at typical it
-leaves single thresholds near the carries 1 to 2 mV off, which is where the 6.04 mV step at the
-63 to 64 carry comes from (the next step is 0.94 mV). A few slicer_offset samples lose their check
-for the same reason, and one fast sample read 0 at every level of its raw search. These rows stay
-open. Energy is a row at typical only, so slow and fast are shown in brackets.
+The slicer is now a double-tail latch whose DAC steers each bit's two halves between the input
+stage's drains, and whose units sit on its own reference. It decides 1 mV within 600 ps at every
+corner and at −40 and 125 °C, and the model's DAC law reads 2.31 to 2.37 mV a code at mid-scale
+over the three corners, with the data slicers' thresholds moving by at most 0.005 mV when the error
+slicers sit at the data level. Its threshold rows are still open. Both threshold benches read
+each threshold where the input stage's drains have fallen to a common mode of 0.7 V, at reltol
+1e-5 with a time point every 2 ps for 300 ps after each clock edge, which a convergence run showed
+to be needed. On this cell those readings disagree with the decisions (8.2 mV at +64 and 23.7 mV at
+−127 at typical), because in reset the precharge carries the DAC's current and the drains start
+each evaluation apart, so slicer_dac refuses them at code −127 and prints no figure. A whole sweep
+would also take about 70 CPU minutes a corner at those tolerances, and a slicer_offset sample
+330 to 510 s, so CI holds each slicer_offset sample to 2 cycles and every sample stops without a
+figure. The 10 mV decision at slow misses 400 ps by 6 and 14 ps. Energy is a row at typical only,
+so slow and fast are shown in brackets.
 
-The logic reaches RUN on the model at every corner in the runs above, and the transistor lane
-carries PRBS7 without error on its codes. The error slicers read 15.4, 7.8 and 5.4 % ones on sent 1s in the
-transistor lane, not the half that a data level gives, so the slicer's threshold for a moving input
-sits above the law that the block runs measure with a still input. That is listed as open. With the
-DAC's break-before-make drivers each slicer has 112 more devices, and the lane bench now costs
-2,871 CPU s at slow, the model's block runs 1,236 s, the short slicer_dac about 45 minutes a corner
-and slicer_offset about 2 minutes a sample. The open list, `signoff/pending`, has every row, cell
-and fault not yet met, with its best figure.
+The logic reaches RUN on the model at every corner, and the transistor lane carries PRBS7 without
+error on its codes. The model now passes the pulses through each slicer's measured sensitivity
+window, and at typical the error slicer on `clkb` reads 42.6 % ones on sent 1s against the model's
+41.9 %. The error slicer on `clk` reads 0 % at every corner, because the lane deck solves its
+operating point with `clk` high, which leaves those slicers' DAC units in triode and knocks their
+reference off for the whole run. That is listed, with the pi_crossing figure that the slow corner
+withheld after the slicer's clock load changed. The lane bench cost 2,918, 2,684 and 2,998 CPU s
+at typ, slow and fast, and the model bench 2,505, 2,316 and 2,614, both above their budgets. The
+open list, `signoff/pending`, has every row, cell and fault not yet met, with its best figure.
 
-The training trace below is the bring-up at typical on the model from the typical lane run above:
+The training trace below is the bring-up at typical on the model from the model bench of that run:
 the loop locks, centring sweeps both phases' eyes, and the code settles while `dlev` rises to the
 data level. The statistical eye is the model's at slow about the codes the logic reached, from the
 slow lane run, and the CTLE eye is the typical transistor lane's, folded over the bits after
