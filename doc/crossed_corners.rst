@@ -6,6 +6,9 @@ The locked corners move process, supply, temperature and passives together (typ;
 allow their crossings, so each block's shortest bench was run once outside CI at four more points.
 The locked corners stay as they are, and none of these runs is part of CI.
 
+Every slicer run below is of the StrongARM slicer with its shared ``dbias`` line, which the
+double-tail slicer has replaced. The double-tail slicer has not been run at the crossed points yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 50 30

@@ -282,7 +282,8 @@ schematic and fixed.
        left 0.6 mV at slow, so the cell keeps the memory, which is under the slicer's noise, and
        the threshold benches read each threshold after a decision forced to 0. The memory still
        reaches two decisions back through ``dbias``, so slicer_dac withholds its fast figures and a
-       few slicer_offset samples give none. Open.
+       few slicer_offset samples give none. Superseded by T2, because the double-tail slicer has
+       no shared ``dbias`` line.
      - ``threshold_*`` and ``slicer_offset`` at every corner (typical and slow read within their limits
        outside CI, except ``threshold_step`` at typical, but only with a looser trial check), and the tracker's test against a stand-in comparator with
        0.4 mV of memory and a lagging code.
