@@ -142,6 +142,23 @@ def readings(cycles):
     return {code: cycle for code, (index, cycle) in accepted.items()}, extras
 
 
+def collinear_gain(code, group):
+    """Return the gain through the first and last readings, each reading between on their line."""
+    first, last = group[0], group[-1]
+    gain = (first["differential"] - last["differential"]) / (first["level"] - last["level"])
+    if abs(gain) < 0.01:
+        raise TrackerError(f"gain {gain:.4f} at code {code} is too small to read")
+    for middle in group[1:-1]:
+        line = first["differential"] + gain * (middle["level"] - first["level"])
+        distance = (middle["differential"] - line) / gain
+        if abs(distance) > COLLINEARITY_UV:
+            raise TrackerError(
+                f"collinearity check failed at code {code}: the middle reading lies {distance:.1f} uV "
+                f"off the line, more than {COLLINEARITY_UV} uV"
+            )
+    return gain
+
+
 def gains(accepted, extras):
     """Return the gain dVd/dVin at each gain code, after the collinearity check."""
     result = {}
@@ -152,17 +169,7 @@ def gains(accepted, extras):
         first, middle, last = [accepted[code]] + gain_cycles
         if not first["level"] > middle["level"] > last["level"]:
             raise TrackerError(f"the gain readings of code {code} are not in falling order")
-        gain = (first["differential"] - last["differential"]) / (first["level"] - last["level"])
-        if abs(gain) < 0.01:
-            raise TrackerError(f"gain {gain:.4f} at code {code} is too small to read")
-        line = first["differential"] + gain * (middle["level"] - first["level"])
-        distance = (middle["differential"] - line) / gain
-        if abs(distance) > COLLINEARITY_UV:
-            raise TrackerError(
-                f"collinearity check failed at code {code}: the middle reading lies {distance:.1f} uV "
-                f"off the line, more than {COLLINEARITY_UV} uV"
-            )
-        result[code] = gain
+        result[code] = collinear_gain(code, [first, middle, last])
     signs = {gain > 0 for gain in result.values()}
     if len(signs) != 1:
         raise TrackerError("the gain changes sign between codes")

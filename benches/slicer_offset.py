@@ -6,11 +6,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from slicer_dac import (  # noqa: E402
     BELOW_UV,
-    COLLINEARITY_UV,
     TrackerError,
     after,
     check_decisions,
     check_trim,
+    collinear_gain,
     post,
     read_log,
 )
@@ -50,19 +50,7 @@ def gain_after(cycles, index):
     if len(group) < 2:
         raise TrackerError(f"code {cycles[index]['code']} has no gain reading")
     group.sort(key=lambda cycle: -cycle["level"])
-    first, last = group[0], group[-1]
-    gain = (first["differential"] - last["differential"]) / (first["level"] - last["level"])
-    if abs(gain) < 0.01:
-        raise TrackerError(f"gain {gain:.4f} at code {first['code']} is too small to read")
-    for middle in group[1:-1]:
-        line = first["differential"] + gain * (middle["level"] - first["level"])
-        distance = (middle["differential"] - line) / gain
-        if abs(distance) > COLLINEARITY_UV:
-            raise TrackerError(
-                f"collinearity check failed at code {first['code']}: the middle reading lies "
-                f"{distance:.1f} uV off the line, more than {COLLINEARITY_UV} uV"
-            )
-    return gain
+    return collinear_gain(group[0]["code"], group)
 
 
 def checked_threshold(cycle, gain):
