@@ -1,5 +1,6 @@
 """Threshold figures of the slicer_dac bench"""
 
+import math
 import os
 import re
 import resource
@@ -9,10 +10,9 @@ from pathlib import Path
 GAIN_CODES = (-127, -64, 0, 64, 127)
 NAMED_CODES = {-127: "m127", -64: "m64", 0: "0", 64: "p64", 127: "p127"}
 
-# Largest distance, input-referred, of the middle of three readings at one code from the line
-# through the outer two. At the bench's tolerances a reading moved by at most 4 uV of dp - dn
-# against reltol 1e-6 with a 1 ps grid (codes 0, 1 and 15 at typical), which is 16 uV at the
-# input at a gain of 0.25.
+# Largest distance, input-referred, of any of the four readings at a gain code from the escape
+# law fitted through them. With a fixed history the law held within 7 uV at typical (codes 0,
+# +64 and -127, readings 1 to 4 mV below the threshold).
 COLLINEARITY_UV = 20
 
 # A reading is refused unless its input lies at least this far below the threshold it gives.
@@ -21,9 +21,12 @@ BELOW_UV = 300
 # Trim decisions further than this from the threshold that the readings give must agree with it.
 DECISION_MARGIN_UV = 3000
 
+# range of the law's time constant searched by the fit, in ps
+TAU_RANGE_PS = (2.0, 2000.0)
+
 NUMBER = r"-?[\d.]+(?:[eE][-+]?\d+)?"
 CYCLE_LINE = re.compile(
-    rf"^cycle (\d+) (\w+) code (-?\d+) level (-?\d+) decision ([01]) differential ({NUMBER}|none)$"
+    rf"^cycle (\d+) (\w+) code (-?\d+) level (-?\d+) decision ([01]) latch ([01]|none) escape ({NUMBER}|none)$"
 )
 TRIM_LINE = re.compile(r"^trim code (-?\d+)$")
 OFFSET_LINE = re.compile(rf"^input offset ({NUMBER}) uV$")
@@ -51,7 +54,7 @@ def read_log(text):
             match = CYCLE_LINE.match(line)
             if not match or match.group(2) not in KINDS:
                 raise TrackerError(f"unparsed reading line: {line!r}")
-            number, kind, code, level, decision, differential = match.groups()
+            number, kind, code, level, decision, latch, escape = match.groups()
             if int(number) != len(cycles) + 1:
                 raise TrackerError(f"cycle {number} out of order")
             cycles.append(
@@ -60,7 +63,8 @@ def read_log(text):
                     "code": int(code),
                     "level": int(level),
                     "decision": int(decision),
-                    "differential": None if differential == "none" else float(differential),
+                    "latch": None if latch == "none" else int(latch),
+                    "escape": None if escape == "none" else float(escape),
                 }
             )
         elif line.startswith("threshold reading"):
@@ -112,6 +116,79 @@ def after(cycles, index, previous):
         raise TrackerError(f"the {cycle['kind']} reading of code {cycle['code']} does not follow a {previous}")
 
 
+def decided_zero(cycle):
+    """Raise unless the latch of a reading escaped to 0 in time and q agrees."""
+    if cycle["escape"] is None or cycle["latch"] != 0 or cycle["decision"] != 0:
+        raise TrackerError(f"no escape to 0 in the {cycle['kind']} reading of code {cycle['code']}")
+
+
+class Law:
+    """Escape time t = base - tau*ln(d/1 mV) of an input d below the threshold."""
+
+    def __init__(self, tau, base):
+        self.tau = tau
+        self.base = base
+
+    def threshold(self, cycle):
+        return cycle["level"] + 1000 * math.exp((self.base - cycle["escape"]) / self.tau)
+
+
+def line_through(group, tau):
+    """Fit exp(-t/tau) against the input and return slope, zero and the input-referred residuals."""
+    reference = max(cycle["escape"] for cycle in group)
+    levels = [cycle["level"] for cycle in group]
+    values = [math.exp((reference - cycle["escape"]) / tau) for cycle in group]
+    count = len(group)
+    mean_level = sum(levels) / count
+    mean_value = sum(values) / count
+    spread = sum((level - mean_level) ** 2 for level in levels)
+    slope = sum((level - mean_level) * (value - mean_value) for level, value in zip(levels, values)) / spread
+    zero = mean_level - mean_value / slope
+    residuals = [(value - (mean_value + slope * (level - mean_level))) / slope for level, value in zip(levels, values)]
+    return slope, zero, residuals, reference
+
+
+def fit_law(code, group):
+    """Return the escape law through readings at one code, each reading on it within the limit."""
+    if len(group) < 3:
+        raise TrackerError(f"code {code} has {len(group)} readings for its escape law, not 3 or more")
+    for cycle in group:
+        decided_zero(cycle)
+    levels = [cycle["level"] for cycle in group]
+    if len(set(levels)) != len(levels):
+        raise TrackerError(f"the readings of code {code} repeat an input")
+
+    def cost(log_tau):
+        slope, _, residuals, _ = line_through(group, math.exp(log_tau))
+        return sum(value * value for value in residuals) if slope < 0 else math.inf
+
+    # golden-section search of the time constant on a log scale, from the best of a coarse scan
+    low, high = (math.log(value) for value in TAU_RANGE_PS)
+    scan = [low + (high - low) * step / 200 for step in range(201)]
+    best = min(range(len(scan)), key=lambda step: cost(scan[step]))
+    left, right = scan[max(0, best - 1)], scan[min(len(scan) - 1, best + 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        inner_left = right - ratio * (right - left)
+        inner_right = left + ratio * (right - left)
+        if cost(inner_left) < cost(inner_right):
+            right = inner_right
+        else:
+            left = inner_left
+    tau = math.exp((left + right) / 2)
+    if not math.isfinite(cost(math.log(tau))) or not TAU_RANGE_PS[0] * 1.01 < tau < TAU_RANGE_PS[1] / 1.01:
+        raise TrackerError(f"the escape times of code {code} follow no law with a time constant in range")
+    slope, zero, residuals, reference = line_through(group, tau)
+    worst = max(residuals, key=abs)
+    if abs(worst) > COLLINEARITY_UV:
+        raise TrackerError(
+            f"collinearity check failed at code {code}: a reading lies {worst:.1f} uV off the escape law, "
+            f"more than {COLLINEARITY_UV} uV"
+        )
+    base = reference - tau * math.log(-slope * 1000)
+    return Law(tau, base)
+
+
 def readings(cycles):
     """Return the accepted reading of every code and the extra readings at the gain codes."""
     accepted = {}
@@ -120,10 +197,12 @@ def readings(cycles):
         kind, code = cycle["kind"], cycle["code"]
         if kind not in ("read", "gain", "after_one", "after_zero"):
             continue
-        if cycle["differential"] is None:
-            raise TrackerError(f"no common-mode event in the {kind} reading of code {code}")
+        if kind == "read" and (cycle["decision"] == 1 or cycle["latch"] is None):
+            continue
+        decided_zero(cycle)
         if kind == "read":
             accepted[code] = (index, cycle)
+            extras[(code, "gain")] = []
         elif kind == "gain":
             after(cycles, index, 0)
             extras.setdefault((code, "gain"), []).append(cycle)
@@ -137,57 +216,43 @@ def readings(cycles):
             )
     for code, (index, cycle) in accepted.items():
         after(cycles, index, 0)
-        if cycle["decision"]:
-            raise TrackerError(f"the accepted reading of code {code} decided 1")
     return {code: cycle for code, (index, cycle) in accepted.items()}, extras
 
 
-def collinear_gain(code, group):
-    """Return the gain through the first and last readings, each reading between on their line."""
-    first, last = group[0], group[-1]
-    gain = (first["differential"] - last["differential"]) / (first["level"] - last["level"])
-    if abs(gain) < 0.01:
-        raise TrackerError(f"gain {gain:.4f} at code {code} is too small to read")
-    for middle in group[1:-1]:
-        line = first["differential"] + gain * (middle["level"] - first["level"])
-        distance = (middle["differential"] - line) / gain
-        if abs(distance) > COLLINEARITY_UV:
-            raise TrackerError(
-                f"collinearity check failed at code {code}: the middle reading lies {distance:.1f} uV "
-                f"off the line, more than {COLLINEARITY_UV} uV"
-            )
-    return gain
-
-
-def gains(accepted, extras):
-    """Return the gain dVd/dVin at each gain code, after the collinearity check."""
+def laws(accepted, extras):
+    """Return the escape law at each gain code, after the collinearity check."""
     result = {}
     for code in GAIN_CODES:
         gain_cycles = extras.get((code, "gain"), [])
-        if code not in accepted or len(gain_cycles) != 2:
-            raise TrackerError(f"code {code} lacks its three gain readings")
-        first, middle, last = [accepted[code]] + gain_cycles
-        if not first["level"] > middle["level"] > last["level"]:
-            raise TrackerError(f"the gain readings of code {code} are not in falling order")
-        result[code] = collinear_gain(code, [first, middle, last])
-    signs = {gain > 0 for gain in result.values()}
-    if len(signs) != 1:
-        raise TrackerError("the gain changes sign between codes")
+        if code not in accepted or len(gain_cycles) != 3:
+            raise TrackerError(f"code {code} lacks its four law readings")
+        group = [accepted[code]] + gain_cycles
+        if not all(first["level"] > second["level"] for first, second in zip(group, group[1:])):
+            raise TrackerError(f"the law readings of code {code} are not in falling order")
+        result[code] = fit_law(code, group)
     return result
 
 
-def gain_at(gain_table, code):
-    """Interpolate the gain linearly in the code between gain codes."""
-    codes = sorted(gain_table)
+def law_at(law_table, code):
+    """Interpolate the law linearly in the code between gain codes."""
+    codes = sorted(law_table)
     for low, high in zip(codes, codes[1:]):
         if low <= code <= high:
             weight = (code - low) / (high - low)
-            return gain_table[low] + weight * (gain_table[high] - gain_table[low])
+            tau = law_table[low].tau + weight * (law_table[high].tau - law_table[low].tau)
+            base = law_table[low].base + weight * (law_table[high].base - law_table[low].base)
+            return Law(tau, base)
     raise TrackerError(f"code {code} outside the gain codes")
 
 
-def threshold(cycle, gain):
-    return cycle["level"] - cycle["differential"] / gain
+def checked_threshold(cycle, law):
+    value = law.threshold(cycle)
+    if cycle["level"] > value - BELOW_UV:
+        raise TrackerError(
+            f"the input of code {cycle['code']} lies {cycle['level'] - value:.0f} uV from its threshold, "
+            f"not {BELOW_UV} uV below it"
+        )
+    return value
 
 
 def figures(log):
@@ -204,26 +269,17 @@ def figures(log):
     missing = sorted(set(range(-127, 128)) - set(accepted))
     if missing:
         raise TrackerError(f"codes without a reading: {missing[:8]}")
-    gain_table = gains(accepted, extras)
+    law_table = laws(accepted, extras)
 
-    thresholds = {}
-    for code, cycle in accepted.items():
-        value = threshold(cycle, gain_at(gain_table, code))
-        if cycle["level"] > value - BELOW_UV:
-            raise TrackerError(
-                f"the input of code {code} lies {cycle['level'] - value:.0f} uV from its threshold, "
-                f"not {BELOW_UV} uV below it"
-            )
-        thresholds[code] = value
-
+    thresholds = {code: checked_threshold(cycle, law_at(law_table, code)) for code, cycle in accepted.items()}
     check_decisions(cycles, lambda code: thresholds[code])
 
     memory = []
     for code in GAIN_CODES:
         if (code, "after_one") not in extras or (code, "after_zero") not in extras:
             raise TrackerError(f"code {code} lacks its readings after a 1 and after a 0")
-        gain = gain_at(gain_table, code)
-        memory.append(threshold(extras[(code, "after_one")][0], gain) - threshold(extras[(code, "after_zero")][0], gain))
+        law = law_table[code]
+        memory.append(law.threshold(extras[(code, "after_one")][0]) - law.threshold(extras[(code, "after_zero")][0]))
 
     low, high = max(-127, trim - 127), min(127, trim + 127)
     issued = [thresholds[code] for code in range(low, high + 1)]
@@ -239,8 +295,11 @@ def figures(log):
         "step_mid_mv": (thresholds[64] - thresholds[-64]) / 128 / 1000,
     }
     for code, name in NAMED_CODES.items():
+        law = law_table[code]
+        distance_mv = (thresholds[code] - accepted[code]["level"]) / 1000
         result[f"threshold_{name}_mv"] = (thresholds[code] + log["offset_uv"]) / 1000
-        result[f"gain_{name}"] = abs(gain_table[code])
+        result[f"gain_{name}"] = law.tau / distance_mv
+        result[f"tau_{name}_ps"] = law.tau
     return result
 
 

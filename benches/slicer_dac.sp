@@ -71,50 +71,21 @@ cm6 m6 0 10f
 xdut inp inn ck sgn m0 m1 m2 m3 m4 m5 m6 dref0 q vdd vss slicer
 cq q 0 15f
 
-* Force a time step of at most 2 ps for 300 ps after each clock edge with the corners of this
-* source. Against reltol 1e-6 and 1 ps, a reading moved by up to 3.5 mV of dp - dn at default
-* tolerances and by 0.3 mV at reltol 1e-5 without the grid.
-vgrid grid 0 pwl(
-+ 0p 0 2p 1 4p 0 6p 1 8p 0 10p 1 12p 0 14p 1 16p 0 18p 1 20p 0 22p 1
-+ 24p 0 26p 1 28p 0 30p 1 32p 0 34p 1 36p 0 38p 1 40p 0 42p 1 44p 0 46p 1
-+ 48p 0 50p 1 52p 0 54p 1 56p 0 58p 1 60p 0 62p 1 64p 0 66p 1 68p 0 70p 1
-+ 72p 0 74p 1 76p 0 78p 1 80p 0 82p 1 84p 0 86p 1 88p 0 90p 1 92p 0 94p 1
-+ 96p 0 98p 1 100p 0 102p 1 104p 0 106p 1 108p 0 110p 1 112p 0 114p 1 116p 0 118p 1
-+ 120p 0 122p 1 124p 0 126p 1 128p 0 130p 1 132p 0 134p 1 136p 0 138p 1 140p 0 142p 1
-+ 144p 0 146p 1 148p 0 150p 1 152p 0 154p 1 156p 0 158p 1 160p 0 162p 1 164p 0 166p 1
-+ 168p 0 170p 1 172p 0 174p 1 176p 0 178p 1 180p 0 182p 1 184p 0 186p 1 188p 0 190p 1
-+ 192p 0 194p 1 196p 0 198p 1 200p 0 202p 1 204p 0 206p 1 208p 0 210p 1 212p 0 214p 1
-+ 216p 0 218p 1 220p 0 222p 1 224p 0 226p 1 228p 0 230p 1 232p 0 234p 1 236p 0 238p 1
-+ 240p 0 242p 1 244p 0 246p 1 248p 0 250p 1 252p 0 254p 1 256p 0 258p 1 260p 0 262p 1
-+ 264p 0 266p 1 268p 0 270p 1 450p 0 452p 1 454p 0 456p 1 458p 0 460p 1 462p 0 464p 1
-+ 466p 0 468p 1 470p 0 472p 1 474p 0 476p 1 478p 0 480p 1 482p 0 484p 1 486p 0 488p 1
-+ 490p 0 492p 1 494p 0 496p 1 498p 0 500p 1 502p 0 504p 1 506p 0 508p 1 510p 0 512p 1
-+ 514p 0 516p 1 518p 0 520p 1 522p 0 524p 1 526p 0 528p 1 530p 0 532p 1 534p 0 536p 1
-+ 538p 0 540p 1 542p 0 544p 1 546p 0 548p 1 550p 0 552p 1 554p 0 556p 1 558p 0 560p 1
-+ 562p 0 564p 1 566p 0 568p 1 570p 0 572p 1 574p 0 576p 1 578p 0 580p 1 582p 0 584p 1
-+ 586p 0 588p 1 590p 0 592p 1 594p 0 596p 1 598p 0 600p 1 602p 0 604p 1 606p 0 608p 1
-+ 610p 0 612p 1 614p 0 616p 1 618p 0 620p 1 622p 0 624p 1 626p 0 628p 1 630p 0 632p 1
-+ 634p 0 636p 1 638p 0 640p 1 642p 0 644p 1 646p 0 648p 1 650p 0 652p 1 654p 0 656p 1
-+ 658p 0 660p 1 662p 0 664p 1 666p 0 668p 1 670p 0 672p 1 674p 0 676p 1 678p 0 680p 1
-+ 682p 0 684p 1 686p 0 688p 1 690p 0 692p 1 694p 0 696p 1 698p 0 700p 1 702p 0 704p 1
-+ 706p 0 708p 1 710p 0 712p 1 714p 0 716p 1 718p 0 720p 1 722p 0 724p 1 726p 0 728p 1
-+ 730p 0 732p 1 734p 0 736p 1 738p 0 740p 1 742p 0 744p 1 746p 0 748p 1 750p 0 752p 1
-+ 754p 0 756p 1 758p 0 760p 1 762p 0 764p 1 766p 0 768p 1 770p 0 950p 1 952p 0 954p 1
-+ 956p 0 958p 1 960p 0 962p 1 964p 0 966p 1 968p 0 970p 1 972p 0 974p 1 976p 0 978p 1
-+ 980p 0 982p 1 984p 0 986p 1 988p 0 990p 1 992p 0 994p 1 996p 0 998p 1 1000p 0) r=0
-rgrid grid 0 1k
-
-.option method=gear rshunt=1e10 reltol=1e-5
+* The control section limits the time step to 1 ps. At code -127, against reltol 1e-6 and a
+* 1 ps grid, this moved the escape law's zero by 2 uV, a 2 ps limit by 58 uV, a 2 ps grid over
+* the whole cycle by 52 uV and one over the evaluation alone by 380 uV, because the reset
+* phase sets the drains and the DAC half nodes for the next decision.
+.option method=gear rshunt=1e10 reltol=1e-4
 
 .control
 set num_threads=1
-save time vdd q xdut.dp xdut.dn bench_offset_uv
+save time vdd q xdut.outp xdut.outn bench_offset_uv
 
 * Reading settings in microvolts. A reading holds the input a margin below the threshold that
 * the codes before it predict, so every decision is 0 and the history stays fixed, and the code is
 * read again where the input lands further than the tolerance from that place.
-let margin = 2000
-let spread = 2000
+let margin = 1500
+let spread = 1000
 let tolerance = 1000
 let force = 100000
 let large = 60000
@@ -124,14 +95,32 @@ let search_high = 500000
 let search_width = 8000
 let cycle_limit = 1000
 let reread_limit = 4
-let settle_cycles = 2
+* A reading counts only after a cycle whose input lay within this distance of its own, because
+* the threshold follows the previous input by up to 20 uV a millivolt.
+let steady = 10000
+let settle_cycles = 1
+let carry_settle_cycles = 2
 
-* common mode of dp and dn at the reading, in volts
-let event_level = 0.7
+* The reading is the time at which outp - outn passes this fraction of the supply on its way to
+* a 0. It follows t = base - tau*ln(d/1 mV) for an input d below the threshold, because the
+* latch leaves its balance point exponentially. Starting values of the law, in ps:
+let escape_fraction = 0.5
+let tau = 35
+let base = 380
 
 * state
 let cycle = 0
 let applied = 0
+let current_input = 0
+let previous_input = 0
+let held_sign = 0
+let held0 = 0
+let held1 = 0
+let held2 = 0
+let held3 = 0
+let held4 = 0
+let held5 = 0
+let held6 = 0
 let waits = 0
 let phase = 0
 let task = 0
@@ -142,32 +131,27 @@ let code = 0
 let input_uv = 0
 let index = 0
 let rereads = 0
-let gain = 0
 let low = search_low
 let high = search_high
 let pending = 0
 let accepted = 0
-let accepted_differential = 0
+let accepted_escape = 0
 let seek_level = 0
-let seek_differential = 0
+let near_escape = 0
+let middle_escape = 0
 let estimate = 0
 let advance = 0
 let cycle_phase = 0
+let fit_zero = 0
 let lost = 0
 let thresholds = vector(255)
 set kind = trim
 
 echo trimming the input offset
 while phase lt 3
-  * Hold a new code for its settling cycles at the same input before the cycle that counts. After
-  * a change the slicer's first cycle is far off, its second within about 0.2 mV of dp - dn and
-  * its third within 2 uV.
-  if code ne applied
-    let waits = settle_cycles
-    let applied = code
-  end
-
   * drive the code pins and the input level
+  let previous_input = current_input
+  let current_input = input_uv
   let magnitude = abs(code)
   let negative = code lt 0
   let bit0 = magnitude % 2
@@ -177,6 +161,27 @@ while phase lt 3
   let bit4 = floor(magnitude/16) % 2
   let bit5 = floor(magnitude/32) % 2
   let bit6 = floor(magnitude/64) % 2
+
+  * Hold a new code for its settling cycles at the same input before the cycle that counts. A
+  * change of three or more pins is held one cycle longer, because the decode's glitch then
+  * drives the drains hardest.
+  if code ne applied
+    let flipped = (negative ne held_sign) + (bit0 ne held0) + (bit1 ne held1) + (bit2 ne held2)
+    let flipped = flipped + (bit3 ne held3) + (bit4 ne held4) + (bit5 ne held5) + (bit6 ne held6)
+    let waits = settle_cycles
+    if flipped ge 3
+      let waits = carry_settle_cycles
+    end
+    let applied = code
+  end
+  let held_sign = negative
+  let held0 = bit0
+  let held1 = bit1
+  let held2 = bit2
+  let held3 = bit3
+  let held4 = bit4
+  let held5 = bit5
+  let held6 = bit6
   alter vsgn dc = $&negative
   alter vm0 dc = $&bit0
   alter vm1 dc = $&bit1
@@ -185,16 +190,24 @@ while phase lt 3
   alter vm4 dc = $&bit4
   alter vm5 dc = $&bit5
   alter vm6 dc = $&bit6
-  alter vlevel dc = $&input_uv
 
-  * run to 0.7 ns after the next rising clock edge, where the latch holds q
+  * Run to just after the next falling clock edge, where q holds the decision. The code changes
+  * there, and the input 180 ps later, 260 ps before the rising edge, as a data transition would.
   let cycle = cycle + 1
-  let halt = (cycle + 0.7)*1n
-  delete all
-  stop when time > $&halt
+  let halt = (cycle + 0.52)*1n
   if cycle eq 1
-    tran 20p 1002n
+    alter vlevel dc = $&input_uv
+    delete all
+    stop when time > $&halt
+    tran 20p 1002n 0 1p
   else
+    let input_time = (cycle - 0.3)*1n
+    delete all
+    stop when time > $&input_time
+    resume
+    alter vlevel dc = $&input_uv
+    delete all
+    stop when time > $&halt
     resume
   end
   let last = length(time) - 1
@@ -206,38 +219,48 @@ while phase lt 3
   let decision = q[last] gt vdd[last]/2
   let cycle_phase = phase
 
-  * Read dp - dn where their common mode falls through the event level. The crossing must be
-  * the only one in the window, so that a slow or absent integration is never read.
-  let window_start = (cycle - 0.1)*1n
-  let window_end = (cycle + 0.45)*1n
-  let first = floor(mean(time lt window_start)*length(time) + 0.5)
+  * Time the latch's escape from the rising clock edge. Each side may be passed once only, and
+  * a latch that passes neither before the falling edge has not decided.
+  let edge = (cycle - 0.03)*1n
+  let window_end = (cycle + 0.47)*1n
+  let first = floor(mean(time lt edge)*length(time) + 0.5)
   let final = floor(mean(time le window_end)*length(time) + 0.5) - 1
-  let drain_p = v(xdut.dp)
-  let drain_n = v(xdut.dn)
-  let common = (drain_p[first,final] + drain_n[first,final])/2
-  let difference = drain_p[first,final] - drain_n[first,final]
-  let points = length(common)
-  let above = floor(mean(common gt event_level)*points + 0.5)
-  let event = 0
-  let differential = 0
-  if (above gt 0) and (above lt points)
-    let before = above - 1
-    if vecmin(common[0,before]) gt event_level
-      if vecmax(common[above,points - 1]) le event_level
-        let event = 1
-        let fraction = (common[before] - event_level)/(common[before] - common[above])
-        let differential = 1e6*(difference[before] + fraction*(difference[above] - difference[before]))
+  let split = v(xdut.outp)[first,final] - v(xdut.outn)[first,final]
+  let stamp = time[first,final]
+  let points = length(split)
+  let level_v = escape_fraction*vdd[last]
+  let low_count = floor(mean(split lt (0 - level_v))*points + 0.5)
+  let high_count = floor(mean(split gt level_v)*points + 0.5)
+  let latch = 2
+  let escaped = 0
+  let escape = 0
+  if (low_count gt 0) and (high_count eq 0)
+    let latch = 0
+    let at = points - low_count
+    if at gt 0
+      if vecmax(split[at,points - 1]) lt (0 - level_v)
+        let before = at - 1
+        let fraction = (split[before] + level_v)/(split[before] - split[at])
+        let escape = 1e12*(stamp[before] + fraction*(stamp[at] - stamp[before]) - edge)
+        let escaped = 1
       end
     end
+  end
+  if (high_count gt 0) and (low_count eq 0)
+    let latch = 1
   end
   set shown = $kind
   if waits gt 0
     set shown = settle
   end
-  if event
-    echo cycle $&cycle $shown code $&code level $&input_uv decision $&decision differential $&differential
+  set resolved = none
+  if latch lt 2
+    set resolved = $&latch
+  end
+  if escaped
+    echo cycle $&cycle $shown code $&code level $&input_uv decision $&decision latch $resolved escape $&escape
   else
-    echo cycle $&cycle $shown code $&code level $&input_uv decision $&decision differential none
+    echo cycle $&cycle $shown code $&code level $&input_uv decision $&decision latch $resolved escape none
   end
 
   if waits gt 0
@@ -287,7 +310,7 @@ while phase lt 3
             else
               let input_uv = low - margin
               let phase = 2
-              let task = 8
+              let task = 14
               set kind = seek
             end
           else
@@ -299,145 +322,212 @@ while phase lt 3
           end
         end
       else
-        if event eq 0
-          echo threshold reading lost code $&code: no common-mode event in cycle $&cycle
+        * Every cycle of a reading must decide 0 with the latch, and its q must agree.
+        let reading = (task eq 14) or (task eq 8) or (task eq 9) or (task eq 10) or (task eq 2) or (task eq 3) or (task eq 13) or (task eq 5) or (task eq 7)
+        if (task eq 0) and (decision eq 0) and (latch ne 2)
+          let reading = 1
+        end
+        if reading
+          if (escaped eq 0) or (decision ne 0)
+            echo threshold reading lost code $&code: no escape to 0 in the reading of cycle $&cycle
+            let lost = 1
+            let phase = 3
+          end
+        end
+        if (latch ne decision) and ((task ne 0) or (latch ne 2))
+          echo threshold reading lost code $&code: the latch did not decide as q in cycle $&cycle
           let lost = 1
           let phase = 3
         end
       end
     end
 
+    * Fit the escape law through three readings a spread apart. The ratio of the two gaps fixes
+    * the distance of the highest reading from the threshold, and the first gap then gives tau.
+    if (cycle_phase eq 2) and (phase eq 2) and ((task eq 10) or (task eq 3))
+      let gap_near = near_escape - middle_escape
+      let gap_far = middle_escape - escape
+      if (gap_near gt 0) and (gap_far gt 0) and (gap_far lt gap_near)
+        let ratio = gap_far/gap_near
+        let nearer = 1
+        let farther = 1e7
+        let turn = 0
+        while turn lt 60
+          let centre = sqrt(nearer*farther)
+          let trial = ln(1 + spread/(centre + spread))/ln(1 + spread/centre)
+          if trial lt ratio
+            let nearer = centre
+          else
+            let farther = centre
+          end
+          let turn = turn + 1
+        end
+        let distance = sqrt(nearer*farther)
+        let tau = gap_near/ln(1 + spread/distance)
+        let base = near_escape + tau*ln(distance/1000)
+        let fit_zero = seek_level + distance
+      else
+        echo threshold reading lost code $&code: the escape times do not follow the input
+        let lost = 1
+        let phase = 3
+      end
+    end
 
     if (cycle_phase eq 2) and (phase eq 2)
       let advance = 0
+      if task eq 14
+        * The first cycle below the bracket follows a forced 0 far below, so it is not read.
+        let task = 8
+      else
       if task eq 8
-        * two readings well below the first threshold give the first gain
+        * three readings below the first bracket give the first law
         let seek_level = input_uv
-        let seek_differential = differential
-        let input_uv = input_uv - 2*spread
+        let near_escape = escape
+        let input_uv = input_uv - spread
         let task = 9
       else
         if task eq 9
-          let gain = (seek_differential - differential)/(seek_level - input_uv)
-          * A positive input lowers dp - dn, so the gain must be negative.
-          if gain gt -0.01
-            echo threshold reading lost code $&code: gain $&gain is not negative enough to read
-            let lost = 1
-            let phase = 3
-          end
-          let input_uv = floor(seek_level - seek_differential/gain - margin)
-          let task = 0
-          set kind = read
+          let middle_escape = escape
+          let input_uv = input_uv - spread
+          let task = 10
         else
-          if task eq 0
-            * sweep reading, read again where the input is not just below the threshold
-            let estimate = input_uv - differential/gain
-            if abs(estimate) gt 500000
-              echo threshold reading lost code $&code: the reading puts the threshold at $&estimate uV, outside the input range
-              let lost = 1
-              let phase = 3
-            end
-            if decision
-              let rereads = rereads + 1
-              let pending = floor(min(estimate, input_uv) - margin)
-              let input_uv = input_uv - force
-              let task = 1
-              set kind = force
-            else
-              if abs(input_uv - estimate + margin) gt tolerance
+          if task eq 10
+            let input_uv = floor(fit_zero - margin)
+            let task = 0
+            set kind = read
+          else
+            if task eq 0
+              * Sweep reading, read again where the input is not just below the threshold. A
+              * latch that has not decided when the clock falls was read too close to it.
+              if decision or (latch eq 2)
                 let rereads = rereads + 1
-                let input_uv = floor(estimate - margin)
+                let pending = floor(input_uv - 2*margin)
+                let input_uv = input_uv - force
+                let task = 1
+                set kind = force
               else
-                let accepted = input_uv
-                let accepted_differential = differential
-                let thresholds[$&index] = estimate
-                let advance = 1
-                if (code eq -127) or (code eq -64) or (code eq 0) or (code eq 64) or (code eq 127)
-                  let advance = 0
-                  let input_uv = accepted - spread
-                  let task = 2
-                  set kind = gain
+                let estimate = input_uv + 1000*exp((base - escape)/tau)
+                if abs(estimate) gt 500000
+                  echo threshold reading lost code $&code: the reading puts the threshold at $&estimate uV, outside the input range
+                  let lost = 1
+                  let phase = 3
+                end
+                if (abs(input_uv - estimate + margin) gt tolerance) or (abs(input_uv - previous_input) gt steady)
+                  let rereads = rereads + 1
+                  let input_uv = floor(estimate - margin)
+                else
+                  let accepted = input_uv
+                  let accepted_escape = escape
+                  let thresholds[$&index] = estimate
+                  let advance = 1
+                  if (code eq -127) or (code eq -64) or (code eq 0) or (code eq 64) or (code eq 127)
+                    let advance = 0
+                    let seek_level = accepted
+                    let near_escape = escape
+                    let input_uv = accepted - spread
+                    let task = 2
+                    set kind = gain
+                  end
                 end
               end
-            end
-            if rereads gt reread_limit
-              echo threshold reading lost code $&code: $&rereads readings did not settle below the threshold
-              let lost = 1
-              let phase = 3
-            end
-          else
-            if task eq 1
-              if decision
-                echo threshold reading lost code $&code: a decision forced to 0 came out 1
+              if rereads gt reread_limit
+                echo threshold reading lost code $&code: $&rereads readings did not settle below the threshold
                 let lost = 1
                 let phase = 3
               end
-              let input_uv = pending
-              let task = 0
-              set kind = read
             else
-              if task eq 2
-                let input_uv = accepted - 2*spread
-                let task = 3
+              if task eq 1
+                if decision
+                  echo threshold reading lost code $&code: a decision forced to 0 came out 1
+                  let lost = 1
+                  let phase = 3
+                end
+                let input_uv = pending
+                let task = 0
+                set kind = read
               else
-                if task eq 3
-                  * gain from the outer readings of three, and the threshold again with it
-                  let gain = (accepted_differential - differential)/(2*spread)
-                  let thresholds[$&index] = accepted - accepted_differential/gain
-                  let input_uv = floor(thresholds[index] - check_distance)
-                  let task = 11
-                  set kind = below
+                if task eq 2
+                  let middle_escape = escape
+                  let input_uv = accepted - 2*spread
+                  let task = 3
                 else
-                  if task eq 11
-                    * decisions just either side of the threshold that the readings give
-                    if decision
-                      echo threshold reading lost code $&code: a decision $&check_distance uV below the reading's threshold came out 1
-                      let lost = 1
-                      let phase = 3
-                    end
-                    let input_uv = floor(thresholds[index] + check_distance)
-                    let task = 12
-                    set kind = above
-                  else
-                  if task eq 12
-                    if decision eq 0
-                      echo threshold reading lost code $&code: a decision $&check_distance uV above the reading's threshold came out 0
-                      let lost = 1
-                      let phase = 3
-                    end
-                    let input_uv = floor(thresholds[index] + large)
-                    let task = 4
-                    set kind = one
-                  else
-                  if task eq 4
-                    if decision eq 0
-                      echo threshold reading lost code $&code: a decision well above the threshold came out 0
-                      let lost = 1
-                      let phase = 3
-                    end
-                    let input_uv = accepted
-                    let task = 5
-                    set kind = after_one
-                  else
-                    if task eq 5
-                      let input_uv = floor(thresholds[index] - large)
-                      let task = 6
-                      set kind = zero
+                  if task eq 3
+                    * The law again from the three readings. Where the first of them was not a
+                    * margin below the law's zero, the code is read again, or else a fourth reading
+                    * checks the law.
+                    if abs(accepted - fit_zero + margin) gt tolerance
+                      let rereads = rereads + 1
+                      let input_uv = floor(fit_zero - margin)
+                      let task = 0
+                      set kind = read
+                      if rereads gt reread_limit
+                        echo threshold reading lost code $&code: $&rereads readings did not settle below the threshold
+                        let lost = 1
+                        let phase = 3
+                      end
                     else
-                      if task eq 6
+                      let thresholds[$&index] = fit_zero
+                      let input_uv = accepted - 3*spread
+                      let task = 13
+                    end
+                  else
+                    if task eq 13
+                      let input_uv = floor(thresholds[index] - check_distance)
+                      let task = 11
+                      set kind = below
+                    else
+                      if task eq 11
+                        * decisions just either side of the threshold that the readings give
                         if decision
-                          echo threshold reading lost code $&code: a decision well below the threshold came out 1
+                          echo threshold reading lost code $&code: a decision $&check_distance uV below the reading's threshold came out 1
                           let lost = 1
                           let phase = 3
                         end
-                        let input_uv = accepted
-                        let task = 7
-                        set kind = after_zero
+                        let input_uv = floor(thresholds[index] + check_distance)
+                        let task = 12
+                        set kind = above
                       else
-                        let advance = 1
+                        if task eq 12
+                          if decision eq 0
+                            echo threshold reading lost code $&code: a decision $&check_distance uV above the reading's threshold came out 0
+                            let lost = 1
+                            let phase = 3
+                          end
+                          let input_uv = floor(thresholds[index] + large)
+                          let task = 4
+                          set kind = one
+                        else
+                          if task eq 4
+                            if decision eq 0
+                              echo threshold reading lost code $&code: a decision well above the threshold came out 0
+                              let lost = 1
+                              let phase = 3
+                            end
+                            let input_uv = accepted
+                            let task = 5
+                            set kind = after_one
+                          else
+                            if task eq 5
+                              let input_uv = floor(thresholds[index] - large)
+                              let task = 6
+                              set kind = zero
+                            else
+                              if task eq 6
+                                if decision
+                                  echo threshold reading lost code $&code: a decision well below the threshold came out 1
+                                  let lost = 1
+                                  let phase = 3
+                                end
+                                let input_uv = accepted
+                                let task = 7
+                                set kind = after_zero
+                              else
+                                let advance = 1
+                              end
+                            end
+                          end
+                        end
                       end
-                  end
-                  end
                     end
                   end
                 end
@@ -447,6 +537,7 @@ while phase lt 3
         end
       end
 
+      end
       * next code, predicted from the step before it
       if (advance eq 1) and (phase eq 2)
         let index = index + 1
@@ -455,9 +546,13 @@ while phase lt 3
           echo readings finished
         else
           let code = index - 127
+          * Predict the step from the one four codes before, where the lowest two bits step alike.
           let slope = 2500
           if index ge 2
             let slope = max(-5000, min(9000, thresholds[index - 1] - thresholds[index - 2]))
+          end
+          if index ge 5
+            let slope = max(-5000, min(9000, thresholds[index - 4] - thresholds[index - 5]))
           end
           let input_uv = floor(thresholds[index - 1] + slope - margin)
           let rereads = 0
@@ -478,7 +573,7 @@ end
 let last = length(time) - 1
 let offset_uv = bench_offset_uv[last]
 echo input offset $&offset_uv uV
-echo event level $&event_level V
+echo escape level $&escape_fraction of the supply
 shell python3 $ROOT/benches/slicer_dac.py --simulator-cpu
 .endc
 .end

@@ -5,62 +5,48 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from slicer_dac import (  # noqa: E402
-    BELOW_UV,
+    Law,
     TrackerError,
     after,
     check_decisions,
     check_trim,
-    collinear_gain,
+    checked_threshold,
+    decided_zero,
+    fit_law,
     post,
     read_log,
 )
 
 CARRY_PAIRS = ((-64, -63), (-32, -31), (-16, -15), (15, 16), (31, 32), (63, 64))
-GAIN_CODES = (-64, 63)
-
-
-def threshold(cycle, gain):
-    return cycle["level"] - cycle["differential"] / gain
+LAW_CODES = (-64, 63)
 
 
 def last_reading(cycles, kind, code=None):
     """Return the last reading of a kind (and code) with the index of its cycle."""
     found = None
     for index, cycle in enumerate(cycles):
-        if cycle["kind"] == kind and (code is None or cycle["code"] == code):
+        if cycle["kind"] == kind and cycle["decision"] == 0 and cycle["latch"] is not None and (code is None or cycle["code"] == code):
             found = index
     if found is None:
         raise TrackerError(f"no {kind} reading" + ("" if code is None else f" of code {code}"))
     cycle = cycles[found]
-    if cycle["differential"] is None:
-        raise TrackerError(f"no common-mode event in the {kind} reading of code {cycle['code']}")
+    decided_zero(cycle)
     after(cycles, found, 0)
     return found, cycle
 
 
-def gain_after(cycles, index):
-    """Return the gain from the reading at index and the gain readings that follow it."""
+def law_after(cycles, index):
+    """Return the escape law from the reading at index and the law readings that follow it."""
     group = [cycles[index]]
-    for cycle in cycles[index + 1 :]:
+    for position, cycle in enumerate(cycles[index + 1 :], start=index + 1):
         if cycle["kind"] != "gain":
             break
-        if cycle["differential"] is None:
-            raise TrackerError(f"no common-mode event in a gain reading of code {cycle['code']}")
+        after(cycles, position, 0)
         group.append(cycle)
-    if len(group) < 2:
-        raise TrackerError(f"code {cycles[index]['code']} has no gain reading")
+    if len(group) < 4:
+        raise TrackerError(f"code {cycles[index]['code']} has {len(group)} law readings, not 4")
     group.sort(key=lambda cycle: -cycle["level"])
-    return collinear_gain(group[0]["code"], group)
-
-
-def checked_threshold(cycle, gain):
-    value = threshold(cycle, gain)
-    if cycle["level"] > value - BELOW_UV:
-        raise TrackerError(
-            f"the input of code {cycle['code']} lies {cycle['level'] - value:.0f} uV from its threshold, "
-            f"not {BELOW_UV} uV below it"
-        )
-    return value
+    return fit_law(group[0]["code"], group)
 
 
 def figures(log):
@@ -73,26 +59,27 @@ def figures(log):
     check_trim(cycles, log["trim"])
 
     raw_index, raw_cycle = last_reading(cycles, "raw", 0)
-    gains = {0: gain_after(cycles, raw_index)}
-    raw = checked_threshold(raw_cycle, gains[0])
-    for code in GAIN_CODES:
+    laws = {0: law_after(cycles, raw_index)}
+    raw = checked_threshold(raw_cycle, laws[0])
+    for code in LAW_CODES:
         index, _ = last_reading(cycles, "read", code)
-        gains[code] = gain_after(cycles, index)
-    if len({gain > 0 for gain in gains.values()}) != 1:
-        raise TrackerError("the gain changes sign between codes")
+        laws[code] = law_after(cycles, index)
 
-    def gain_at(code):
+    def law_at(code):
         low, high = (-64, 0) if code <= 0 else (0, 63)
         weight = min(1.0, max(0.0, (code - low) / (high - low)))
-        return gains[low] + weight * (gains[high] - gains[low])
+        return Law(
+            laws[low].tau + weight * (laws[high].tau - laws[low].tau),
+            laws[low].base + weight * (laws[high].base - laws[low].base),
+        )
 
     _, trimmed_cycle = last_reading(cycles, "trimmed", log["trim"])
-    trimmed = checked_threshold(trimmed_cycle, gain_at(log["trim"]))
+    trimmed = checked_threshold(trimmed_cycle, law_at(log["trim"]))
     thresholds = {}
     steps = {}
     for low, high in CARRY_PAIRS:
         for code in (low, high):
-            thresholds[code] = checked_threshold(last_reading(cycles, "read", code)[1], gain_at(code))
+            thresholds[code] = checked_threshold(last_reading(cycles, "read", code)[1], law_at(code))
         steps[(low, high)] = thresholds[high] - thresholds[low]
 
     known = {0: raw, log["trim"]: trimmed}

@@ -17,27 +17,27 @@ xlckp clkl clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 $ turns the latch tail
 
 * latch stage
 xltail ltail clkl vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 m=1 $ little drop, the latch regenerates near weak inversion at ss and -40 C
-xlpp outp outn ltail vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1 $ wide for gm against the fixed loads on outp
-xlpn outn outp ltail vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1 $ matched to xlpp
-xlnp outp outn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ wide for gm against the fixed loads on outp
-xlnn outn outp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ matched to xlnp
+xlpp outp outn ltail vdd sg13_lv_pmos w=7u l=0.13u ng=1 m=1 $ pulls the winner up once outp and outn split, wider lifts the outputs early and moves the DAC step
+xlpn outn outp ltail vdd sg13_lv_pmos w=7u l=0.13u ng=1 m=1 $ matched to xlpp
+xlnp outp outn vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 $ small, its gate and drain load outp while it is still off
+xlnn outn outp vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 $ matched to xlnp
 xlsp outp dp vss vss sg13_lv_nmos w=6u l=0.3u ng=2 m=1 $ 1.8 um2, holds outp until dp has integrated the input
 xlsn outn dn vss vss sg13_lv_nmos w=6u l=0.3u ng=2 m=1 $ matched to xlsp
 
 * output stage
 * outp and outn each drive one inverter, so the stored bit never loads them unequally.
 xbsn setn outp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ skewed for a fast falling setn
-xbsp setn outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ weak, setn rises only in reset
+xbsp setn outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ weak, so setn trips low on the slow rise of outp
 xbrn rstn outn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ matched to xbsn
-xbrp rstn outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ matched to xbsp
-xrin reset rstn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ falls only in reset
+xbrp rstn outn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ matched to xbsp
+xrin reset rstn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ light load on rstn, the longer path to q
 xrip reset rstn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 $ skewed for a fast rising reset
 
 * output driver and keeper
 * Drive q from the decision itself and hold it with a weak keeper while both sides reset. A
 * set-reset latch of nand gates added about 100 ps at typical.
-xqp q setn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ one demultiplexer input and 10 fF of wire
-xqn q reset vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ one demultiplexer input and 10 fF of wire
+xqp q setn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ one demultiplexer input, no wire load yet
+xqn q reset vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ one demultiplexer input, no wire load yet
 xkfn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ keeper sense, light load on q
 xkfp qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ keeper sense, light load on q
 xkbn q qb vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 m=1 $ weak, the driver overrides it

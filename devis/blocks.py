@@ -138,6 +138,7 @@ DECISION_POINT_SPAN = 0.0
 CODE_PINS = [f"c{k}" for k in range(7)]
 SLICERS = ["d0", "e0", "d1", "e1"]
 SLICER_CLOCK = {"d0": "clk", "e0": "clk", "d1": "clkb", "e1": "clkb"}
+LANE_SLICERS = {"d0": "xsd0", "e0": "xse0", "d1": "xsd1", "e1": "xse1"}
 REFERENCES = {"d0": "dref0", "e0": "dref1", "d1": "dref2", "e1": "dref3"}
 MAGNITUDE_PINS = [f"m{k}" for k in range(7)]
 
@@ -221,10 +222,34 @@ def forced_points(edges):
     return [f"vpoints points 0 pwl({' '.join(points)})", "rpoints points 0 1k"]
 
 
+def reset_start(instances, vdd):
+    """Initial conditions that start each named slicer in reset, its drains at the supply.
+
+    An operating point solved with a slicer's clock high leaves its DAC units in triode. The channel
+    charge they give up when the first falling clock puts them into saturation lifts the slicer's
+    reference node by tens of millivolts, and the node settles over microseconds, far longer than
+    any run here. With the drains held at the supply the units start in saturation, as they sit at
+    the end of every reset phase, whatever the clock's level at time zero.
+    """
+    if not instances:
+        return []
+    return [".ic " + " ".join(f"v({path}.{node})={vdd:g}" for path in instances for node in ("dp", "dn"))]
+
+
+def slicer_instances(lines):
+    """Names of the slicers instantiated at the top of a deck."""
+    names = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][:1] in "xX" and fields[-1] == "slicer":
+            names.append(fields[0])
+    return names
+
+
 def run_deck(setup, name, lines, vectors, stop, step, longest=None, options=SOLVER_OPTIONS):
     """Run one transient in its own folder; return the vectors on a uniform time grid."""
     data = setup.folder / name / "waves.txt"
-    control = [
+    control = reset_start(slicer_instances(lines), setup.vdd) + [
         f".options {options}",
         f".tran {step:.3e} {stop:.4e} 0 {longest or step:.3e}",
         ".control",
@@ -377,9 +402,7 @@ def slicer_block_lines(inputs, codes, references, first_edge, prefix="k"):
     """
     width = CLOCK_PERIOD / 2 - 40e-12
 
-    # Start the bench edge high, so that the operating point is solved with clk low. With clk high
-    # the slicers' DAC units sit in triode and their bias node, which settles over microseconds,
-    # would start tens of millivolts off.
+    # Start the bench edge high, so that the operating point is solved with clk low
     lines = [f"v{prefix}src {prefix}srcs 0 pulse({{vdd}} 0 {first_edge - 20e-12:.4e} 40p 40p {width:.4e} {CLOCK_PERIOD:.4e})",
              f"r{prefix}src {prefix}srcs {prefix}in 100",
              f"x{prefix}clkbuf {prefix}in {prefix}clk {prefix}clkb vdd 0 clkbuf",

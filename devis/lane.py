@@ -131,6 +131,7 @@ def run_prbs(setup, pi_code, dac_codes, bits, aggressor):
     lines += blocks.static_pins(blocks.code_levels(pi_code, dac_codes), "s")
     lines += blocks.lane_instance()
     lines += blocks.duty_loop_start("xlane.xclocks.xclkbuf")
+    lines += blocks.reset_start([f"xlane.{blocks.LANE_SLICERS[s]}" for s in SLICERS], setup.vdd)
     stop = START + len(bits) * UI + TAIL
     vectors = ["v(rxp)", "v(rxn)", "v(xlane.ctlep)", "v(xlane.ctlen)", "v(clk250)", "i(vlane)",
                "v(xlane.clk)", "v(xlane.clkb)"] + [f"v({pin})" for pin in WORD_PINS]

@@ -6,8 +6,9 @@ The locked corners move process, supply, temperature and passives together (typ;
 allow their crossings, so each block's shortest bench was run once outside CI at four more points.
 The locked corners stay as they are, and none of these runs is part of CI.
 
-Every slicer run below is of the StrongARM slicer with its shared ``dbias`` line, which the
-double-tail slicer has replaced. The double-tail slicer has not been run at the crossed points yet.
+The slicer runs under "Slicer" and "Divider and demultiplexer" are of the StrongARM slicer with its
+shared ``dbias`` line, which the double-tail slicer has replaced, except the table "Double-tail
+slicer" below.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +103,57 @@ way. None of these CTLE figures is a specification row. The lane's eye rows judg
 
 Slicer
 ------
+
+Double-tail slicer
+~~~~~~~~~~~~~~~~~~
+
+The double-tail slicer with its latch stage resized for the 10 mV decision ran slicer_timing once at
+each crossed point (``signoff sim`` with a private configuration of the three crossed corners, run
+folders ``crossed`` and ``st`` of the lead). Slow cold is the locked row at ss, 1.14 V and −40 °C,
+run by CI. Nothing failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 10 10 10
+
+   * - Point
+     - 1 mV decision (ps)
+     - 10 mV decision (ps)
+     - 350 mV decision (ps)
+     - Lost
+     - Energy (fJ)
+     - Clock pin (fF)
+   * - fast hot low
+     - 305.6
+     - 263.1
+     - 185.4
+     - 0
+     - 652.6
+     - 38.38
+   * - ss with fast passives
+     - 454.6
+     - 380.6
+     - 259.3
+     - 0
+     - 472.1
+     - 33.57
+   * - ff with slow passives
+     - 251.0
+     - 210.9
+     - 146.7
+     - 0
+     - 836.3
+     - 39.78
+   * - ss, 1.14 V, 125 °C, slow passives (locked, for comparison)
+     - 455.4
+     - 383.1
+     - 261.1
+     - 0
+     - 472.9
+     - 33.57
+
+Earlier StrongARM slicer
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The slicer_timing testbench drives one slicer through 300 Ω a side with real clock edges and loads
 it with a demultiplexer. It ran at the four points with the slicer and bias cell of the precharged trial,

@@ -342,8 +342,10 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
      - Serious
      - A double-tail latch: an integrating input stage with the degenerated pair and PMOS
        precharge, and a latch stage clocked from an inverter of ``clk`` that regenerates from the
-       rails. The 1 mV decision takes at most 553 ps over the corners and temperatures, never
-       erased. The 10 mV decision takes 406 and 414 ps at slow against 400 ps, which is open.
+       rails. Its latch stage was resized so that the winner regenerates on a wider PMOS pair
+       and the inverters behind it trip sooner. At ss and 1.14 V the 10 mV decision takes 369 and
+       383 ps at −40 and 125 °C and the 1 mV decision 517 and 455 ps, never erased (hand decks of
+       slicer_timing, helper folder ``timing``).
      - The own rows ``slicer_decision_1mv``, ``slicer_decision_lost`` and
        ``slicer_decision_10mv`` on ``slicer_timing`` at −40 and 125 °C at every corner.
    * - T2
@@ -363,12 +365,14 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
        6.04 mV on one bench and 3.84 mV on another.
      - Serious
      - A convergence run on the StrongARM cell put that carry at 3.85 mV at default tolerances and
-       2.21 to 2.22 mV at reltol 1e-5 or 1e-6 with a fine time grid after each clock edge. Both
-       threshold benches now run at reltol 1e-5 with a time point every 2 ps for 300 ps after each
-       edge, read each threshold at the drains' common-mode event with every decision 0, and
-       check the readings for collinearity and against decisions. On the present cell the
-       readings disagree with the decisions (8.2 mV at +64, 23.7 mV at −127), because the precharge
-       carries the DAC's current in reset, so the benches refuse them. Open.
+       2.21 to 2.22 mV at reltol 1e-5 or 1e-6 with a fine time grid after each clock edge. On the
+       double-tail cell the drains' reading missed the decisions by 8.2 and 23.7 mV, so both
+       threshold benches now read the latch's escape time with every decision 0, fit its
+       logarithmic law through four readings at the gain codes, and check it within 20 µV. Its
+       zero lies within 32 to 101 µV of bisected decisions at codes 0, +64 and −127, and reltol
+       1e-4 with a 1 ps step limit converges it to 1.5 µV. slicer_dac gives figures at about
+       32 CPU minutes a corner against 6 planned. slicer_offset needs about 75 cycles a sample and
+       is held to two, so it gives none.
      - ``slicer_dac`` and ``slicer_offset`` at every corner, and their tests against a stand-in
        slicer with known laws, a bent reading, a missing event and an unsettled code.
    * - T4
@@ -378,9 +382,14 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
      - The model convolves the victim and crosstalk pulses with each slicer's sensitivity window,
        measured by decisions at the corner at the lane's codes. The pulses are taken with the four
        slicers clocking, and the DAC law with four slicers on their own references at the lane's
-       code mix. The searches run at the lane's tolerances, which is open. At typical the error
-       slicer on ``clkb`` reads 42.6 % ones on sent 1s against the model's 41.9 %, but the one on
-       ``clk`` reads 0 % at every corner (item S1), so the row is open at 39.5 to 41.9 points.
+       code mix. The searches run at the lane's tolerances, which is open. With the reference
+       start mended (item S1) the share differs by 3.4 points at typical, and by 23.7 and 20.3
+       points at slow and fast, where the lane's error slicers read 23.9 and 18.2 % against the
+       model's 44.2 and 41.9 % (slow), and 64.4 and 68.8 % against 44.2 and 58.1 % (fast)
+       (``signoff sim`` of the lane bench at each corner, lead folders ``lane_typ2``,
+       ``lane_slow`` and ``lane_fast``). Slow and fast are open and not traced. The model's law
+       found by decisions at the lane's tolerances is the first suspect, because those
+       tolerances misplaced a decision threshold of the StrongARM cell by about 3 mV.
      - The own row ``error_slicer_share`` on the lane bench at every corner.
    * - Q2
      - A bit at 0 split between two switches puts their mismatch on every carry.
@@ -410,9 +419,14 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
        reference node, with a time constant of microseconds, stays off for the whole run. The
        error slicer on ``clk`` reads 0 % ones on sent 1s at every corner.
      - Serious
-     - None yet. The slicer benches start with the clock low. The lane and model decks must do the
-       same for both clocks, or the reference must recover within the run's settling time.
-     - ``error_slicer_share`` at every corner, open.
+     - Every deck starts each slicer in reset, with initial conditions that hold ``dp`` and ``dn``
+       at the supply during the operating point. In the PRBS deck at typical the four references
+       then agree within 0.2 mV after about 5 ns, and the error slicer on ``clk`` reads 43.2 %
+       ones on sent 1s where it read 0 %. The whole lane bench at typical then read 45.5 and
+       44.7 % against the model's 48.8 and 46.5 %, a share of 3.4 points (``signoff sim`` of the
+       lane bench, lead folder ``lane_typ``).
+     - ``error_slicer_share`` at every corner, and a test that every slicer in a deck gets the
+       initial conditions.
    * - S2
      - Found in the same run. At slow the crossing bench counted no step from code 95 to 96 and
        withheld its figure, after the slicers' clock-pin load fell from 50 to 56 fF to about 35 fF.

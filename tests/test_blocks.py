@@ -139,6 +139,19 @@ def test_integration_figures_fail_without_a_discharge():
 
 # DAC law
 
+def test_every_top_level_slicer_starts_in_reset():
+    lines = ["* deck", "xbias iref nb1 nb2 dref0 dref1 dref2 dref3 vdd 0 bias"]
+    lines += blocks.slicer_block_lines({s: ("inp", "inn") for s in blocks.SLICERS}, blocks.LANE_CODES,
+                                       blocks.REFERENCES, 1e-9)
+    names = blocks.slicer_instances(lines)
+    assert names == [f"xk{s}" for s in blocks.SLICERS]
+    start = blocks.reset_start(names, 1.14)
+    assert len(start) == 1 and start[0].startswith(".ic ")
+    for name in names:
+        assert f"v({name}.dp)=1.14" in start[0] and f"v({name}.dn)=1.14" in start[0]
+    assert blocks.reset_start([], 1.2) == []
+
+
 def test_threshold_groups_hold_the_lane_code_mix():
     print("threshold groups: calibration mix first, then two small and two large codes a group")
     groups = blocks.THRESHOLD_GROUPS

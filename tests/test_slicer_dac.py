@@ -1,6 +1,7 @@
 """slicer_dac reading and figure tests"""
 
 import importlib.util
+import math
 import re
 import shutil
 import subprocess
@@ -12,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "slicer_dac.sp"
 STANDIN = ROOT / "tests" / "cases" / "slicer_dac_standin.sp"
 OFFSET_UV = 32000
-GAIN = -6.0
+TAU_PS = 30.0
+BASE_PS = 200.0
 
 spec = importlib.util.spec_from_file_location("slicer_dac_post", ROOT / "benches" / "slicer_dac.py")
 post = importlib.util.module_from_spec(spec)
@@ -53,25 +55,26 @@ def trim_of(thresholds):
     return max(-127, search - 128)
 
 
-def make_log(thresholds, gain=GAIN, memory=0, bend=0, finished=True, extra=(), trim=None):
+def make_log(thresholds, tau=TAU_PS, memory=0, bend=0, finished=True, extra=(), trim=None):
     """Write a bench log for known thresholds (uV), as the bench prints its cycles."""
     lines = ["trimming the input offset"]
     cycles = []
 
-    def cycle(kind, code, level, decision, differential):
-        text = "none" if differential is None else f"{differential:.3f}"
-        cycles.append(f"cycle {len(cycles) + 1} {kind} code {code} level {level} decision {decision} differential {text}")
-
-    def reading(code, level, shift=0):
-        distance = level - thresholds[code] - shift
-        return gain * (distance + bend * distance * abs(distance) / 1000)
+    def cycle(kind, code, level, decision, shift=0):
+        distance = thresholds[code] + shift - level
+        if decision:
+            text = "latch 1 escape none"
+        else:
+            bent = distance * (1 + bend * math.cos(math.pi * distance / 1000))
+            text = f"latch 0 escape {BASE_PS - tau * math.log(bent / 1000):.4f}"
+        cycles.append(f"cycle {len(cycles) + 1} {kind} code {code} level {level} decision {decision} {text}")
 
     search = 0
     for bit in range(7, -1, -1):
         code = max(-127, search + 2**bit - 128)
         decision = int(0 > thresholds[code])
-        cycle("settle", code, 0, decision, reading(code, 0))
-        cycle("trim", code, 0, decision, reading(code, 0))
+        cycle("settle", code, 0, decision)
+        cycle("trim", code, 0, decision)
         if decision:
             search = code + 128
     trim = max(-127, search - 128) if trim is None else trim
@@ -79,25 +82,26 @@ def make_log(thresholds, gain=GAIN, memory=0, bend=0, finished=True, extra=(), t
     cycles.clear()
     lines.append(f"trim code {trim}")
     start = round(thresholds[-127] - 6000)
-    cycle("search", -127, start, 0, reading(-127, start))
-    cycle("seek", -127, start - 4000, 0, reading(-127, start - 4000))
+    cycle("search", -127, start, 0)
+    for step in range(3):
+        cycle("seek", -127, start - 1000 * step, 0)
     for code in range(-127, 128):
         level = round(thresholds[code] - 2000)
-        cycle("read", code, level, 0, reading(code, level))
+        cycle("read", code, level, 0)
         if code in post.GAIN_CODES:
-            cycle("gain", code, level - 2000, 0, reading(code, level - 2000))
-            cycle("gain", code, level - 4000, 0, reading(code, level - 4000))
-            cycle("below", code, level + 1500, 0, reading(code, level + 1500))
-            cycle("above", code, level + 2500, 1, reading(code, level + 2500))
-            cycle("one", code, level + 62000, 1, reading(code, level + 62000))
-            cycle("after_one", code, level, 0, reading(code, level, memory))
-            cycle("zero", code, level - 58000, 0, reading(code, level - 58000))
-            cycle("after_zero", code, level, 0, reading(code, level))
+            for step in (1, 2, 3):
+                cycle("gain", code, level - 1000 * step, 0)
+            cycle("below", code, level + 1500, 0)
+            cycle("above", code, level + 2500, 1)
+            cycle("one", code, level + 62000, 1)
+            cycle("after_one", code, level, 0, memory)
+            cycle("zero", code, level - 58000, 0)
+            cycle("after_zero", code, level, 0)
     lines = renumber(lines + cycles)
     lines += list(extra)
     if finished:
         lines.append("readings finished")
-    lines += [f"input offset {OFFSET_UV} uV", "event level 0.7 V", "simulator cpu 12.50 s"]
+    lines += [f"input offset {OFFSET_UV} uV", "escape level 0.5 of the supply", "simulator cpu 12.50 s"]
     return "\n".join(lines) + "\n"
 
 
@@ -126,7 +130,8 @@ def test_linear_track_figures():
     assert result["step_min_mv"] == pytest.approx(2.5)
     assert result["memory_mv"] == pytest.approx(0)
     assert result["threshold_p64_mv"] == pytest.approx(159.7)
-    assert result["gain_0"] == pytest.approx(6)
+    assert result["tau_0_ps"] == pytest.approx(TAU_PS, rel=1e-3)
+    assert result["gain_0"] == pytest.approx(TAU_PS / 2, rel=1e-3)
 
 
 def test_cpu_is_the_simulator_and_the_script(tmp_path, capsys):
@@ -165,12 +170,13 @@ def test_reach_down_is_a_magnitude_and_never_negative():
 
 def test_memory_is_the_worst_magnitude():
     result = post.figures(post.read_log(make_log(law_track(), memory=-350)))
-    assert result["memory_mv"] == pytest.approx(0.35)
+    assert result["memory_mv"] == pytest.approx(0.35, rel=1e-3)
 
 
 def test_gain_follows_the_readings():
-    result = post.figures(post.read_log(make_log(law_track(), gain=2.2)))
-    assert result["gain_p127"] == pytest.approx(2.2)
+    result = post.figures(post.read_log(make_log(law_track(), tau=45)))
+    assert result["tau_p127_ps"] == pytest.approx(45, rel=1e-3)
+    assert result["gain_p127"] == pytest.approx(22.5, rel=1e-3)
     assert result["step_max_mv"] == pytest.approx(2.5)
 
 
@@ -179,11 +185,11 @@ def test_collinearity_check_refuses_a_bent_reading():
         post.figures(post.read_log(make_log(law_track(), bend=0.05)))
 
 
-def test_missing_event_fails():
+def test_missing_escape_fails():
     text = make_log(law_track())
-    broken = re.sub(r"(read code 40 level -?\d+ decision 0 differential) \S+", r"\1 none", text)
+    broken = re.sub(r"(read code 40 level -?\d+ decision 0 latch 0 escape) \S+", r"\1 none", text)
     assert broken != text
-    with pytest.raises(post.TrackerError, match="no common-mode event"):
+    with pytest.raises(post.TrackerError, match="no escape"):
         post.figures(post.read_log(broken))
 
 
@@ -196,13 +202,14 @@ def test_reading_after_a_1_fails():
         post.figures(post.read_log("\n".join(lines) + "\n"))
 
 
-def test_input_above_the_threshold_fails():
+def test_input_close_to_the_threshold_fails():
     text = make_log(law_track())
     broken = re.sub(
-        r"read code 40 level (-?\d+) decision 0 differential \S+",
-        lambda match: f"read code 40 level {match.group(1)} decision 0 differential -3000.000",
+        r"read code 40 level (-?\d+) decision 0 latch 0 escape \S+",
+        lambda match: f"read code 40 level {match.group(1)} decision 0 latch 0 escape {BASE_PS + 100:.4f}",
         text,
     )
+    assert broken != text
     with pytest.raises(post.TrackerError, match="below it"):
         post.figures(post.read_log(broken))
 
@@ -227,7 +234,8 @@ def test_trim_decision_against_the_readings_fails():
     "garble",
     [
         lambda text: text.replace(" read code 10 ", " reed code 10 "),
-        lambda text: re.sub(r"(read code 10 level -?\d+ decision 0 differential) \S+", r"\1 nan", text),
+        lambda text: re.sub(r"(read code 10 level -?\d+ decision 0 latch 0 escape) \S+", r"\1 nan", text),
+        lambda text: re.sub(r"(read code 10 level -?\d+ decision 0 latch) 0", r"\1 2", text),
         lambda text: text.replace(" read code 11 ", " read code 10 ", 1),
         lambda text: text.replace("trim code 12\n", "trim code\n"),
         lambda text: text.replace("trim code 12\n", "trim code 13\n"),
@@ -262,7 +270,7 @@ def test_lost_reading_withholds_figures():
 
 def test_halt_note_inside_a_line_is_removed():
     text = make_log(law_track())
-    split = text.replace(" decision 0 differential", " dec12 : condition met: stop  when time > 1.27e-08\nision 0 differential", 1)
+    split = text.replace(" decision 0 latch", " dec12 : condition met: stop  when time > 1.27e-08\nision 0 latch", 1)
     assert split != text
     assert post.figures(post.read_log(split))["step_max_mv"] == pytest.approx(2.5)
 
@@ -353,19 +361,19 @@ def test_bench_reads_the_memory(tmp_path):
 def test_bench_refuses_an_unsettled_code(tmp_path):
     # A code that settles with 1 ns is still 10 % short of its threshold at the first reading.
     log = run_bench(standin_deck(tmp_path, lag="1n"))
-    with pytest.raises(post.TrackerError, match="collinearity"):
+    with pytest.raises(post.TrackerError, match="collinearity|above the reading"):
         post.figures(post.read_log(log))
 
 
 def test_bench_refuses_a_bent_reading(tmp_path):
     log = run_bench(standin_deck(tmp_path, shape=1))
-    with pytest.raises(post.TrackerError, match="collinearity|above the reading"):
+    with pytest.raises(post.TrackerError, match="collinearity|above the reading|do not follow the input"):
         post.figures(post.read_log(log))
 
 
-def test_bench_refuses_a_missing_event(tmp_path):
+def test_bench_refuses_a_missing_escape(tmp_path):
     log = run_bench(standin_deck(tmp_path, event=0))
-    assert "no common-mode event" in log
+    assert "no escape" in log
     assert post.main(["slicer_dac.py", str(tmp_path / "run.log")]) == 1
 
 

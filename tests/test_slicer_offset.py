@@ -102,14 +102,14 @@ def test_carry_steps_find_a_negative_step(tmp_path):
 def test_offset_bench_refuses_a_bent_reading(tmp_path):
     figures, log = run_offset(tmp_path, "-7.33m", shape=1)
     assert figures == {}
-    with pytest.raises(post.TrackerError, match="collinearity|did not settle"):
+    with pytest.raises(post.TrackerError, match="collinearity|did not settle|do not follow the input"):
         post.figures(post.read_log(log))
 
 
-def test_offset_bench_refuses_a_missing_event(tmp_path):
+def test_offset_bench_refuses_a_missing_escape(tmp_path):
     figures, log = run_offset(tmp_path, "-7.33m", event=0)
     assert figures == {}
-    assert "no common-mode event" in log
+    assert "no escape" in log
 
 
 @pytest.mark.parametrize("output", [1, 2])

@@ -3,9 +3,12 @@ slicer dac test fixture: behavioural slicer of known thresholds for the threshol
 * This deck is a test fixture, not a circuit. It has the nets and sources that the threshold
 * benches' control sections drive and read, and a behavioural slicer whose threshold follows one
 * law of the code (law 0 linear, 1 superlinear, 2 one negative step at 63 to 64, 3 reversed
-* sign). Its integrating nodes dp and dn fall from vdd while the clock is high, with a difference
-* that is linear in the input's distance from the threshold (shape 0), or bent (shape 1). With
-* event=0 their common mode stops short of 0.7 V. Output 0 is the decision, 1 holds q
+* sign). While the clock is high its latch outputs outp and outn part as a regenerating latch's
+* would, passing half the supply apart 30 ps*ln(0.785 V/d) after the rising clock for a distance
+* d of the input from the threshold (shape 0) or of a copy of it that wanders about it by 30 %
+* with a period of 2 mV (shape 1). They part along
+* a straight ramp, so a reading interpolated between time points is exact. With event=0 they
+* never part. Output 0 is the decision, 1 holds q
 * low and 2 toggles q every cycle whatever the input. The code reaches the law through a time
 * constant (lag), and the threshold moves by memory, up after a 1 and down after a 0.
 .param vdd=1.2 offset=32m law=0 output=0 lag=1p memory=0 shape=0 event=1
@@ -58,14 +61,16 @@ blaw law_threshold vss v = {memory}*(2*v(previous) - 1) + ({law} == 0 ? 2.5m*v(s
 + {law} == 1 ? 2m*v(settled_code) + 0.8e-7*v(settled_code)*v(settled_code)*v(settled_code) :
 + {law} == 2 ? 2.5m*v(settled_code) - (v(settled_code) > 63.5 ? 6m : 0) : -2.5m*v(settled_code) - 0.3m)
 
-* Integrate while the clock is high: the ramp rises from 0 and dp, dn fall from vdd about it.
-bramp vss ramp i = (v(clk) > {vdd/2} ? 60u*(1 - v(ramp)/({event} ? 1.3 : 0.4)) : 0)
-cramp ramp vss 10f
-sreset ramp vss clockb vss resetting
-.model resetting sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
+* Time the evaluation from the clock's rising crossing at 0.97 ns, and part the latch outputs at
+* the escape time.
+btimer timer vss v = 1e9*(time - 0.97e-9 - 1e-9*floor((time - 0.97e-9)/1e-9))
 bdistance distance vss v = v(inp) - v(inn) - v(law_threshold)
-bdp dp vss v = {vdd} - v(ramp)*(1 + 5*({shape} ? v(distance) + 60*v(distance)*abs(v(distance)) : v(distance)))
-bdn dn vss v = {vdd} - v(ramp)*(1 - 5*({shape} ? v(distance) + 60*v(distance)*abs(v(distance)) : v(distance)))
+bbent bent vss v = v(distance)*(1 + {shape}*0.3*sin(3.1416e3*v(distance)))
+besc escape_at vss v = 30e-12*ln(0.7847/max(abs(v(bent)), 1e-9))
+bsplit split vss v = {event}*(v(clk) > {vdd/2} ? 1 : 0)*(v(bent) > 0 ? 1 : -1)*min({vdd}, max(0, {vdd/2} + (v(timer)*1e-9 - v(escape_at))*{vdd/2}/100e-12))
+bhigh high vss v = (v(clk) > {vdd/2} ? {vdd/2} : 0)
+boutp outp vss v = v(high) + 0.5*v(split)
+boutn outn vss v = v(high) - 0.5*v(split)
 
 * Decide while the clock is high and hold while it is low.
 bcompare above_law vss v = 0.5 + 0.5*tanh(v(distance)/1e-7)
