@@ -344,8 +344,8 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
        precharge, and a latch stage clocked from an inverter of ``clk`` that regenerates from the
        rails. Its latch stage was resized so that the winner regenerates on a wider PMOS pair
        and the inverters behind it trip sooner. At ss and 1.14 V the 10 mV decision takes 369 and
-       383 ps at −40 and 125 °C and the 1 mV decision 517 and 455 ps, never erased (hand decks of
-       slicer_timing, helper folder ``timing``).
+       383 ps at −40 and 125 °C and the 1 mV decision 517 and 455 ps, never erased (clean-clone
+       run on 0638f1d).
      - The own rows ``slicer_decision_1mv``, ``slicer_decision_lost`` and
        ``slicer_decision_10mv`` on ``slicer_timing`` at −40 and 125 °C at every corner.
    * - T2
@@ -357,9 +357,13 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
        ``dn``, so no gate line switches and +0 and −0 are one state. The clocked switch of the
        plan could not stop matched units within the low phase, so the units conduct in both
        phases. 192 devices a slicer. The law's deck still saw an error slicer move 3 to 5.6 mV
-       with the other slicers' codes, which is open.
-     - The ``threshold_*`` rows and the own row ``slicer_memory`` on ``slicer_dac``, which
-       withholds its figures on the present cell (T3), so all are open.
+       with the other slicers' codes, which is open. At typical and fast the DAC reaches at
+       least 298 mV either way and is monotonic, but its largest step is 4.29 and 4.19 mV near
+       full scale, and the threshold remembers the previous decision by up to 0.97 and 1.40 mV,
+       held on the DAC's half nodes (clean-clone run on 0638f1d). Both are open, and at slow the
+       bench gives no figure, because the latch escapes too late for its first reading.
+     - The ``threshold_*`` rows and the own row ``slicer_memory`` on ``slicer_dac`` at every
+       corner.
    * - T3
      - The threshold benches resolved below the simulator's accuracy. The 63 to 64 carry read
        6.04 mV on one bench and 3.84 mV on another.
@@ -386,8 +390,7 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
        start mended (item S1) the share differs by 3.4 points at typical, and by 23.7 and 20.3
        points at slow and fast, where the lane's error slicers read 23.9 and 18.2 % against the
        model's 44.2 and 41.9 % (slow), and 64.4 and 68.8 % against 44.2 and 58.1 % (fast)
-       (``signoff sim`` of the lane bench at each corner, lead folders ``lane_typ2``,
-       ``lane_slow`` and ``lane_fast``). Slow and fast are open and not traced. The model's law
+       (clean-clone run on 0638f1d). Slow and fast are open and not traced. The model's law
        found by decisions at the lane's tolerances is the first suspect, because those
        tolerances misplaced a decision threshold of the StrongARM cell by about 3 mV.
      - The own row ``error_slicer_share`` on the lane bench at every corner.
@@ -397,14 +400,15 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
      - Each bit's units are two equal halves, each always switched wholly to one drain, so the
        zero rests on unit matching. The units are 1 µm by 10 µm.
      - The own rows ``carry_step`` and ``carry_step_monotonic`` on ``slicer_offset``, whose
-       samples give no figure on the present cell, so both are open.
+       samples need about 75 cycles and are held to two, so both are open.
    * - Q3
      - A slope at ±380 mV within 1.6 times its slope at zero allowed a step past the limit.
      - Serious
      - The pair's DC slope at 360 mV is 0.88 of its slope at zero at ss and −40 °C and 0.92 to
-       0.93 at typical and fast (DC sweeps of the cell). The model's law at typical reads 2.5 mV a
-       code at mid-scale and 2.53 mV a code on average out to ±127.
-     - ``threshold_step`` at every corner, open with the other threshold rows.
+       0.93 at typical and fast (DC sweeps of the cell). slicer_dac reads 2.60 mV a code at
+       mid-scale at typical, but the steps near full scale reach 4.29 mV, because bits 1 and 2
+       weigh more than 2 and 4 steps of bit 0 there. Open.
+     - ``threshold_step`` at every corner.
    * - Q4
      - A slicer meeting 400 ps for 10 mV at ss and −40 °C decides a large input at ff and −40 °C
        in about 140 ps, short of the demultiplexer's hold.
@@ -423,13 +427,24 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
        at the supply during the operating point. In the PRBS deck at typical the four references
        then agree within 0.2 mV after about 5 ns, and the error slicer on ``clk`` reads 43.2 %
        ones on sent 1s where it read 0 %. The whole lane bench at typical then read 45.5 and
-       44.7 % against the model's 48.8 and 46.5 %, a share of 3.4 points (``signoff sim`` of the
-       lane bench, lead folder ``lane_typ``).
+       44.7 % against the model's 48.8 and 46.5 %, a share of 3.4 points (clean-clone run on
+       0638f1d).
      - ``error_slicer_share`` at every corner, and a test that every slicer in a deck gets the
        initial conditions.
    * - S2
      - Found in the same run. At slow the crossing bench counted no step from code 95 to 96 and
        withheld its figure, after the slicers' clock-pin load fell from 50 to 56 fF to about 35 fF.
      - Moderate
-     - None yet. It is taken with the clock path, whose crossing bench is rebuilt there.
-     - ``pi_crossing_edges`` at slow, open.
+     - None yet. The clean-clone run on 0638f1d, after the slicer's latch stage was resized, read
+       0 edges at slow. The withholding was not traced, so it is listed and taken with the clock
+       path, whose crossing bench is rebuilt there.
+     - ``pi_crossing_edges`` at slow, and the listed item ``pi_crossing_slow``.
+   * - S3
+     - Found on the escape-time sweep. The DAC reference of the slicer under test rises by
+       0.7 mV over 600 ns at code 64 and is still rising, because the clocked units pump it away
+       from its operating point through a node with a time constant of microseconds. A sweep is
+       tilted by up to about 1 mV at the ends of its range.
+     - Moderate
+     - None yet. The bench must start from the reference's clocked level, or the reference must
+       settle faster.
+     - Listed as ``dref_settling``, open.
