@@ -133,6 +133,11 @@ class Law:
         return cycle["level"] + 1000 * math.exp((self.base - cycle["escape"]) / self.tau)
 
 
+def blend(low, high, weight):
+    """The law a fraction weight of the way from one law to another."""
+    return Law(low.tau + weight * (high.tau - low.tau), low.base + weight * (high.base - low.base))
+
+
 def line_through(group, tau):
     """Fit exp(-t/tau) against the input and return slope, zero and the input-referred residuals."""
     reference = max(cycle["escape"] for cycle in group)
@@ -238,10 +243,7 @@ def law_at(law_table, code):
     codes = sorted(law_table)
     for low, high in zip(codes, codes[1:]):
         if low <= code <= high:
-            weight = (code - low) / (high - low)
-            tau = law_table[low].tau + weight * (law_table[high].tau - law_table[low].tau)
-            base = law_table[low].base + weight * (law_table[high].base - law_table[low].base)
-            return Law(tau, base)
+            return blend(law_table[low], law_table[high], (code - low) / (high - low))
     raise TrackerError(f"code {code} outside the gain codes")
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from slicer_dac import (  # noqa: E402
-    Law,
     TrackerError,
+    blend,
     after,
     check_decisions,
     check_trim,
@@ -68,10 +68,7 @@ def figures(log):
     def law_at(code):
         low, high = (-64, 0) if code <= 0 else (0, 63)
         weight = min(1.0, max(0.0, (code - low) / (high - low)))
-        return Law(
-            laws[low].tau + weight * (laws[high].tau - laws[low].tau),
-            laws[low].base + weight * (laws[high].base - laws[low].base),
-        )
+        return blend(laws[low], laws[high], weight)
 
     _, trimmed_cycle = last_reading(cycles, "trimmed", log["trim"])
     trimmed = checked_threshold(trimmed_cycle, law_at(log["trim"]))

@@ -109,7 +109,7 @@ Double-tail slicer
 
 The double-tail slicer with its latch stage resized for the 10 mV decision ran slicer_timing once at
 each crossed point (``signoff sim`` with a private configuration of the three crossed corners, run
-folders ``crossed`` and ``st`` of the lead). Slow cold is the locked row at ss, 1.14 V and −40 °C,
+folders ``crossed`` and ``st``). Slow cold is the locked row at ss, 1.14 V and −40 °C,
 run by CI. Nothing failed.
 
 .. list-table::
