@@ -21,6 +21,9 @@ BELOW_UV = 300
 # Trim decisions further than this from the threshold that the readings give must agree with it.
 DECISION_MARGIN_UV = 3000
 
+# A stopped sweep's step must fall at least this far on the post script's law too.
+STOP_UV = 500
+
 # range of the law's time constant searched by the fit, in ps
 TAU_RANGE_PS = (2.0, 2000.0)
 
@@ -31,6 +34,7 @@ CYCLE_LINE = re.compile(
 TRIM_LINE = re.compile(r"^trim code (-?\d+)$")
 OFFSET_LINE = re.compile(rf"^input offset ({NUMBER}) uV$")
 CPU_LINE = re.compile(rf"^simulator cpu ({NUMBER}) s$")
+STOP_LINE = re.compile(rf"^readings stopped at code (-?\d+): its threshold lies ({NUMBER}) uV below that of code (-?\d+)$")
 KINDS = {"settle", "trim", "search", "force", "seek", "raw", "trimmed", "read", "gain"}
 KINDS |= {"below", "above", "one", "after_one", "zero", "after_zero"}
 
@@ -43,9 +47,9 @@ class TrackerError(ValueError):
 
 
 def read_log(text):
-    """Return the cycles, trim, offset, finish, losses and simulator CPU from a bench log."""
+    """Return the cycles, trim, offset, finish, stop, losses and simulator CPU from a bench log."""
     cycles = []
-    trim = offset = cpu = None
+    trim = offset = cpu = stop = None
     finished = False
     lost = []
     for raw in HALT_NOTE.sub("", text).splitlines():
@@ -71,13 +75,26 @@ def read_log(text):
             lost.append(line)
         elif line == "readings finished":
             finished = True
+        elif line.startswith("readings stopped"):
+            match = STOP_LINE.match(line)
+            if not match or int(match.group(3)) != int(match.group(1)) - 1 or stop is not None:
+                raise TrackerError(f"unparsed stop line: {line!r}")
+            stop = {"code": int(match.group(1)), "drop_uv": float(match.group(2)), "line": line}
         elif (match := TRIM_LINE.match(line)):
             trim = int(match.group(1))
         elif (match := OFFSET_LINE.match(line)):
             offset = float(match.group(1))
         elif (match := CPU_LINE.match(line)):
             cpu = float(match.group(1))
-    return {"cycles": cycles, "trim": trim, "offset_uv": offset, "finished": finished, "lost": lost, "cpu_s": cpu}
+    return {
+        "cycles": cycles,
+        "trim": trim,
+        "offset_uv": offset,
+        "finished": finished,
+        "stop": stop,
+        "lost": lost,
+        "cpu_s": cpu,
+    }
 
 
 def check_trim(cycles, trim):
@@ -257,8 +274,43 @@ def checked_threshold(cycle, law):
     return value
 
 
+def falling_step(log):
+    """Return the step at which the sweep stopped, on the law of the last gain code read."""
+    stop = log["stop"]
+    if log["finished"] or log["lost"]:
+        raise TrackerError("the log has a stop line and also " + ("a finish" if log["finished"] else "a lost reading"))
+    if log["trim"] is None:
+        raise TrackerError("no trim line in the log")
+    cycles = log["cycles"]
+    check_trim(cycles, log["trim"])
+    accepted, extras = readings(cycles)
+    code = stop["code"]
+    for needed in (code - 1, code):
+        if needed not in accepted:
+            raise TrackerError(f"the sweep stopped at code {code} without a reading of code {needed}")
+    if any(cycle["code"] > code for cycle in cycles if cycle["kind"] == "read"):
+        raise TrackerError(f"the sweep stopped at code {code} but read later codes")
+    gain_codes = [gain for gain in GAIN_CODES if gain <= code and (gain, "gain") in extras and len(extras[(gain, "gain")]) == 3]
+    if not gain_codes:
+        raise TrackerError(f"no gain code was read before the sweep stopped at code {code}")
+    last = gain_codes[-1]
+    law = fit_law(last, [accepted[last]] + extras[(last, "gain")])
+    step = checked_threshold(accepted[code], law) - checked_threshold(accepted[code - 1], law)
+    if step > -STOP_UV:
+        raise TrackerError(
+            f"the sweep stopped at code {code}, but its readings give a step of {step / 1000:.4f} mV on the law of code {last}"
+        )
+    print(
+        f"slicer_dac: the sweep stopped at code {code} after a falling step, so the other figures are withheld "
+        f"(step_min_mv from codes {code - 1} and {code} on the law of code {last})"
+    )
+    return {"step_min_mv": step / 1000}
+
+
 def figures(log):
-    """Return the figures (mV) of a complete set of readings."""
+    """Return the figures (mV) of a complete set of readings, or the falling step of a stopped one."""
+    if log["stop"] is not None:
+        return falling_step(log)
     if not log["finished"]:
         reason = log["lost"][0] if log["lost"] else "the log ends before every code was read"
         raise TrackerError(reason)

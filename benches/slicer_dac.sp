@@ -100,6 +100,16 @@ let reread_limit = 4
 let steady = 10000
 let settle_cycles = 1
 let carry_settle_cycles = 2
+* A reading whose latch escapes later than this, in ps, or not at all, is taken again with the
+* margin doubled and the decisions either side at the new margin, so that every reading and
+* check decides well before the clock falls (about 570 ps after the edge at ss and 125 C). The
+* law readings then stand a third of the margin apart, because at 6 mV below the threshold with
+* 1 mV between them an error of 0.1 ps in the first moved the law's zero by 340 uV.
+let late_escape = 480
+let margin_start = margin
+let margin_limit = 12000
+* The sweep stops at the first threshold that lies this far below the code before it.
+let fall_limit = 1000
 
 * The reading is the time at which outp - outn passes this fraction of the supply on its way to
 * a 0. It follows t = base - tau*ln(d/1 mV) for an input d below the threshold, because the
@@ -144,6 +154,7 @@ let advance = 0
 let cycle_phase = 0
 let fit_zero = 0
 let lost = 0
+let overdue = 0
 let thresholds = vector(255)
 set kind = trim
 
@@ -310,7 +321,7 @@ while phase lt 3
             else
               let input_uv = low - margin
               let phase = 2
-              let task = 14
+              let task = 15
               set kind = seek
             end
           else
@@ -322,19 +333,27 @@ while phase lt 3
           end
         end
       else
+        * find readings that escaped too late to count
+        let overdue = 0
+        if (decision eq 0) and ((task eq 15) or (task eq 14) or (task eq 8) or (task eq 0))
+          if (latch eq 2) or ((latch eq 0) and escaped and (escape gt late_escape))
+            let overdue = 1
+          end
+        end
+
         * Every cycle of a reading must decide 0 with the latch, and its q must agree.
-        let reading = (task eq 14) or (task eq 8) or (task eq 9) or (task eq 10) or (task eq 2) or (task eq 3) or (task eq 13) or (task eq 5) or (task eq 7)
+        let reading = (task eq 15) or (task eq 14) or (task eq 8) or (task eq 9) or (task eq 10) or (task eq 2) or (task eq 3) or (task eq 13) or (task eq 5) or (task eq 7)
         if (task eq 0) and (decision eq 0) and (latch ne 2)
           let reading = 1
         end
-        if reading
+        if reading and (overdue eq 0)
           if (escaped eq 0) or (decision ne 0)
             echo threshold reading lost code $&code: no escape to 0 in the reading of cycle $&cycle
             let lost = 1
             let phase = 3
           end
         end
-        if (latch ne decision) and ((task ne 0) or (latch ne 2))
+        if (latch ne decision) and ((task ne 0) or (latch ne 2)) and (overdue eq 0)
           echo threshold reading lost code $&code: the latch did not decide as q in cycle $&cycle
           let lost = 1
           let phase = 3
@@ -373,10 +392,40 @@ while phase lt 3
       end
     end
 
-    if (cycle_phase eq 2) and (phase eq 2)
+    if (cycle_phase eq 2) and (phase eq 2) and overdue
       let advance = 0
+      if margin ge margin_limit
+        echo threshold reading lost code $&code: no escape to 0 by $&late_escape ps with the input $&margin uV below the threshold
+        let lost = 1
+        let phase = 3
+      else
+        * Read further below, from the bracket in the seek and from the last reading in the sweep.
+        let margin = 2*margin
+        let check_distance = margin
+        let spread = max(spread, floor(margin/3))
+        echo reading margin $&margin uV from code $&code
+        if task eq 0
+          if latch eq 0
+            let input_uv = floor(input_uv + 1000*exp((base - escape)/tau) - margin)
+          else
+            let input_uv = floor(input_uv - margin)
+          end
+        else
+          let input_uv = low - margin
+          let task = 14
+        end
+      end
+    end
+
+    if (cycle_phase eq 2) and (phase eq 2) and (overdue eq 0)
+      let advance = 0
+      if task eq 15
+        * The first two cycles below the bracket follow a forced 0 far below, so they are not
+        * read. At ss and 125 C the second still escaped about 1 ps early, which is enough to
+        * throw the three-point fit off by 25 mV.
+        let task = 14
+      else
       if task eq 14
-        * The first cycle below the bracket follows a forced 0 far below, so it is not read.
         let task = 8
       else
       if task eq 8
@@ -536,8 +585,19 @@ while phase lt 3
           end
         end
       end
-
       end
+      end
+
+      * stop at the first clearly falling step
+      if (advance eq 1) and (phase eq 2) and (index ge 1)
+        let drop = thresholds[index - 1] - thresholds[index]
+        if drop gt fall_limit
+          let previous_code = code - 1
+          echo readings stopped at code $&code: its threshold lies $&drop uV below that of code $&previous_code
+          let phase = 3
+        end
+      end
+
       * next code, predicted from the step before it
       if (advance eq 1) and (phase eq 2)
         let index = index + 1
@@ -559,6 +619,15 @@ while phase lt 3
           let task = 0
           set kind = read
         end
+      end
+    end
+
+    * Once the margin has grown, hold each new input of a reading for a cycle before it is read.
+    * At ss and 125 C the threshold follows the previous input by about 25 uV a millivolt, and a
+    * reading 3 mV above the input before it escaped 1.1 ps early, 6 mV below the threshold.
+    if (phase eq 2) and (margin gt margin_start) and (input_uv ne current_input)
+      if (task eq 0) or (task eq 2) or (task eq 3) or (task eq 13) or (task eq 9) or (task eq 10)
+        let waits = 1
       end
     end
   end

@@ -1,113 +1,93 @@
-"""Offset and carry figures of the slicer_offset bench"""
+"""Offset figures of the slicer_offset bench"""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from slicer_dac import (  # noqa: E402
-    TrackerError,
-    blend,
-    after,
-    check_decisions,
-    check_trim,
-    checked_threshold,
-    decided_zero,
-    fit_law,
-    post,
-    read_log,
+from slicer_dac import TrackerError, check_trim, post  # noqa: E402
+
+# Widest bracket, in microvolts, that a bisected threshold may have. Each is the bench's own
+# resolution setting, so a log from a coarser deck is refused.
+RAW_RESOLUTION_UV = 500
+TRIMMED_RESOLUTION_UV = 250
+
+# A trim decision at a bisected code must agree with that threshold where the zero input lies
+# further from it than this. The trim search does not force its decisions to follow a 0, and
+# the threshold after a 1 lies up to about 0.9 mV below the one after a 0.
+TRIM_MARGIN_UV = 1500
+
+CARRY_WITHHELD = (
+    "carry steps not read: they need thresholds to tens of microvolts at reltol 1e-4 with a 1 ps step "
+    "limit, about 75 cycles of 3.3 to 3.9 CPU s, 4 to 5 CPU minutes a sample against 10 s planned"
 )
 
-CARRY_PAIRS = ((-64, -63), (-32, -31), (-16, -15), (15, 16), (31, 32), (63, 64))
-LAW_CODES = (-64, 63)
+
+def after_escaped_zero(cycles, index):
+    """Raise unless the cycle before cycles[index] escaped to 0 in time."""
+    before = cycles[index - 1] if index > 0 else None
+    if before is None or before["decision"] != 0 or before["latch"] != 0 or before["escape"] is None:
+        cycle = cycles[index]
+        raise TrackerError(
+            f"the {cycle['kind']} decision at {cycle['level']} uV, code {cycle['code']}, does not follow an escape to 0"
+        )
 
 
-def last_reading(cycles, kind, code=None):
-    """Return the last reading of a kind (and code) with the index of its cycle."""
-    found = None
+def bisected(cycles, kind, code, resolution):
+    """Return the threshold (uV) bracketed by the decisions of one kind, each after an escape to 0."""
+    lows = []
+    highs = []
     for index, cycle in enumerate(cycles):
-        if cycle["kind"] == kind and cycle["decision"] == 0 and cycle["latch"] is not None and (code is None or cycle["code"] == code):
-            found = index
-    if found is None:
-        raise TrackerError(f"no {kind} reading" + ("" if code is None else f" of code {code}"))
-    cycle = cycles[found]
-    decided_zero(cycle)
-    after(cycles, found, 0)
-    return found, cycle
+        if cycle["kind"] != kind:
+            continue
+        if cycle["code"] != code:
+            raise TrackerError(f"a {kind} decision at code {cycle['code']}, where the bench bisects code {code}")
+        if cycle["latch"] is not None and cycle["latch"] != cycle["decision"]:
+            raise TrackerError(f"the latch of a {kind} decision at code {code} did not decide as q")
+        after_escaped_zero(cycles, index)
+        (highs if cycle["decision"] else lows).append(cycle["level"])
+    if not lows or not highs:
+        raise TrackerError(f"the {kind} decisions of code {code} do not bracket its threshold")
+    low, high = max(lows), min(highs)
+    if low >= high:
+        raise TrackerError(f"the {kind} decisions of code {code} disagree: a 0 at {low} uV and a 1 at {high} uV")
+    if high - low > resolution:
+        raise TrackerError(f"the {kind} threshold of code {code} is bracketed to {high - low} uV, not {resolution} uV")
+    return (low + high) / 2
 
 
-def law_after(cycles, index):
-    """Return the escape law from the reading at index and the law readings that follow it."""
-    group = [cycles[index]]
-    for position, cycle in enumerate(cycles[index + 1 :], start=index + 1):
-        if cycle["kind"] != "gain":
-            break
-        after(cycles, position, 0)
-        group.append(cycle)
-    if len(group) < 4:
-        raise TrackerError(f"code {cycles[index]['code']} has {len(group)} law readings, not 4")
-    group.sort(key=lambda cycle: -cycle["level"])
-    return fit_law(group[0]["code"], group)
+def checked_trim_decisions(cycles, thresholds):
+    """Raise where a trim decision disagrees with a bisected threshold lying clear of zero."""
+    for cycle in cycles:
+        if cycle["kind"] != "trim" or cycle["code"] not in thresholds:
+            continue
+        value = thresholds[cycle["code"]]
+        if abs(value - cycle["level"]) > TRIM_MARGIN_UV and cycle["decision"] != (cycle["level"] > value):
+            raise TrackerError(
+                f"the trim decision at code {cycle['code']} came out {cycle['decision']} against a "
+                f"bisected threshold of {value / 1000:.2f} mV"
+            )
 
 
 def figures(log):
+    if log["lost"]:
+        raise TrackerError(log["lost"][0])
     if not log["finished"]:
-        reason = log["lost"][0] if log["lost"] else "the log ends before every code was read"
-        raise TrackerError(reason)
+        raise TrackerError("the log ends before the trimmed threshold was read")
     if log["trim"] is None:
         raise TrackerError("no trim line in the log")
     cycles = log["cycles"]
     check_trim(cycles, log["trim"])
 
-    raw_index, raw_cycle = last_reading(cycles, "raw", 0)
-    laws = {0: law_after(cycles, raw_index)}
-    raw = checked_threshold(raw_cycle, laws[0])
-    for code in LAW_CODES:
-        index, _ = last_reading(cycles, "read", code)
-        laws[code] = law_after(cycles, index)
+    raw = bisected(cycles, "raw", 0, RAW_RESOLUTION_UV)
+    trimmed = bisected(cycles, "trimmed", log["trim"], TRIMMED_RESOLUTION_UV)
+    checked_trim_decisions(cycles, {0: raw, log["trim"]: trimmed})
 
-    def law_at(code):
-        low, high = (-64, 0) if code <= 0 else (0, 63)
-        weight = min(1.0, max(0.0, (code - low) / (high - low)))
-        return blend(laws[low], laws[high], weight)
-
-    _, trimmed_cycle = last_reading(cycles, "trimmed", log["trim"])
-    trimmed = checked_threshold(trimmed_cycle, law_at(log["trim"]))
-    thresholds = {}
-    steps = {}
-    for low, high in CARRY_PAIRS:
-        for code in (low, high):
-            thresholds[code] = checked_threshold(last_reading(cycles, "read", code)[1], law_at(code))
-        steps[(low, high)] = thresholds[high] - thresholds[low]
-
-    known = {0: raw, log["trim"]: trimmed}
-    for (low, high), value in steps.items():
-        known[low] = thresholds[low]
-        known[high] = thresholds[high]
-
-    def threshold_at(code):
-        codes = sorted(known)
-        if code <= codes[0]:
-            low, high = codes[0], codes[1]
-        elif code >= codes[-1]:
-            low, high = codes[-2], codes[-1]
-        else:
-            low = max(known_code for known_code in codes if known_code <= code)
-            high = min(known_code for known_code in codes if known_code > code)
-        return known[low] + (code - low) * (known[high] - known[low]) / (high - low)
-
-    check_decisions(cycles, threshold_at)
-
-    result = {
+    print(f"slicer_offset: {CARRY_WITHHELD}")
+    return {
         "trim_code": log["trim"],
         "raw_offset_mv": abs(raw) / 1000,
         "trimmed_offset_mv": abs(trimmed) / 1000,
-        "carry_step_max_mv": max(steps.values()) / 1000,
-        "carry_step_min_mv": min(steps.values()) / 1000,
     }
-    for (low, high), value in steps.items():
-        name = f"{'m' if low < 0 else 'p'}{abs(low)}_{abs(high)}"
-        result[f"carry_step_{name}_mv"] = value / 1000
-    return result
 
 
 def main(argv):

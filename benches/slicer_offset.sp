@@ -1,4 +1,4 @@
-slicer offset: raw and trimmed input offset and carry steps of one mismatch sample
+slicer offset: raw and trimmed input offset of one mismatch sample
 
 * CTLE output common mode, taken as the supply less 0.25 V (0.95 V at typical)
 .param common_mode={vdd - 0.25}
@@ -65,60 +65,51 @@ cm4 m4 0 10f
 cm5 m5 0 10f
 cm6 m6 0 10f
 
-* cycle budget of a sample
-* A cycle costs 4 to 5 CPU s at typical, and a whole sample about 75 cycles, against the 10 s
-* planned, which leaves two cycles. A sample that runs out of cycles reports the code it lost.
-vcycles cycle_budget 0 dc 2
+* cycles a sample may use
+* Thirty samples at each corner took 28 to 55 cycles. At slow most decisions near the threshold
+* are still resolving at the falling clock edge, and each is followed by a forced 0.
+vcycles cycle_budget 0 dc 64
 
 * slicer and the demultiplexer input it drives
 xdut inp inn ck sgn m0 m1 m2 m3 m4 m5 m6 dref0 q vdd vss slicer
 cq q 0 15f
 
-* The control section limits the time step to 1 ps. At code -127, against reltol 1e-6 and a
-* 1 ps grid, this moved the escape law's zero by 2 uV, a 2 ps limit by 58 uV, a 2 ps grid over
-* the whole cycle by 52 uV and one over the evaluation alone by 380 uV, because the reset
-* phase sets the drains and the DAC half nodes for the next decision.
-.option method=gear rshunt=1e10 reltol=1e-4
+* Loose tolerances, because the offsets are read to a quarter of a millivolt. On typical sample
+* 1, read to 32 and 16 uV, the thresholds moved by 32 uV at code 0 and 48 uV at the trim code
+* against reltol 1e-4 with a 1 ps step limit, and at the bench's resolution they did not move,
+* for 10 CPU s against 114. The carry steps need the tight settings.
+.option method=gear rshunt=1e10 reltol=1e-3 trtol=20
 
 .control
 set num_threads=1
 save time vdd q xdut.outp xdut.outn cycle_budget
 
-* Reading settings in microvolts. A reading holds the input a margin below the predicted
-* threshold, so every decision is 0, and the code is read again where the input lands further
-* than the tolerance from that place.
-let margin = 1500
-let spread = 1000
-let tolerance = 1000
-let force = 100000
-let search_low = -100000
-let search_high = 100000
-let search_width = 8000
-* cycles a sample may use, read from the cycle_budget source
-let cycle_limit = 1
-let reread_limit = 4
-* A reading counts only after a cycle whose input lay within this distance of its own, because
-* the threshold follows the previous input by up to 20 uV a millivolt.
-let steady = 10000
+* search settings in microvolts
+* A threshold is bisected until its bracket is no wider than its resolution, and the post
+* script holds the same two resolutions. The trim leaves the threshold between zero and one DAC
+* step below it, so that search starts at -1 mV.
+let raw_width = 2000
+let raw_resolution = 500
+let trimmed_guess = -1000
+let trimmed_width = 1000
+let trimmed_resolution = 250
+let search_limit = 200000
+* A forced 0 lies 3 mV below the highest input that decided 0, or 10 mV below the next trial
+* while there is none.
+let force_gap = 3000
+let force_far = 10000
+
+* settling cycles after a code change
 let settle_cycles = 1
 let carry_settle_cycles = 2
 
-* The reading is the time at which outp - outn passes this fraction of the supply on its way to
-* a 0. It follows t = base - tau*ln(d/1 mV) for an input d below the threshold, because the
-* latch leaves its balance point exponentially. Starting values of the law, in ps:
+* cycle budget, read from the cycle_budget source, and the latch's escape level
+let cycle_limit = 1
 let escape_fraction = 0.5
-let tau = 35
-let base = 380
-
-* codes read after the trim, ascending, and where three more readings fit the law
-compose carry_codes values (-64) (-63) (-32) (-31) (-16) (-15) 15 16 31 32 63 64
-compose carry_law values 1 0 0 0 0 0 0 0 0 0 1 0
 
 * state
 let cycle = 0
 let applied = 0
-let current_input = 0
-let previous_input = 0
 let held_sign = 0
 let held0 = 0
 let held1 = 0
@@ -127,40 +118,31 @@ let held3 = 0
 let held4 = 0
 let held5 = 0
 let held6 = 0
-let waits = 0
 let phase = 0
-let task = 20
+let code = 0
+let trial = 0
+let low = 0
+let high = 0
+let have_low = 0
+let have_high = 0
+let width = raw_width
+let resolution = raw_resolution
 let step = 0
 let search = 0
 let trim = 0
-let code = 0
-let input_uv = 0
-let low = search_low
-let high = search_high
-let item = 0
-let rereads = 0
-let pending = 0
-let accepted = 0
-let seek_level = 0
-let near_escape = 0
-let middle_escape = 0
-let estimate = 0
-let advance = 0
-let cycle_phase = 0
-let law_here = 0
-let fit_zero = 0
 let raw = 0
 let trimmed = 0
-let slope = 2500
 let lost = 0
-let carry_thresholds = vector(12)
-set kind = search
-set reading = raw
+set kind = raw
 
-echo measuring the raw offset at code 0
-while phase lt 4
-  * drive the code pins and the input level
-  let previous_input = current_input
+* start with a forced 0
+let forcing = 1
+let waits = 0
+let input_uv = trial - force_far
+
+echo bisecting the raw threshold at code 0
+while phase lt 3
+  * set the code pins
   let current_input = input_uv
   let magnitude = abs(code)
   let negative = code lt 0
@@ -172,15 +154,15 @@ while phase lt 4
   let bit5 = floor(magnitude/32) % 2
   let bit6 = floor(magnitude/64) % 2
 
-  * Hold a new code for its settling cycles at the same input before the cycle that counts. A
-  * change of three or more pins is held one cycle longer, because the decode's glitch then
-  * drives the drains hardest.
+  * Hold a new code for its settling cycles before the cycle that counts, one cycle longer where
+  * three or more pins change, because the decode's glitch then drives the drains hardest. A
+  * pending forced 0 counts as the last of them.
   if code ne applied
     let flipped = (negative ne held_sign) + (bit0 ne held0) + (bit1 ne held1) + (bit2 ne held2)
     let flipped = flipped + (bit3 ne held3) + (bit4 ne held4) + (bit5 ne held5) + (bit6 ne held6)
-    let waits = settle_cycles
+    let waits = settle_cycles - forcing
     if flipped ge 3
-      let waits = carry_settle_cycles
+      let waits = carry_settle_cycles - forcing
     end
     let applied = code
   end
@@ -201,23 +183,18 @@ while phase lt 4
   alter vm5 dc = $&bit5
   alter vm6 dc = $&bit6
 
-  * Run to just after the next falling clock edge, where q holds the decision. The code changes
-  * there, and the input 180 ps later, 260 ps before the rising edge, as a data transition would.
+  * Run to 230 ps after the falling clock edge, where the demultiplexer samples q, so a decision
+  * that reaches q later counts as the 0 that q still holds. The code and the input change there,
+  * 270 ps before the rising edge. A code changed this late costs the first cycle after it about
+  * 19 ps of escape time at code -2, and the second 0.3 ps (about 10 uV).
+  alter vlevel dc = $&input_uv
   let cycle = cycle + 1
-  let halt = (cycle + 0.52)*1n
+  let halt = (cycle + 0.7)*1n
+  delete all
+  stop when time > $&halt
   if cycle eq 1
-    alter vlevel dc = $&input_uv
-    delete all
-    stop when time > $&halt
-    tran 20p 132n 0 1p
+    tran 20p 132n 0 20p
   else
-    let input_time = (cycle - 0.3)*1n
-    delete all
-    stop when time > $&input_time
-    resume
-    alter vlevel dc = $&input_uv
-    delete all
-    stop when time > $&halt
     resume
   end
   let last = length(time) - 1
@@ -225,13 +202,12 @@ while phase lt 4
   if time[last] lt halt
     echo threshold reading stopped: the simulation ended before cycle $&cycle
     let lost = 1
-    let phase = 4
+    let phase = 3
   end
   let decision = q[last] gt vdd[last]/2
-  let cycle_phase = phase
 
-  * Time the latch's escape from the rising clock edge. Each side may be passed once only, and
-  * a latch that passes neither before the falling edge has not decided.
+  * Time the latch's escape from the rising clock edge. A latch that passes neither side's level
+  * before the falling edge has not decided, and q then shows how it resolved late or held.
   let edge = (cycle - 0.03)*1n
   let window_end = (cycle + 0.47)*1n
   let first = floor(mean(time lt edge)*length(time) + 0.5)
@@ -260,7 +236,12 @@ while phase lt 4
   if (high_count gt 0) and (low_count eq 0)
     let latch = 1
   end
+
+  * log the cycle
   set shown = $kind
+  if forcing
+    set shown = force
+  end
   if waits gt 0
     set shown = settle
   end
@@ -269,278 +250,125 @@ while phase lt 4
     set resolved = $&latch
   end
   if escaped
-    echo cycle $&cycle $shown code $&code level $&input_uv decision $&decision latch $resolved escape $&escape
+    echo cycle $&cycle $shown code $&code level $&current_input decision $&decision latch $resolved escape $&escape
   else
-    echo cycle $&cycle $shown code $&code level $&input_uv decision $&decision latch $resolved escape none
+    echo cycle $&cycle $shown code $&code level $&current_input decision $&decision latch $resolved escape none
   end
 
+  * check the latch against q
+  if (latch lt 2) and (latch ne decision)
+    echo threshold reading lost code $&code: the latch did not decide as q in cycle $&cycle
+    let lost = 1
+    let phase = 3
+  end
+
+  let stage = phase
   if waits gt 0
     let waits = waits - 1
-  else
-    * Every cycle of a reading must decide 0 with the latch, and its q must agree.
-    if (cycle_phase ne 1) and (task lt 20)
-      let reading = (task eq 14) or (task eq 8) or (task eq 9) or (task eq 10) or (task eq 2) or (task eq 3) or (task eq 13)
-      if (task eq 0) and (decision eq 0) and (latch ne 2)
-        let reading = 1
-      end
-      if reading
-        if (escaped eq 0) or (decision ne 0)
-          echo threshold reading lost code $&code: no escape to 0 in the reading of cycle $&cycle
-          let lost = 1
-          let phase = 4
-        end
-      end
-      if (latch ne decision) and ((task ne 0) or (latch ne 2))
-        echo threshold reading lost code $&code: the latch did not decide as q in cycle $&cycle
+    let stage = 3
+  end
+  if forcing and (stage lt 3)
+    let stage = 3
+    * repeat a force that did not escape to 0, twice as far down
+    if decision or (escaped eq 0)
+      let input_uv = 2*input_uv - trial
+      if abs(input_uv) gt (search_limit + force_far)
+        echo threshold reading lost code $&code: no decision forced to 0 down to $&input_uv uV
         let lost = 1
-        let phase = 4
+        let phase = 3
       end
-    end
-
-    if (cycle_phase eq 1) and (phase eq 1)
-      * Trim as the logic does: a successive approximation of the signed code plus 128, keeping
-      * each bit where the slicer reads 1.
-      if decision
-        let search = floor(code + 128 + 0.5)
-      end
-      let step = step + 1
-      if step lt 8
-        let code = max(-127, search + 2^(7 - step) - 128)
-      else
-        let trim = max(-127, search - 128)
-        echo trim code $&trim
-        let code = trim
-        let input_uv = floor(raw + trim*slope - margin)
-        let rereads = 0
-        let task = 0
-        let phase = 2
-        set reading = trimmed
-        set kind = trimmed
-        * A last decision of 1 is followed by a forced 0, so every reading follows a 0.
-        if decision
-          let pending = input_uv
-          let input_uv = input_uv - force
-          let task = 1
-          set kind = force
-        end
-      end
-    end
-
-    * Fit the escape law through three readings a spread apart. The ratio of the two gaps fixes
-    * the distance of the highest reading from the threshold, and the first gap then gives tau.
-    if (cycle_phase ne 1) and (phase ne 1) and (phase lt 4) and ((task eq 10) or (task eq 3))
-      let gap_near = near_escape - middle_escape
-      let gap_far = middle_escape - escape
-      if (gap_near gt 0) and (gap_far gt 0) and (gap_far lt gap_near)
-        let ratio = gap_far/gap_near
-        let nearer = 1
-        let farther = 1e7
-        let turn = 0
-        while turn lt 60
-          let centre = sqrt(nearer*farther)
-          let trial = ln(1 + spread/(centre + spread))/ln(1 + spread/centre)
-          if trial lt ratio
-            let nearer = centre
-          else
-            let farther = centre
-          end
-          let turn = turn + 1
-        end
-        let distance = sqrt(nearer*farther)
-        let tau = gap_near/ln(1 + spread/distance)
-        let base = near_escape + tau*ln(distance/1000)
-        let fit_zero = seek_level + distance
-      else
-        echo threshold reading lost code $&code: the escape times do not follow the input
-        let lost = 1
-        let phase = 4
-      end
-    end
-
-    if (cycle_phase ne 1) and (phase ne 1) and (phase lt 4)
-      let advance = 0
-      if task ge 20
-        * Bracket the raw threshold by decisions, a forced 0 following every 1.
-        if task eq 21
-          if decision
-            echo threshold reading lost code $&code: the input at $&input_uv uV decided 1, below the search range
-            let lost = 1
-            let phase = 4
-          end
-          let task = 20
-          set kind = search
-        else
-          if decision
-            let high = input_uv
-            let task = 21
-            set kind = force
-          else
-            let low = input_uv
-          end
-        end
-        if task eq 21
-          let input_uv = search_low - force
-        else
-          let input_uv = floor((low + high)/2)
-          if high - low le search_width
-            let input_uv = low - margin
-            let task = 14
-            set kind = seek
-          end
-        end
-      else
-        if task eq 14
-          * The first cycle below the bracket follows a forced 0 far below, so it is not read.
-          let task = 8
-        else
-        if task eq 8
-          * three readings below the bracket give a first law
-          let seek_level = input_uv
-          let near_escape = escape
-          let input_uv = input_uv - spread
-          let task = 9
-        else
-          if task eq 9
-            let middle_escape = escape
-            let input_uv = input_uv - spread
-            let task = 10
-          else
-            if task eq 10
-              let input_uv = floor(fit_zero - margin)
-              let task = 0
-              set kind = $reading
-            else
-              if task eq 0
-                * Read again where the input is not just below the threshold. A latch that has
-                * not decided when the clock falls was read too close to it.
-                if decision or (latch eq 2)
-                  let rereads = rereads + 1
-                  let pending = floor(input_uv - 2*margin)
-                  let input_uv = input_uv - force
-                  let task = 1
-                  set kind = force
-                else
-                  let estimate = input_uv + 1000*exp((base - escape)/tau)
-                  if abs(estimate) gt 500000
-                    echo threshold reading lost code $&code: the reading puts the threshold at $&estimate uV, outside the input range
-                    let lost = 1
-                    let phase = 4
-                  end
-                  if (abs(input_uv - estimate + margin) gt tolerance) or (abs(input_uv - previous_input) gt steady)
-                    let rereads = rereads + 1
-                    let input_uv = floor(estimate - margin)
-                  else
-                    let accepted = input_uv
-                    let advance = 1
-                    let law_here = (phase eq 0)
-                    if phase eq 3
-                      let law_here = carry_law[item]
-                    end
-                    if law_here
-                      let advance = 0
-                      let seek_level = accepted
-                      let near_escape = escape
-                      let input_uv = accepted - spread
-                      let task = 2
-                      set kind = gain
-                    end
-                  end
-                end
-                if rereads gt reread_limit
-                  echo threshold reading lost code $&code: $&rereads readings did not settle below the threshold
-                  let lost = 1
-                  let phase = 4
-                end
-              else
-                if task eq 1
-                  if decision
-                    echo threshold reading lost code $&code: a decision forced to 0 came out 1
-                    let lost = 1
-                    let phase = 4
-                  end
-                  let input_uv = pending
-                  let task = 0
-                  set kind = $reading
-                else
-                  if task eq 2
-                    let middle_escape = escape
-                    let input_uv = accepted - 2*spread
-                    let task = 3
-                  else
-                    if task eq 3
-                      * The law again from the three readings. Where the first of them was not a
-                      * margin below the law's zero, the code is read again, or else a fourth
-                      * reading checks the law.
-                      if abs(accepted - fit_zero + margin) gt tolerance
-                        let rereads = rereads + 1
-                        let input_uv = floor(fit_zero - margin)
-                        let task = 0
-                        set kind = $reading
-                        if rereads gt reread_limit
-                          echo threshold reading lost code $&code: $&rereads readings did not settle below the threshold
-                          let lost = 1
-                          let phase = 4
-                        end
-                      else
-                        let estimate = fit_zero
-                        let input_uv = accepted - 3*spread
-                        let task = 13
-                      end
-                    else
-                      let advance = 1
-                    end
-                  end
-                end
-              end
-            end
-          end
-        end
-      end
-        end
-      if advance
-        if phase eq 0
-          let raw = estimate
-          echo raw threshold $&raw uV
-          let phase = 1
-          let code = 0
-          let input_uv = 0
-          set kind = trim
-        else
-          if phase eq 2
-            let trimmed = estimate
-            echo trimmed threshold $&trimmed uV
-            if trim ne 0
-              let slope = max(1000, min(6000, (trimmed - raw)/trim))
-            end
-            let item = 0
-            let phase = 3
-            set reading = read
-          else
-            let carry_thresholds[$&item] = estimate
-            let item = item + 1
-          end
-          if item ge 12
-            let phase = 4
-            echo readings finished
-          else
-            let code = carry_codes[item]
-            let input_uv = floor(raw + code*slope - margin)
-            if (item % 2) eq 1
-              let input_uv = floor(carry_thresholds[item - 1] + slope - margin)
-            end
-            let rereads = 0
-            let task = 0
-            set kind = read
-          end
-        end
-      end
+    else
+      let forcing = 0
+      let input_uv = trial
     end
   end
 
-  if (phase lt 4) and (cycle ge cycle_limit)
+  * Trim as the logic does, by a successive approximation of the signed code plus 128 at zero
+  * input that keeps each bit where the slicer reads 1.
+  if stage eq 1
+    if decision
+      let search = code + 128
+    end
+    let step = step + 1
+    if step lt 8
+      let code = max(-127, search + 2^(7 - step) - 128)
+    else
+      let trim = max(-127, search - 128)
+      echo trim code $&trim
+      let code = trim
+      let phase = 2
+      set kind = trimmed
+      let trial = trimmed_guess
+      let width = trimmed_width
+      let resolution = trimmed_resolution
+      let have_low = 0
+      let have_high = 0
+      let forcing = 1
+      let input_uv = trial - force_far
+    end
+  end
+
+  * bracket the threshold
+  if (stage eq 0) or (stage eq 2)
+    if decision
+      let high = trial
+      let have_high = 1
+    else
+      let low = trial
+      let have_low = 1
+    end
+    let finished = 0
+    if have_low and have_high
+      if high - low le resolution
+        let finished = 1
+      else
+        let trial = floor((low + high)/2)
+      end
+    else
+      if have_low
+        let trial = low + width
+      else
+        let trial = high - width
+      end
+      let width = 2*width
+    end
+    if abs(trial) gt search_limit
+      echo threshold reading lost code $&code: no threshold within $&search_limit uV
+      let lost = 1
+      let phase = 3
+    end
+
+    * A 1, or a latch still deciding at the falling edge, leaves another history than an escape
+    * to 0, so the next decision waits for a forced 0.
+    let input_uv = trial
+    if (decision or (latch eq 2)) and (finished eq 0)
+      let forcing = 1
+      let input_uv = trial - force_far
+      if have_low
+        let input_uv = low - force_gap
+      end
+    end
+
+    if finished and (stage eq 0)
+      let raw = (low + high)/2
+      echo raw threshold $&raw uV
+      let phase = 1
+      set kind = trim
+      let code = 0
+      let input_uv = 0
+    end
+    if finished and (stage eq 2)
+      let trimmed = (low + high)/2
+      echo trimmed threshold $&trimmed uV
+      echo readings finished
+      let phase = 3
+    end
+  end
+
+  if (phase lt 3) and (cycle ge cycle_limit)
     echo threshold reading lost code $&code: $&cycle cycles used
     let lost = 1
-    let phase = 4
+    let phase = 3
   end
 end
 

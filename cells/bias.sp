@@ -36,8 +36,8 @@ xrin rdn rgn rsn vss sg13_lv_nmos w=1.5u l=0.3u ng=1 m=1 $ matched to xrip
 * integrates.
 xpn rdn rdn vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=1 $ carries the low side
 xpm rdp rdn vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=1 $ copies the low side into the high side
-xpdf rdp rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=9 $ carries the difference
-xpo0 dref0 rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 $ two ninths of the difference, one slicer
+xpdf rdp rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=12 $ carries the difference, sized for the largest step at slow
+xpo0 dref0 rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 $ a sixth of the difference, one slicer
 xpo1 dref1 rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 $ matched to xpo0
 xpo2 dref2 rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 $ matched to xpo0
 xpo3 dref3 rdp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 $ matched to xpo0

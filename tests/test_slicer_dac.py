@@ -55,8 +55,8 @@ def trim_of(thresholds):
     return max(-127, search - 128)
 
 
-def make_log(thresholds, tau=TAU_PS, memory=0, bend=0, finished=True, extra=(), trim=None):
-    """Write a bench log for known thresholds (uV), as the bench prints its cycles."""
+def make_log(thresholds, tau=TAU_PS, memory=0, bend=0, finished=True, extra=(), trim=None, stop=None):
+    """Write a bench log for known thresholds (uV), as the bench prints its cycles, ending at a stop code if given."""
     lines = ["trimming the input offset"]
     cycles = []
 
@@ -85,7 +85,7 @@ def make_log(thresholds, tau=TAU_PS, memory=0, bend=0, finished=True, extra=(), 
     cycle("search", -127, start, 0)
     for step in range(3):
         cycle("seek", -127, start - 1000 * step, 0)
-    for code in range(-127, 128):
+    for code in range(-127, 128 if stop is None else stop + 1):
         level = round(thresholds[code] - 2000)
         cycle("read", code, level, 0)
         if code in post.GAIN_CODES:
@@ -99,7 +99,10 @@ def make_log(thresholds, tau=TAU_PS, memory=0, bend=0, finished=True, extra=(), 
             cycle("after_zero", code, level, 0)
     lines = renumber(lines + cycles)
     lines += list(extra)
-    if finished:
+    if stop is not None:
+        drop = thresholds[stop - 1] - thresholds[stop]
+        lines.append(f"readings stopped at code {stop}: its threshold lies {drop:g} uV below that of code {stop - 1}")
+    elif finished:
         lines.append("readings finished")
     lines += [f"input offset {OFFSET_UV} uV", "escape level 0.5 of the supply", "simulator cpu 12.50 s"]
     return "\n".join(lines) + "\n"
@@ -158,6 +161,59 @@ def test_worst_steps_found_in_either_order(where):
 def test_negative_step_keeps_its_sign():
     result = post.figures(post.read_log(make_log(law_track(2))))
     assert result["step_min_mv"] == pytest.approx(-3.5)
+
+
+@pytest.mark.parametrize("law, stop, step", [(2, 64, -3.5), (3, -126, -2.5)])
+def test_stopped_sweep_gives_the_falling_step_alone(law, stop, step, tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(make_log(law_track(law), stop=stop))
+    assert post.main(["slicer_dac.py", str(log)]) == 0
+    out = capsys.readouterr().out
+    assert f"stopped at code {stop}" in out and "withheld" in out
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+    assert set(printed) == {"cpu_s", "step_min_mv"}
+    assert float(printed["step_min_mv"]) == pytest.approx(step, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "garble",
+    [
+        lambda text: text.replace("readings stopped at code 64:", "readings stopped at code 64"),
+        lambda text: text.replace("below that of code 63", "below that of code 62"),
+        lambda text: text.replace("uV below", "mV below"),
+        lambda text: text.replace("readings stopped", "readings finished\nreadings stopped"),
+        lambda text: text.replace("readings stopped", "threshold reading lost code 64: 5 readings did not settle below the threshold\nreadings stopped"),
+        lambda text: re.sub(r"^(readings stopped.*)$", r"\1\n\1", text, flags=re.M),
+    ],
+)
+def test_garbled_stop_fails(garble):
+    text = make_log(law_track(2), stop=64)
+    garbled = garble(text)
+    assert garbled != text
+    with pytest.raises(post.TrackerError):
+        post.figures(post.read_log(garbled))
+
+
+def test_stop_without_a_falling_step_fails():
+    text = make_log(law_track(), stop=40)
+    with pytest.raises(post.TrackerError, match="step of 2.5"):
+        post.figures(post.read_log(text))
+
+
+def test_stop_without_the_stopped_code_fails():
+    text = make_log(law_track(3), stop=-126)
+    broken = "\n".join(line for line in text.splitlines() if " read code -126 " not in line) + "\n"
+    with pytest.raises(post.TrackerError, match="without a reading of code -126"):
+        post.figures(post.read_log(renumber_text(broken)))
+
+
+def test_stop_after_later_codes_fails():
+    text = make_log(law_track(2), stop=64)
+    broken = text.replace("readings stopped at code 64: its threshold lies 3500 uV below that of code 63",
+                          "readings stopped at code 50: its threshold lies 3500 uV below that of code 49")
+    assert broken != text
+    with pytest.raises(post.TrackerError, match="read later codes"):
+        post.figures(post.read_log(broken))
 
 
 def test_reach_down_is_a_magnitude_and_never_negative():
@@ -322,7 +378,7 @@ def run_bench(deck):
     return log
 
 
-@pytest.mark.parametrize("law", [0, 1, 2, 3])
+@pytest.mark.parametrize("law", [0, 1])
 def test_bench_reads_back_known_thresholds(tmp_path, law):
     log = run_bench(standin_deck(tmp_path, law=law))
     parsed = post.read_log(log)
@@ -343,10 +399,35 @@ def test_bench_reads_back_known_thresholds(tmp_path, law):
     assert result["memory_mv"] == pytest.approx(0, abs=0.02)
     if law == 1:
         assert result["step_max_mv"] == pytest.approx(5.841, abs=0.1)
-    if law == 2:
-        assert result["step_min_mv"] == pytest.approx(-3.5, abs=0.1)
-    if law == 3:
-        assert result["step_max_mv"] == pytest.approx(-2.5, abs=0.1)
+
+
+@pytest.mark.parametrize("law, stop, step", [(2, 64, -3.5), (3, -126, -2.5)])
+def test_bench_stops_at_the_first_falling_step(tmp_path, law, stop, step):
+    log = run_bench(standin_deck(tmp_path, law=law))
+    parsed = post.read_log(log)
+    assert "Error" not in log and "Warning" not in log, "signoff voids a run on an ngspice error"
+    assert parsed["trim"] == logic_trim(law)
+    assert not parsed["finished"] and not parsed["lost"]
+    assert parsed["stop"]["code"] == stop
+    assert max(cycle["code"] for cycle in parsed["cycles"] if cycle["kind"] == "read") == stop
+    assert post.figures(parsed) == {"step_min_mv": pytest.approx(step, abs=0.1)}
+    assert post.main(["slicer_dac.py", str(tmp_path / "run.log")]) == 0
+
+
+def test_bench_reads_a_slow_latch_further_below(tmp_path):
+    # 330 ps more to escape leaves a reading 1.5 or 3 mV below the threshold past 480 ps, so the
+    # margin doubles twice, and the law still gives the thresholds.
+    log = run_bench(standin_deck(tmp_path, late="330p"))
+    parsed = post.read_log(log)
+    result = post.figures(parsed)
+    assert "reading margin 6000 uV" in log and "reading margin 12000 uV" not in log
+    reads = [cycle for cycle in parsed["cycles"] if cycle["kind"] == "read" and cycle["escape"] is not None]
+    assert max(cycle["escape"] for cycle in reads[-200:]) < 480
+    assert result["step_max_mv"] == pytest.approx(2.5, abs=0.1)
+    assert result["step_min_mv"] == pytest.approx(2.5, abs=0.1)
+    assert result["trim_code"] == logic_trim(0)
+    assert result["threshold_p64_mv"] == pytest.approx(159.7, abs=0.1)
+    assert result["memory_mv"] == pytest.approx(0, abs=0.02)
 
 
 def test_bench_reads_the_memory(tmp_path):

@@ -6,12 +6,12 @@ slicer dac test fixture: behavioural slicer of known thresholds for the threshol
 * sign). While the clock is high its latch outputs outp and outn part as a regenerating latch's
 * would, passing half the supply apart 30 ps*ln(0.785 V/d) after the rising clock for a distance
 * d of the input from the threshold (shape 0) or of a copy of it that wanders about it by 30 %
-* with a period of 2 mV (shape 1). They part along
-* a straight ramp, so a reading interpolated between time points is exact. With event=0 they
-* never part. Output 0 is the decision, 1 holds q
+* with a period of 2 mV (shape 1), plus a fixed delay (late) that stands for a slow latch. They
+* part along a straight ramp, so a reading interpolated between time points is exact. With
+* event=0 they never part. Output 0 is the decision, 1 holds q
 * low and 2 toggles q every cycle whatever the input. The code reaches the law through a time
 * constant (lag), and the threshold moves by memory, up after a 1 and down after a 0.
-.param vdd=1.2 offset=32m law=0 output=0 lag=1p memory=0 shape=0 event=1
+.param vdd=1.2 offset=32m law=0 output=0 lag=1p memory=0 shape=0 event=1 late=0
 
 vsup vdd 0 {vdd}
 voffset bench_offset_uv 0 {1e6*offset}
@@ -66,7 +66,7 @@ blaw law_threshold vss v = {memory}*(2*v(previous) - 1) + ({law} == 0 ? 2.5m*v(s
 btimer timer vss v = 1e9*(time - 0.97e-9 - 1e-9*floor((time - 0.97e-9)/1e-9))
 bdistance distance vss v = v(inp) - v(inn) - v(law_threshold)
 bbent bent vss v = v(distance)*(1 + {shape}*0.3*sin(3.1416e3*v(distance)))
-besc escape_at vss v = 30e-12*ln(0.7847/max(abs(v(bent)), 1e-9))
+besc escape_at vss v = {late} + 30e-12*ln(0.7847/max(abs(v(bent)), 1e-9))
 bsplit split vss v = {event}*(v(clk) > {vdd/2} ? 1 : 0)*(v(bent) > 0 ? 1 : -1)*min({vdd}, max(0, {vdd/2} + (v(timer)*1e-9 - v(escape_at))*{vdd/2}/100e-12))
 bhigh high vss v = (v(clk) > {vdd/2} ? {vdd/2} : 0)
 boutp outp vss v = v(high) + 0.5*v(split)
