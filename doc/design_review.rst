@@ -343,9 +343,9 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
      - A double-tail latch: an integrating input stage with the degenerated pair and PMOS
        precharge, and a latch stage clocked from an inverter of ``clk`` that regenerates from the
        rails. Its latch stage was resized so that the winner regenerates on a wider PMOS pair
-       and the inverters behind it trip sooner. At ss and 1.14 V the 10 mV decision takes 369 and
-       383 ps at −40 and 125 °C and the 1 mV decision 517 and 455 ps, never erased (clean-clone
-       run on 0638f1d).
+       and the inverters behind it trip sooner. At ss and 1.14 V the 10 mV decision takes 367 and
+       387 ps at −40 and 125 °C and the 1 mV decision 510 and 461 ps, never erased (clean-clone
+       run on e9d463c).
      - The own rows ``slicer_decision_1mv``, ``slicer_decision_lost`` and
        ``slicer_decision_10mv`` on ``slicer_timing`` at −40 and 125 °C at every corner.
    * - T2
@@ -356,12 +356,15 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
        bias cell and decoupled by a cap_cmim. Each bit's two halves are steered to ``dp`` or
        ``dn``, so no gate line switches and +0 and −0 are one state. The clocked switch of the
        plan could not stop matched units within the low phase, so the units conduct in both
-       phases. 192 devices a slicer. The law's deck still saw an error slicer move 3 to 5.6 mV
-       with the other slicers' codes, which is open. At typical and fast the DAC reaches at
-       least 298 mV either way and is monotonic, but its largest step is 4.29 and 4.19 mV near
-       full scale, and the threshold remembers the previous decision by up to 0.97 and 1.40 mV,
-       held on the DAC's half nodes (clean-clone run on 0638f1d). Both are open, and at slow the
-       bench gives no figure, because the latch escapes too late for its first reading.
+       phases. 192 devices a slicer. At slow the threshold at −127 lay near −430 mV, where the
+       pair has little gain left, so the references were cut from two ninths to a sixth of the
+       replica's difference. The DAC then reaches at least 210 mV either way at every corner,
+       is monotonic, and its largest step is 3.12, 3.74 and 3.18 mV at typical, slow and fast
+       (clean-clone run on e9d463c). The mid-scale step is 1.97, 2.17 and 1.84 mV, under the
+       plan's 2.0 mV at typical and fast. The threshold remembers the previous decision by
+       0.67, 2.49 and 1.03 mV, held on the DAC's half nodes and, at −127, on the pair's sources;
+       three attempts failed, and it is open. The law's deck still saw an error slicer move 3 to
+       5.6 mV with the other slicers' codes, which is open.
      - The ``threshold_*`` rows and the own row ``slicer_memory`` on ``slicer_dac`` at every
        corner.
    * - T3
@@ -370,15 +373,19 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
      - Serious
      - A convergence run on the StrongARM cell put that carry at 3.85 mV at default tolerances and
        2.21 to 2.22 mV at reltol 1e-5 or 1e-6 with a fine time grid after each clock edge. On the
-       double-tail cell the drains' reading missed the decisions by 8.2 and 23.7 mV, so both
-       threshold benches now read the latch's escape time with every decision 0, fit its
-       logarithmic law through four readings at the gain codes, and check it within 20 µV. Its
-       zero lies within 32 to 101 µV of bisected decisions at codes 0, +64 and −127, and reltol
-       1e-4 with a 1 ps step limit converges it to 1.5 µV. slicer_dac gives figures at about
-       32 CPU minutes a corner against 6 planned. slicer_offset needs about 75 cycles a sample and
-       is held to two, so it gives none.
+       double-tail cell the drains' reading missed the decisions by 8.2 and 23.7 mV, so slicer_dac
+       reads the latch's escape time with every decision 0, fits its logarithmic law through four
+       readings at the gain codes, and checks it within 20 µV. Its zero lies within 32 to 101 µV
+       of bisected decisions at typical, and reltol 1e-4 with a 1 ps step limit converges it to
+       1.5 µV. At slow the bench reads 5 to 8 mV below the threshold, where the latch escapes
+       before 480 ps, and there the law's zero lies 0.36 to 0.52 mV below the threshold that
+       ``q`` gives, which is open. slicer_dac takes about 35 CPU minutes a corner against 6
+       planned. slicer_offset trims as the logic does and bisects the thresholds at code 0 and at
+       the trim code by decisions at reltol 1e-3, which agree with the tight settings within
+       50 µV, in 9 to 16 CPU s a sample. It does not read the carries.
      - ``slicer_dac`` and ``slicer_offset`` at every corner, and their tests against a stand-in
-       slicer with known laws, a bent reading, a missing event and an unsettled code.
+       slicer with known laws, a slow latch, a bent reading, a missing event and an unsettled
+       code.
    * - T4
      - The model sampled at an instant what the slicer integrates over a window, so the ``dlev``
        that the logic found sat above the transistors' data level.
@@ -386,28 +393,30 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
      - The model convolves the victim and crosstalk pulses with each slicer's sensitivity window,
        measured by decisions at the corner at the lane's codes. The pulses are taken with the four
        slicers clocking, and the DAC law with four slicers on their own references at the lane's
-       code mix. The searches run at the lane's tolerances, which is open. With the reference
-       start mended (item S1) the share differs by 3.4 points at typical, and by 23.7 and 20.3
-       points at slow and fast, where the lane's error slicers read 23.9 and 18.2 % against the
-       model's 44.2 and 41.9 % (slow), and 64.4 and 68.8 % against 44.2 and 58.1 % (fast)
-       (clean-clone run on 0638f1d). Slow and fast are open and not traced. The model's law
-       found by decisions at the lane's tolerances is the first suspect, because those
-       tolerances misplaced a decision threshold of the StrongARM cell by about 3 mV.
+       code mix. The searches run at the lane's tolerances, which is open. With the references
+       at a sixth the share differs by 11.3, 19.2 and 35.9 points at typical, slow and fast
+       (clean-clone run on e9d463c). Rerun with the error threshold moved, the model matches the
+       transistors only with its threshold a few millivolts lower at typical, about 10 mV higher
+       at slow and 8 to 10 mV lower at fast, alike at both error slicers, and moving its sampling
+       instant by 30 ps does not cover it. Open and not traced.
      - The own row ``error_slicer_share`` on the lane bench at every corner.
    * - Q2
      - A bit at 0 split between two switches puts their mismatch on every carry.
      - Serious
      - Each bit's units are two equal halves, each always switched wholly to one drain, so the
-       zero rests on unit matching. The units are 1 µm by 10 µm.
-     - The own rows ``carry_step`` and ``carry_step_monotonic`` on ``slicer_offset``, whose
-       samples need about 75 cycles and are held to two, so both are open.
+       zero rests on unit matching. The units are 1 µm by 10 µm. The trimmed offset is at most
+       about 3 mV in 30 samples at each corner. The carries after trim need escape-time readings
+       at about 4 CPU minutes a sample and are not read, so both carry rows are open.
+     - The own rows ``carry_step`` and ``carry_step_monotonic`` on ``slicer_offset``.
    * - Q3
      - A slope at ±380 mV within 1.6 times its slope at zero allowed a step past the limit.
      - Serious
      - The pair's DC slope at 360 mV is 0.88 of its slope at zero at ss and −40 °C and 0.92 to
-       0.93 at typical and fast (DC sweeps of the cell). slicer_dac reads 2.60 mV a code at
-       mid-scale at typical, but the steps near full scale reach 4.29 mV, because bits 1 and 2
-       weigh more than 2 and 4 steps of bit 0 there. Open.
+       0.93 at typical and fast (DC sweeps of the cell). With the references at two ninths the
+       steps near full scale reached 4.29 mV at typical. At a sixth the largest step is 3.12,
+       3.74 and 3.18 mV at typical, slow and fast (clean-clone run on e9d463c). The steps still
+       repeat in fours, because bits 1 and 2 weigh more than 2 and 4 steps of bit 0, and the
+       cause is not settled.
      - ``threshold_step`` at every corner.
    * - Q4
      - A slicer meeting 400 ps for 10 mV at ss and −40 °C decides a large input at ff and −40 °C
@@ -448,3 +457,35 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
      - None yet. The bench must start from the reference's clocked level, or the reference must
        settle faster.
      - Listed as ``dref_settling``, open.
+   * - S4
+     - Found on the slow sweep. At ss and 125 °C the latch escapes after 480 ps within about 4 mV
+       of the threshold, and the seek's first readings after the bracket's forced 0 were still
+       about 1 ps early, which threw the fit 25 mV off. slicer_dac gave no figure at slow.
+     - Serious
+     - slicer_dac doubles its margin while a reading escapes late, spaces the law readings a third
+       of the margin apart, and skips two cycles after the forced 0. It reads every code at slow
+       (clean-clone run on e9d463c). The law's zero against ``q`` at slow is listed as
+       ``threshold_reading_slow``.
+     - The ``threshold_*`` rows at slow, and a stand-in test with a slow latch.
+   * - S5
+     - The planted fault ``dac_sign`` (bit 0's sign inputs swapped) needed a short bench: a full
+       sweep at three corners after everything else would have taken CI past its time.
+     - Moderate
+     - slicer_dac stops at the first threshold more than 1 mV below the code before it and
+       prints that step. With the fault it stops at code −126 at typical and slow with −2.17 and
+       −2.94 mV in about 150 CPU s. At fast the faulted cell loses code −127, so the row gives no
+       value there, and in the clean-clone run on e9d463c the sign-off tool did not count the
+       fault as caught. The fault is out of the configuration and listed as ``fault_dac_sign``
+       until the bench reads the faulted cell at fast. Open.
+     - Stand-in tests of a falling step and a reversed sign; the fault ``dac_sign`` on
+       ``threshold_monotonic`` once it is configured again.
+   * - S6
+     - Found in the offset samples. The raw offset is about 16 mV rms at typical and 19 mV at fast
+       over 30 samples, against the plan's 8 mV. The pair alone gives about 3.6 mV, so most of it is
+       likely the latch stage's offset behind the input stage's low gain, which is not split yet.
+       The trim then takes up to 50 codes at fast, which leaves about 140 mV on one
+       side, under the data level of about 170 mV there.
+     - Serious
+     - None yet. The trimmed offset is within 3.4 mV in every sample, but an error slicer with
+       such an offset could not reach ``dlev`` on one side. Listed under ``cell_targets``.
+     - ``slicer_offset`` prints the raw offset and the trim code of every sample.
