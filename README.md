@@ -46,8 +46,11 @@ cases.
 Every figure below is from the schematic (hand-written netlists with the PDK's junction areas and
 estimated wire loads) or from the model built on the schematic's block runs, as the last column
 says; nothing is drawn or extracted yet. Each comes from the clean-clone run of `.ci/run` on
-commit e9d463c, which took 82 minutes on 8 cores. Its spec check ended OPEN, with every failing row on the open list, but the run ended SIGNOFF FAIL, because the planted `dac_sign` fault was not counted as caught (it gave no value at fast), so that fault has since been taken out of the configuration and listed. The lane bench carries 200 PRBS7 bits with the
-PRBS9 aggressor running and compares 184 to 192 of them, which proves no low error rate. The
+commit e9d463c, which took 82 minutes on 8 cores. Its spec check ended OPEN, with every failing
+row on the open list, but the run ended SIGNOFF FAIL, because the planted `dac_sign` fault gave no
+value at fast, which the sign-off tool does not count as caught. That fault has since been taken
+out of the configuration and listed. The lane bench carries 200 PRBS7 bits with the PRBS9
+aggressor running and compares 184 to 192 of them, which proves no low error rate. The
 statistical eye gives the estimate. It assumes 0.01 UI rms of random jitter, the deterministic
 jitter in its row, and the noise of the block runs: the front end's `.noise` integrated to 10 GHz
 with the slicer's input-referred estimate.
