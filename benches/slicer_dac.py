@@ -113,13 +113,13 @@ def check_trim(cycles, trim):
         raise TrackerError(f"trim code {trim} does not follow from the decisions")
 
 
-def check_decisions(cycles, threshold_at):
-    """Raise where a trim decision disagrees with a threshold the readings put clearly aside."""
+def check_decisions(cycles, thresholds, margin=DECISION_MARGIN_UV):
+    """Raise where a trim decision disagrees with a known threshold lying further than margin aside."""
     for cycle in cycles:
-        if cycle["kind"] != "trim":
+        if cycle["kind"] != "trim" or cycle["code"] not in thresholds:
             continue
-        value = threshold_at(cycle["code"])
-        if abs(value - cycle["level"]) > DECISION_MARGIN_UV and cycle["decision"] != (cycle["level"] > value):
+        value = thresholds[cycle["code"]]
+        if abs(value - cycle["level"]) > margin and cycle["decision"] != (cycle["level"] > value):
             raise TrackerError(
                 f"the trim decision at code {cycle['code']} came out {cycle['decision']} with the input "
                 f"{(cycle['level'] - value) / 1000:.2f} mV from the threshold that the readings give"
@@ -326,7 +326,7 @@ def figures(log):
     law_table = laws(accepted, extras)
 
     thresholds = {code: checked_threshold(cycle, law_at(law_table, code)) for code, cycle in accepted.items()}
-    check_decisions(cycles, lambda code: thresholds[code])
+    check_decisions(cycles, thresholds)
 
     memory = []
     for code in GAIN_CODES:

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from slicer_dac import TrackerError, check_trim, post  # noqa: E402
+from slicer_dac import TrackerError, check_decisions, check_trim, post  # noqa: E402
 
 # Widest bracket, in microvolts, that a bisected threshold may have. Each is the bench's own
 # resolution setting, so a log from a coarser deck is refused.
@@ -55,19 +55,6 @@ def bisected(cycles, kind, code, resolution):
     return (low + high) / 2
 
 
-def checked_trim_decisions(cycles, thresholds):
-    """Raise where a trim decision disagrees with a bisected threshold lying clear of zero."""
-    for cycle in cycles:
-        if cycle["kind"] != "trim" or cycle["code"] not in thresholds:
-            continue
-        value = thresholds[cycle["code"]]
-        if abs(value - cycle["level"]) > TRIM_MARGIN_UV and cycle["decision"] != (cycle["level"] > value):
-            raise TrackerError(
-                f"the trim decision at code {cycle['code']} came out {cycle['decision']} against a "
-                f"bisected threshold of {value / 1000:.2f} mV"
-            )
-
-
 def figures(log):
     if log["lost"]:
         raise TrackerError(log["lost"][0])
@@ -80,7 +67,7 @@ def figures(log):
 
     raw = bisected(cycles, "raw", 0, RAW_RESOLUTION_UV)
     trimmed = bisected(cycles, "trimmed", log["trim"], TRIMMED_RESOLUTION_UV)
-    checked_trim_decisions(cycles, {0: raw, log["trim"]: trimmed})
+    check_decisions(cycles, {0: raw, log["trim"]: trimmed}, TRIM_MARGIN_UV)
 
     print(f"slicer_offset: {CARRY_WITHHELD}")
     return {
