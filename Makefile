@@ -6,7 +6,7 @@ CORNER ?= typ
 STATEYE_CORNER ?= slow
 STATEYE := build/signoff/devis/spec/model/$(STATEYE_CORNER)
 
-.PHONY: setup lane model logic model-case check test signoff plots clean
+.PHONY: setup lane model logic model-case carry-check check test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +24,12 @@ logic: setup
 model-case: setup
 	signoff sim $(CONFIG) model --corner typ --out build/model-case
 	cp build/model-case/spec/model/typ/parameters.json tests/cases/model_typ.json
+
+# Rerun two slicer_offset samples at converged settings, reading the carries by decisions there
+CARRY_CHECK := build/carry-check
+carry-check: setup
+	signoff sim $(CONFIG) slicer_offset --corner $(CORNER) --samples 30 -j 2 --out $(CARRY_CHECK)
+	$(PYTHON) benches/slicer_offset.py --carry-check $(CARRY_CHECK) 14 26
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -10,6 +10,28 @@ from pathlib import Path
 GAIN_CODES = (-127, -64, 0, 64, 127)
 NAMED_CODES = {-127: "m127", -64: "m64", 0: "0", 64: "p64", 127: "p127"}
 
+# Carries by the number of ones below the bit that the step sets, each as the lower magnitude of
+# its lowest, highest and interior instance. Every instance of a carry switches the same units,
+# so its steps differ only through the slope of the threshold against the summed unit current,
+# which changes steadily along the code. The lowest and highest instance of a carry therefore
+# bound all its other instances, and the interior instance checks that on every run. Carries
+# into bits 5 and 6 have no interior instance.
+CARRIES = {
+    0: (0, 126, 72),
+    1: (1, 125, 73),
+    2: (3, 123, 75),
+    3: (7, 119, 71),
+    4: (15, 111, 79),
+    5: (31, 95, None),
+    6: (63, 63, None),
+}
+
+# codes drawn at random, read only to check the law of summed bit weights
+CHECK_CODES = (-106, -104, -100, -92, -70, -22, 9, 12, 44, 52, 66, 91)
+
+# An interior step may lie this far outside the steps of its carry's lowest and highest instance.
+BOUND_SLACK_UV = 200
+
 # Largest distance, input-referred, of any of the four readings at a gain code from the escape
 # law fitted through them. With a fixed history the law held within 7 uV at typical (codes 0,
 # +64 and -127, readings 1 to 4 mV below the threshold).
@@ -274,8 +296,8 @@ def checked_threshold(cycle, law):
     return value
 
 
-def falling_step(log):
-    """Return the step at which the sweep stopped, on the law of the last gain code read."""
+def falling_step(log, bench="slicer_dac"):
+    """Return the step at which the sweep stopped, on the law of the gain code read last."""
     stop = log["stop"]
     if log["finished"] or log["lost"]:
         raise TrackerError("the log has a stop line and also " + ("a finish" if log["finished"] else "a lost reading"))
@@ -288,12 +310,13 @@ def falling_step(log):
     for needed in (code - 1, code):
         if needed not in accepted:
             raise TrackerError(f"the sweep stopped at code {code} without a reading of code {needed}")
-    if any(cycle["code"] > code for cycle in cycles if cycle["kind"] == "read"):
-        raise TrackerError(f"the sweep stopped at code {code} but read later codes")
-    gain_codes = [gain for gain in GAIN_CODES if gain <= code and (gain, "gain") in extras and len(extras[(gain, "gain")]) == 3]
-    if not gain_codes:
+    last_read = [cycle["code"] for cycle in cycles if cycle["kind"] == "read" and cycle["decision"] == 0 and cycle["latch"] is not None]
+    if last_read[-1] not in (code - 1, code):
+        raise TrackerError(f"the sweep stopped at code {code} but read code {last_read[-1]} after it")
+    gain_order = [cycle["code"] for cycle in cycles if cycle["kind"] == "gain" and len(extras.get((cycle["code"], "gain"), [])) == 3]
+    if not gain_order:
         raise TrackerError(f"no gain code was read before the sweep stopped at code {code}")
-    last = gain_codes[-1]
+    last = gain_order[-1]
     law = fit_law(last, [accepted[last]] + extras[(last, "gain")])
     step = checked_threshold(accepted[code], law) - checked_threshold(accepted[code - 1], law)
     if step > -STOP_UV:
@@ -301,10 +324,129 @@ def falling_step(log):
             f"the sweep stopped at code {code}, but its readings give a step of {step / 1000:.4f} mV on the law of code {last}"
         )
     print(
-        f"slicer_dac: the sweep stopped at code {code} after a falling step, so the other figures are withheld "
+        f"{bench}: the sweep stopped at code {code} after a falling step, so the other figures are withheld "
         f"(step_min_mv from codes {code - 1} and {code} on the law of code {last})"
     )
     return {"step_min_mv": step / 1000}
+
+
+def carry_codes():
+    """Return every code whose threshold the carry steps need, both signs."""
+    codes = set()
+    for instances in CARRIES.values():
+        for magnitude in instances:
+            if magnitude is not None:
+                codes |= {magnitude, magnitude + 1, -magnitude, -magnitude - 1}
+    return codes
+
+
+def carry_steps(thresholds):
+    """Return the step (uV) of every carry instance, keyed by carry, instance and sign."""
+    steps = {}
+    for carry, instances in CARRIES.items():
+        for name, magnitude in zip(("lowest", "highest", "interior"), instances):
+            if magnitude is None:
+                continue
+            for sign in (1, -1):
+                lower, upper = sorted((sign * magnitude, sign * (magnitude + 1)))
+                missing = [code for code in (lower, upper) if code not in thresholds]
+                if missing:
+                    raise TrackerError(f"no threshold at code {missing[0]} for the carry step {lower} to {upper}")
+                steps[(carry, name, sign)] = (lower, thresholds[upper] - thresholds[lower])
+    return steps
+
+
+def bound_excess(steps):
+    """Return how far (uV) the worst interior step lies outside its carry's lowest and highest steps."""
+    worst = 0.0
+    for (carry, name, sign), (_, step) in steps.items():
+        if name != "interior":
+            continue
+        bounds = (steps[(carry, "lowest", sign)][1], steps[(carry, "highest", sign)][1])
+        worst = max(worst, min(bounds) - step, step - max(bounds))
+    return worst
+
+
+def bits(code):
+    """Return the seven magnitude bits of a signed code."""
+    return [(abs(code) >> bit) & 1 for bit in range(7)]
+
+
+def weight_law(thresholds, codes):
+    """Fit the law of summed unit current to the given codes and return its parameters.
+
+    Each side's threshold is the one at code 0 plus a cubic of the summed weights of the bits set,
+    each bit's weight free. The curvature stands for the pair leaving its linear range.
+    """
+    import numpy
+    from scipy.optimize import least_squares
+
+    rows = []
+    for code in codes:
+        row = [1.0] + [0.0] * 14
+        offset = 1 if code >= 0 else 8
+        for bit, value in enumerate(bits(code)):
+            row[offset + bit] = float(value) * (1 if code >= 0 else -1)
+        rows.append(row)
+    matrix = numpy.array(rows)
+    if numpy.linalg.matrix_rank(matrix) < 15:
+        raise TrackerError("the codes read do not fix every bit weight on both sides")
+    values = numpy.array([thresholds[code] for code in codes])
+    start = numpy.concatenate([numpy.linalg.lstsq(matrix, values, rcond=None)[0], numpy.zeros(4)])
+    fit = least_squares(lambda parameters: [law_value(parameters, code) - thresholds[code] for code in codes], start)
+    if not fit.success:
+        raise TrackerError(f"the law of summed unit current did not converge: {fit.message}")
+    return fit.x
+
+
+def least_slope(parameters):
+    """Smallest slope of the fitted law against the summed current over both sides' codes."""
+    slopes = []
+    for side in (1, -1):
+        top = law_sum(parameters, side * 127)
+        slopes += [law_slope(parameters, side, top * step / 100) for step in range(101)]
+    return min(slopes)
+
+
+# scale of the summed current in the law's curvature terms, uV
+LAW_SCALE_UV = 1e5
+
+
+def law_sum(parameters, code):
+    """Summed weights (uV) of the bits set in a code, on its side."""
+    offset = 1 if code >= 0 else 8
+    return sum(parameters[offset + bit] * value for bit, value in enumerate(bits(code)))
+
+
+def law_slope(parameters, side, total):
+    square, cube = parameters[15:17] if side > 0 else parameters[17:19]
+    return 1 + 2 * square * total / LAW_SCALE_UV + 3 * cube * (total / LAW_SCALE_UV) ** 2
+
+
+def law_value(parameters, code):
+    side = 1 if code >= 0 else -1
+    total = law_sum(parameters, code)
+    square, cube = parameters[15:17] if side > 0 else parameters[17:19]
+    scaled = total / LAW_SCALE_UV
+    return parameters[0] + side * (total + LAW_SCALE_UV * (square * scaled**2 + cube * scaled**3))
+
+
+def law_residuals(thresholds):
+    """Return the worst check-code residual, the rms residual of the fitted codes (uV) and the law's least slope."""
+    missing = [code for code in CHECK_CODES if code not in thresholds]
+    if missing:
+        raise TrackerError(f"no threshold at check code {missing[0]}")
+    fitted = sorted(code for code in thresholds if code not in CHECK_CODES)
+    solution = weight_law(thresholds, fitted)
+    spread = [thresholds[code] - law_value(solution, code) for code in fitted]
+    check = [thresholds[code] - law_value(solution, code) for code in CHECK_CODES]
+    rms = math.sqrt(sum(value * value for value in spread) / len(spread))
+    return max(abs(value) for value in check), rms, least_slope(solution)
+
+
+def reach_codes(trim):
+    """Return the lowest and highest code that the logic can issue after the trim."""
+    return max(-127, trim - 127), min(127, trim + 127)
 
 
 def figures(log):
@@ -320,7 +462,9 @@ def figures(log):
     cycles, trim = log["cycles"], log["trim"]
     check_trim(cycles, trim)
     accepted, extras = readings(cycles)
-    missing = sorted(set(range(-127, 128)) - set(accepted))
+    low, high = reach_codes(trim)
+    needed = carry_codes() | set(CHECK_CODES) | set(GAIN_CODES) | {low, high}
+    missing = sorted(needed - set(accepted))
     if missing:
         raise TrackerError(f"codes without a reading: {missing[:8]}")
     law_table = laws(accepted, extras)
@@ -335,19 +479,33 @@ def figures(log):
         law = law_table[code]
         memory.append(law.threshold(extras[(code, "after_one")][0]) - law.threshold(extras[(code, "after_zero")][0]))
 
-    low, high = max(-127, trim - 127), min(127, trim + 127)
-    issued = [thresholds[code] for code in range(low, high + 1)]
-    steps = [thresholds[code + 1] - thresholds[code] for code in range(-127, 127)]
+    steps = carry_steps(thresholds)
+    excess = bound_excess(steps)
+    if excess > BOUND_SLACK_UV:
+        raise TrackerError(
+            f"an interior carry step lies {excess / 1000:.3f} mV outside the steps of its lowest and highest "
+            f"instance, so those do not bound the other codes"
+        )
+    check_residual, fit_rms, slope = law_residuals(thresholds)
+    issued = [value for code, value in thresholds.items() if low <= code <= high]
+    step_values = [step for _, step in steps.values()]
     result = {
         "reach_up_mv": max(0.0, max(issued)) / 1000,
         "reach_down_mv": max(0.0, -min(issued)) / 1000,
-        "step_max_mv": max(steps) / 1000,
-        "step_min_mv": min(steps) / 1000,
+        "step_max_mv": max(step_values) / 1000,
+        "step_min_mv": min(step_values) / 1000,
         "memory_mv": max(abs(value) for value in memory) / 1000,
         "trim_code": trim,
-        "trimmed_zero_mv": thresholds[trim] / 1000,
+        "trimmed_zero_mv": thresholds[trim] / 1000 if trim in thresholds else None,
         "step_mid_mv": (thresholds[64] - thresholds[-64]) / 128 / 1000,
+        "step_bound_excess_mv": excess / 1000,
+        "law_check_residual_mv": check_residual / 1000,
+        "law_fit_rms_mv": fit_rms / 1000,
+        "law_least_slope": slope,
+        "codes_read": len(accepted),
     }
+    if result["trimmed_zero_mv"] is None:
+        del result["trimmed_zero_mv"]
     for code, name in NAMED_CODES.items():
         law = law_table[code]
         distance_mv = (thresholds[code] - accepted[code]["level"]) / 1000

@@ -1,4 +1,4 @@
-slicer dac: thresholds of all 255 codes after trimming a 32 mV input offset
+slicer dac: thresholds at the carry codes after trimming a 32 mV input offset
 
 .param offset=32m
 * CTLE output common mode, taken as the supply less 0.25 V (0.95 V at typical)
@@ -71,19 +71,22 @@ cm6 m6 0 10f
 xdut inp inn ck sgn m0 m1 m2 m3 m4 m5 m6 dref0 q vdd vss slicer
 cq q 0 15f
 
-* The control section limits the time step to 1 ps. At code -127, against reltol 1e-6 and a
-* 1 ps grid, this moved the escape law's zero by 2 uV, a 2 ps limit by 58 uV, a 2 ps grid over
-* the whole cycle by 52 uV and one over the evaluation alone by 380 uV, because the reset
-* phase sets the drains and the DAC half nodes for the next decision.
-.option method=gear rshunt=1e10 reltol=1e-4
+* The control section limits the time step to 2 ps over the whole cycle, because the reset phase
+* sets the drains and the DAC half nodes for the next decision. Against reltol 1e-4 with a 1 ps
+* limit, reltol 1e-3 with 2 ps moved the thresholds of 25 codes from -127 to 63 by at most 43 uV
+* at typical, at half the CPU time.
+.option method=gear rshunt=1e10 reltol=1e-3
 
 .control
 set num_threads=1
+set step_limit = 2p
 save time vdd q xdut.outp xdut.outn bench_offset_uv
 
 * Reading settings in microvolts. A reading holds the input a margin below the threshold that
 * the codes before it predict, so every decision is 0 and the history stays fixed, and the code is
-* read again where the input lands further than the tolerance from that place.
+* read again where the input lands further than the tolerance from that place. The law's zero
+* moves with the distance of its readings: at -127 and typical, readings 2.5 to 5.5 mV below put
+* it about 0.4 mV under the decisions, and 1 mV below code 0 the latch escaped 2 ps early.
 let margin = 1500
 let spread = 1000
 let tolerance = 1000
@@ -93,8 +96,8 @@ let check_distance = 500
 let search_low = -500000
 let search_high = 500000
 let search_width = 8000
-let cycle_limit = 1000
-let reread_limit = 4
+let cycle_limit = 500
+let reread_limit = 6
 * A reading counts only after a cycle whose input lay within this distance of its own, because
 * the threshold follows the previous input by up to 20 uV a millivolt.
 let steady = 10000
@@ -132,6 +135,7 @@ let held4 = 0
 let held5 = 0
 let held6 = 0
 let waits = 0
+let extra_held = 0
 let phase = 0
 let task = 0
 let step = 0
@@ -156,6 +160,33 @@ let fit_zero = 0
 let lost = 0
 let overdue = 0
 let thresholds = vector(255)
+let known = vector(255)*0
+
+* Codes read after the trim: -127 to -123 first, because the threshold drifts by about
+* 1 mV over the run as the DAC reference settles and a step must be read from two codes close in
+* time, then each magnitude on both sides, the sign flipped between the two so that a carry is
+* crossed on one side only, then twelve codes drawn at random that check the law of summed unit
+* current, and last the highest and lowest code that the logic can issue after the trim. The
+* highest and lowest instance of every carry and one interior instance of each bound the steps
+* of all 255 codes.
+compose magnitudes values 0 1 2 3 4 8 7 15 16 32 31 63 64 72 71 73 74 75 76 80 79 95 96 112 111 119 120 124 123 125 126 127
+compose checks values 106 104 100 70 22 92 12 44 52 66 91 9
+let first_code = -127
+let first_partners = 4
+let check_count = 12
+let negative_checks = 6
+let read_reach = 1
+let position = 0
+let order_length = 1
+
+* Predict each code from the nearest code read below it on its side and the weights of the bits
+* that differ, each weight taken as the threshold at its power of two less that at code 0. A
+* weight not read yet is taken from the other side, or else as one unit more than the bits below.
+let weights_up = vector(7)
+let weights_down = vector(7)
+let known_up = vector(7)*0
+let known_down = vector(7)*0
+let weights = vector(7)
 set kind = trim
 
 echo trimming the input offset
@@ -175,11 +206,17 @@ while phase lt 3
 
   * Hold a new code for its settling cycles at the same input before the cycle that counts. A
   * change of three or more pins is held one cycle longer, because the decode's glitch then
-  * drives the drains hardest.
+  * drives the drains hardest. A sign change from a magnitude of 16 or more swaps as many units
+  * between the banks, so it counts as such a change (at fast, -64 to 64 was still settling a
+  * cycle later).
   if code ne applied
     let flipped = (negative ne held_sign) + (bit0 ne held0) + (bit1 ne held1) + (bit2 ne held2)
     let flipped = flipped + (bit3 ne held3) + (bit4 ne held4) + (bit5 ne held5) + (bit6 ne held6)
+    if (negative ne held_sign) and (magnitude ge 16)
+      let flipped = flipped + 2
+    end
     let waits = settle_cycles
+    let extra_held = 0
     if flipped ge 3
       let waits = carry_settle_cycles
     end
@@ -210,7 +247,7 @@ while phase lt 3
     alter vlevel dc = $&input_uv
     delete all
     stop when time > $&halt
-    tran 20p 1002n 0 1p
+    tran 20p 502n 0 $step_limit
   else
     let input_time = (cycle - 0.3)*1n
     delete all
@@ -276,6 +313,13 @@ while phase lt 3
 
   if waits gt 0
     let waits = waits - 1
+
+    * A sign change can swing the threshold past the input while the banks swap, so a settling
+    * cycle that decided 1 is followed by one more, and the reading still follows a 0.
+    if (waits eq 0) and (phase eq 2) and decision and (extra_held eq 0)
+      let waits = 1
+      let extra_held = 1
+    end
   else
     if phase eq 0
       * Trim as the logic does: a successive approximation of the signed code plus 128, keeping
@@ -289,7 +333,46 @@ while phase lt 3
       else
         let trim = max(-127, search - 128)
         echo trim code $&trim
-        let code = -127
+        let pairs = length(magnitudes) - 1
+        let lead = 2 + first_partners
+        let order_length = 2*pairs + lead + check_count + 2*read_reach
+        let order = vector(order_length)
+        let order[0] = first_code
+        let entry = 1
+        while entry le first_partners
+          let order[$&entry] = first_code + entry
+          let entry = entry + 1
+        end
+        let slot = lead - 1
+        let order[$&slot] = magnitudes[0]
+        let entry = 1
+        let side = 1
+        while entry le pairs
+          let slot = 2*entry + lead - 2
+          let order[$&slot] = side*magnitudes[entry]
+          let slot = 2*entry + lead - 1
+          let order[$&slot] = 0 - side*magnitudes[entry]
+          let side = 0 - side
+          let entry = entry + 1
+        end
+
+        * checks, the first ones negative
+        let entry = 0
+        while entry lt check_count
+          let slot = 2*pairs + lead + entry
+          let order[$&slot] = checks[entry]*(1 - 2*(entry lt negative_checks))
+          let entry = entry + 1
+        end
+
+        * reach of the trimmed slicer
+        if read_reach
+          let slot = order_length - 2
+          let order[$&slot] = min(127, trim + 127)
+          let slot = order_length - 1
+          let order[$&slot] = max(-127, trim - 127)
+        end
+        let code = order[0]
+        let index = code + 127
         let input_uv = floor((search_low + search_high)/2)
         let phase = 1
         set kind = search
@@ -448,9 +531,11 @@ while phase lt 3
             if task eq 0
               * Sweep reading, read again where the input is not just below the threshold. A
               * latch that has not decided when the clock falls was read too close to it.
+              * Step down twice as far at each 1, since a code predicted from its bit weights
+              * may lie several millivolts off.
               if decision or (latch eq 2)
                 let rereads = rereads + 1
-                let pending = floor(input_uv - 2*margin)
+                let pending = floor(input_uv - margin*2^rereads)
                 let input_uv = input_uv - force
                 let task = 1
                 set kind = force
@@ -588,33 +673,137 @@ while phase lt 3
       end
       end
 
-      * stop at the first clearly falling step
-      if (advance eq 1) and (phase eq 2) and (index ge 1)
-        let drop = thresholds[index - 1] - thresholds[index]
-        if drop gt fall_limit
-          let previous_code = code - 1
-          echo readings stopped at code $&code: its threshold lies $&drop uV below that of code $&previous_code
-          let phase = 3
+      * record the threshold and its bit weight
+      if (advance eq 1) and (phase eq 2)
+        let known[$&index] = 1
+        let magnitude = abs(code)
+        let count = 0
+        let power = 0
+        let bit = 0
+        while bit lt 7
+          if floor(magnitude/2^bit) % 2
+            let count = count + 1
+            let power = bit
+          end
+          let bit = bit + 1
+        end
+        if count eq 1
+          if code gt 0
+            let weights_up[$&power] = thresholds[index] - thresholds[127]
+            let known_up[$&power] = 1
+          else
+            let weights_down[$&power] = thresholds[index] - thresholds[127]
+            let known_down[$&power] = 1
+          end
         end
       end
 
-      * next code, predicted from the step before it
+      * stop at the first clearly falling step next to a code read before
+      if (advance eq 1) and (phase eq 2) and (index ge 1)
+        if known[index - 1] gt 0
+          let drop = thresholds[index - 1] - thresholds[index]
+          if drop gt fall_limit
+            let previous_code = code - 1
+            echo readings stopped at code $&code: its threshold lies $&drop uV below that of code $&previous_code
+            let phase = 3
+          end
+        end
+      end
+      if (advance eq 1) and (phase eq 2) and (index le 253)
+        if known[index + 1] gt 0
+          let drop = thresholds[index] - thresholds[index + 1]
+          if drop gt fall_limit
+            let next_code = code + 1
+            echo readings stopped at code $&next_code: its threshold lies $&drop uV below that of code $&code
+            let phase = 3
+          end
+        end
+      end
+
+      * next code in the order, skipping codes already read
       if (advance eq 1) and (phase eq 2)
-        let index = index + 1
-        if index ge 255
+        let position = position + 1
+        while position lt order_length
+          let candidate = order[position] + 127
+          if known[candidate] eq 0
+            break
+          end
+          let position = position + 1
+        end
+        if position ge order_length
           let phase = 3
           echo readings finished
         else
-          let code = index - 127
-          * Predict the step from the one four codes before, where the lowest two bits step alike.
-          let slope = 2500
-          if index ge 2
-            let slope = max(-5000, min(9000, thresholds[index - 1] - thresholds[index - 2]))
+          let code = order[position]
+          let index = code + 127
+          * Take the nearest code read below it on its side as the reference.
+          let side = 1
+          if code lt 0
+            let side = -1
           end
-          if index ge 5
-            let slope = max(-5000, min(9000, thresholds[index - 4] - thresholds[index - 5]))
+          let reference = code - side
+          if code ne 0
+            while (known[reference + 127] eq 0) and (reference ne 0)
+              let reference = reference - side
+            end
           end
-          let input_uv = floor(thresholds[index - 1] + slope - margin)
+
+          * with no code read toward 0, the first code is the reference
+          if known[reference + 127] eq 0
+            let reference = first_code
+          end
+
+          * gather the weights of the code's side
+          let lower_sum = 0
+          let bit = 0
+          while bit lt 7
+            let own_known = known_up[bit]
+            let own_weight = weights_up[bit]
+            let other_known = known_down[bit]
+            let other_weight = weights_down[bit]
+            if code lt 0
+              let own_known = known_down[bit]
+              let own_weight = weights_down[bit]
+              let other_known = known_up[bit]
+              let other_weight = weights_up[bit]
+            end
+            if own_known
+              let weights[$&bit] = own_weight
+            else
+              if other_known
+                let weights[$&bit] = 0 - other_weight
+              else
+                if bit eq 0
+                  let weights[0] = side*2500
+                else
+                  let weights[$&bit] = lower_sum + weights[0]
+                end
+              end
+            end
+            let lower_sum = lower_sum + weights[bit]
+            let bit = bit + 1
+          end
+
+          * predict from the reference code and the weights of the bits that differ
+          let estimate = thresholds[reference + 127]
+          let bit = 0
+          while bit lt 7
+            let change = (floor(abs(code)/2^bit) % 2) - (floor(abs(reference)/2^bit) % 2)
+            let estimate = estimate + change*weights[bit]
+            let bit = bit + 1
+          end
+
+          * A code whose mirror and its reference's mirror were read on the other side takes
+          * the step between those, mirrored.
+          if known[127 - code] and known[127 - reference]
+            let estimate = thresholds[reference + 127] - (thresholds[127 - code] - thresholds[127 - reference])
+          end
+
+          * Code 0 comes after the first code, on the line from it to the trimmed zero.
+          if code eq 0
+            let estimate = thresholds[first_code + 127]*trim/(trim - first_code)
+          end
+          let input_uv = floor(estimate - margin)
           let rereads = 0
           let task = 0
           set kind = read

@@ -1,4 +1,4 @@
-slicer offset: raw and trimmed input offset of one mismatch sample
+slicer offset: offsets, reach after trim and DAC carries of one mismatch sample
 
 * CTLE output common mode, taken as the supply less 0.25 V (0.95 V at typical)
 .param common_mode={vdd - 0.25}
@@ -66,38 +66,48 @@ cm5 m5 0 10f
 cm6 m6 0 10f
 
 * cycles a sample may use
-* Thirty samples at each corner took 28 to 55 cycles. At slow most decisions near the threshold
-* are still resolving at the falling clock edge, and each is followed by a forced 0.
-vcycles cycle_budget 0 dc 64
+* Thirty typical samples took 60 to 86 cycles. At slow most decisions near the threshold are
+* still resolving at the falling clock edge, and each is followed by a forced 0.
+vcycles cycle_budget 0 dc 140
 
 * slicer and the demultiplexer input it drives
 xdut inp inn ck sgn m0 m1 m2 m3 m4 m5 m6 dref0 q vdd vss slicer
 cq q 0 15f
 
-* Loose tolerances, because the offsets are read to a quarter of a millivolt. On typical sample
-* 1, read to 32 and 16 uV, the thresholds moved by 32 uV at code 0 and 48 uV at the trim code
-* against reltol 1e-4 with a 1 ps step limit, and at the bench's resolution they did not move,
-* for 10 CPU s against 114. The carry steps need the tight settings.
+* Loose tolerances, because the offsets are read to a quarter of a millivolt and the reach to a
+* millivolt. The make target carry-check reruns two samples at reltol 1e-4 with a 1 ps step limit
+* and reads the carries by decisions there.
 .option method=gear rshunt=1e10 reltol=1e-3 trtol=20
 
 .control
 set num_threads=1
-save time vdd q xdut.outp xdut.outn cycle_budget
+save time vdd q ck xdut.outp xdut.outn xdut.dp xdut.dn cycle_budget
 
 * search settings in microvolts
 * A threshold is bisected until its bracket is no wider than its resolution, and the post
-* script holds the same two resolutions. The trim leaves the threshold between zero and one DAC
+* script holds the same resolutions. The trim leaves the threshold between zero and one DAC
 * step below it, so that search starts at -1 mV.
 let raw_width = 2000
 let raw_resolution = 500
 let trimmed_guess = -1000
 let trimmed_width = 1000
 let trimmed_resolution = 250
-let search_limit = 200000
+let reach_width = 4000
+let reach_resolution = 1000
+let carry_width = 2000
+let carry_pair_width = 500
+let carry_resolution = 25
+let search_limit = 450000
 * A forced 0 lies 3 mV below the highest input that decided 0, or 10 mV below the next trial
 * while there is none.
 let force_gap = 3000
 let force_far = 10000
+
+* codes read after the trim, and the carries read by decisions in the check
+compose reach_codes values 64 (-64) 127 (-127)
+compose carry_codes values (-64) (-63) (-32) (-31) (-16) (-15) 15 16 31 32 63 64
+compose reset_codes values (-127) (-64) (-63) (-32) (-31) (-16) (-15) 0 15 16 31 32 63 64 127
+let carry_readings = 0
 
 * settling cycles after a code change
 let settle_cycles = 1
@@ -106,6 +116,42 @@ let carry_settle_cycles = 2
 * cycle budget, read from the cycle_budget source, and the latch's escape level
 let cycle_limit = 1
 let escape_fraction = 0.5
+
+* Take the drains' operating points in reset at each carry code, before the transient, because
+* an operating point after it costs ten times as much. With the clock low the input
+* pair is off and each precharge device carries exactly the DAC's current into its drain, so
+* the difference of the drain voltages moves with the difference of those currents, the supply
+* current of the units being the same at every code.
+* The carries mapped from them read low against decisions, so the post script gives only the
+* smallest step from them.
+let index = 0
+while index lt length(reset_codes)
+  let code = reset_codes[index]
+  let magnitude = abs(code)
+  let negative = code lt 0
+  let bit0 = magnitude % 2
+  let bit1 = floor(magnitude/2) % 2
+  let bit2 = floor(magnitude/4) % 2
+  let bit3 = floor(magnitude/8) % 2
+  let bit4 = floor(magnitude/16) % 2
+  let bit5 = floor(magnitude/32) % 2
+  let bit6 = floor(magnitude/64) % 2
+  alter vsgn dc = $&negative
+  alter vm0 dc = $&bit0
+  alter vm1 dc = $&bit1
+  alter vm2 dc = $&bit2
+  alter vm3 dc = $&bit3
+  alter vm4 dc = $&bit4
+  alter vm5 dc = $&bit5
+  alter vm6 dc = $&bit6
+  op
+  let drains_uv = 1e6*(v(xdut.dn) - v(xdut.dp))
+  let clock_level = v(ck)
+  echo reset drains code $&code clock $&clock_level difference $&drains_uv uV
+  setplot const
+  let index = index + 1
+end
+echo reset readings finished
 
 * state
 let cycle = 0
@@ -133,6 +179,13 @@ let trim = 0
 let raw = 0
 let trimmed = 0
 let lost = 0
+let index = 0
+let found0 = 0
+let found1 = 0
+let found2 = 0
+let dac_gain = 2000
+let previous_code = 0
+let previous_threshold = 0
 set kind = raw
 
 * start with a forced 0
@@ -141,7 +194,7 @@ let waits = 0
 let input_uv = trial - force_far
 
 echo bisecting the raw threshold at code 0
-while phase lt 3
+while phase lt 9
   * set the code pins
   let current_input = input_uv
   let magnitude = abs(code)
@@ -193,7 +246,7 @@ while phase lt 3
   delete all
   stop when time > $&halt
   if cycle eq 1
-    tran 20p 132n 0 20p
+    tran 20p 400n 0 20p
   else
     resume
   end
@@ -202,7 +255,7 @@ while phase lt 3
   if time[last] lt halt
     echo threshold reading stopped: the simulation ended before cycle $&cycle
     let lost = 1
-    let phase = 3
+    let phase = 9
   end
   let decision = q[last] gt vdd[last]/2
 
@@ -259,23 +312,23 @@ while phase lt 3
   if (latch lt 2) and (latch ne decision)
     echo threshold reading lost code $&code: the latch did not decide as q in cycle $&cycle
     let lost = 1
-    let phase = 3
+    let phase = 9
   end
 
   let stage = phase
   if waits gt 0
     let waits = waits - 1
-    let stage = 3
+    let stage = 9
   end
-  if forcing and (stage lt 3)
-    let stage = 3
+  if forcing and (stage lt 9)
+    let stage = 9
     * repeat a force that did not escape to 0, twice as far down
     if decision or (escaped eq 0)
       let input_uv = 2*input_uv - trial
       if abs(input_uv) gt (search_limit + force_far)
         echo threshold reading lost code $&code: no decision forced to 0 down to $&input_uv uV
         let lost = 1
-        let phase = 3
+        let phase = 9
       end
     else
       let forcing = 0
@@ -309,7 +362,7 @@ while phase lt 3
   end
 
   * bracket the threshold
-  if (stage eq 0) or (stage eq 2)
+  if (stage eq 0) or (stage eq 2) or (stage eq 3) or (stage eq 4)
     if decision
       let high = trial
       let have_high = 1
@@ -335,7 +388,7 @@ while phase lt 3
     if abs(trial) gt search_limit
       echo threshold reading lost code $&code: no threshold within $&search_limit uV
       let lost = 1
-      let phase = 3
+      let phase = 9
     end
 
     * A 1, or a latch still deciding at the falling edge, leaves another history than an escape
@@ -357,19 +410,104 @@ while phase lt 3
       let code = 0
       let input_uv = 0
     end
+
+    * Guess each threshold after the trim from those read before it: code 64 on the gain that
+    * the trim gives, -64 on the line through 64 and the trim, +-127 one curvature further out.
+    let next = 0
     if finished and (stage eq 2)
       let trimmed = (low + high)/2
       echo trimmed threshold $&trimmed uV
-      echo readings finished
+      if abs(trim) ge 8
+        let dac_gain = max(300, (trimmed - raw)/trim)
+      end
       let phase = 3
+      set kind = search
+      let index = 0
+      let code = reach_codes[0]
+      let trial = trimmed + (code - trim)*dac_gain
+      let next = 1
+    end
+    if finished and (stage eq 3)
+      let value = (low + high)/2
+      echo threshold at code $&code is $&value uV
+      if index eq 0
+        let found0 = value
+        let code = reach_codes[1]
+        let slope = dac_gain
+        if abs(64 - trim) ge 8
+          let slope = (found0 - trimmed)/(64 - trim)
+        end
+        let trial = trimmed + (code - trim)*slope
+      end
+      if index eq 1
+        let found1 = value
+        let dac_gain = (found0 - found1)/128
+        let code = reach_codes[2]
+        let trial = found0 + 1.1*63*dac_gain
+      end
+      if index eq 2
+        let found2 = value
+        let code = reach_codes[3]
+        let trial = found1 - (found2 - found0)
+      end
+      let index = index + 1
+      let next = 1
+      if index eq 4
+        let next = 0
+        let phase = 9
+        if carry_readings
+          let phase = 4
+          set kind = read
+          let index = 0
+          let code = carry_codes[0]
+          let trial = trimmed + (code - trim)*dac_gain
+          let next = 1
+        end
+      end
+    end
+    if finished and (stage eq 4)
+      let previous_code = code
+      let previous_threshold = (low + high)/2
+      echo threshold at code $&code is $&previous_threshold uV
+      let index = index + 1
+      if index lt length(carry_codes)
+        let code = carry_codes[index]
+        let trial = trimmed + (code - trim)*dac_gain
+        let next = 1
+        if code eq (previous_code + 1)
+          let trial = previous_threshold + dac_gain
+          let next = 2
+        end
+      else
+        let phase = 9
+      end
+    end
+    if next
+      let width = reach_width
+      let resolution = reach_resolution
+      if phase eq 4
+        let width = carry_width
+        if next eq 2
+          let width = carry_pair_width
+        end
+        let resolution = carry_resolution
+      end
+      let trial = floor(trial)
+      let have_low = 0
+      let have_high = 0
+      let forcing = 1
+      let input_uv = trial - force_far
     end
   end
 
-  if (phase lt 3) and (cycle ge cycle_limit)
+  if (phase lt 9) and (cycle ge cycle_limit)
     echo threshold reading lost code $&code: $&cycle cycles used
     let lost = 1
-    let phase = 3
+    let phase = 9
   end
+end
+if lost eq 0
+  echo readings finished
 end
 
 shell python3 $ROOT/benches/slicer_dac.py --simulator-cpu

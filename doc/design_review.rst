@@ -489,3 +489,121 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
      - None yet. The trimmed offset is within 3.4 mV in every sample, but an error slicer with
        such an offset could not reach ``dlev`` on one side. Listed under ``cell_targets``.
      - ``slicer_offset`` prints the raw offset and the trim code of every sample.
+
+
+Review of the double-tail slicer
+--------------------------------
+
+The slicer, its bias cell, their benches and the lane were read after three landings, with a
+clean-clone run and three independent runs: a statistical eye computed afresh from the model's
+parameters, thresholds bisected by decisions on the nominal slicer, and the DAC law bisected on
+three mismatch samples. A reviewer then read the plan that their fixes changed (W1 to W5). A row
+marked open is in ``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - On slicer_offset's sample 14 the DAC's gain is 0.88 mV a code at typical against 1.86 on
+       sample 26, so after trim its threshold reaches only 82 mV below zero. The four references
+       come from one replica driven by 40 mV on 0.15 by 0.13 µm tails, and a die shares it.
+     - Serious
+     - Open. The bias cell alone puts a reference up to 55.2 % from nominal. A reference from a
+       full-scale replica on the slicer's own devices, its input the bench current across an
+       rppd, meets 5.17 % at worst and holds every typical sample's gain within 1.80 to
+       1.99 mV a code, but its current follows the rppd, so the present slicer's largest step
+       at slow reads 4.28 mV. It is described in the design notes and not yet in the cell.
+     - The own row ``dref_spread`` on ``bias_mismatch``, and ``reach_after_trim_up`` and
+       ``reach_after_trim_down`` on ``slicer_offset``, 30 samples at every corner.
+   * - V2
+     - CI cost about 30,000 CPU s against 12,000, slicer_dac alone 2,200 to 2,450 CPU s a
+       corner.
+     - Serious
+     - slicer_dac reads the codes that decide its rows (every carry's lowest, highest and an
+       interior instance on each sign, ±64, ±127 and twelve check codes) at reltol 1e-3 with a
+       2 ps step, which agrees with reltol 1e-4 and a 1 ps step within 43 µV. About 450 to
+       620 CPU s a corner, over the 360 planned, which is open.
+     - Each bench's CPU in the sign-off report, and the listed item ``bench_cpu_budgets``.
+   * - V3
+     - The DAC sign fault gave no value at fast on the full sweep, so it was out of the
+       configuration.
+     - Serious
+     - The short bench ``dac_bit0`` reads codes −1, 0 and +1 after the trim, at typical only.
+       The clean cell's smaller bit-0 weight is 1.51 mV, and the faulted cell stops with a
+       falling step of −1.60 mV.
+     - The fault ``dac_sign`` on the own row ``dac_bit0_weight``.
+   * - V4
+     - The model's error slicers sit 11 to 36 points from the transistors' share of ones on
+       sent 1s, and the block decks drive the slicers from 100 to 300 Ω with typed-in clock
+       edges.
+     - Moderate
+     - Open. Decks that drive the slicers from a transistor ``ctle_stage`` with all four
+       slicers, clocked through the clock buffer, moved the error thresholds by +7 to +9 mV at
+       slow and −3 to −5 mV at fast, most of the slow gap and half the fast one, but cost about
+       4,500 CPU s a corner, so they are not in the model. Recorded in the design notes.
+     - The own row ``error_slicer_share`` on the lane bench.
+   * - V5
+     - The threshold follows the previous input by 0.7 mV at typical and 2.7 mV at slow.
+     - Moderate
+     - Open after three recorded attempts.
+     - The own row ``slicer_memory``.
+   * - V6
+     - The slicer's output has no wire load, and with 10 fF the 10 mV decision at ss and
+       125 °C takes 400.9 ps.
+     - Moderate
+     - Open. The layout sets the wire.
+     - ``slicer_decision_10mv`` once the drawn slicer stands in the lane.
+   * - V7
+     - The trim is read at reltol 1e-3 with a 20 ps step, where thresholds move by up to 5 mV.
+     - Minor
+     - On samples 14 and 26 the loose readings of ±64 and ±127 lie 3 to 5 % short of the
+       converged ones, so the reach reads short, on the safe side of its rows.
+     - ``slicer_offset``, and the make target ``carry-check``.
+   * - V8
+     - ``dref`` rises by about 1.2 µV a cycle for microseconds after start.
+     - Minor
+     - Open. slicer_dac reads each step from codes read close together in time, because the
+       threshold drifts by 1 to 2 mV over a run.
+     - The listed item ``dref_settling``.
+   * - W1
+     - ``slicer_offset`` could not read carries within 20 s a sample by decisions.
+     - Serious
+     - The carries are mapped from the drains' difference in reset through each sample's own
+       thresholds at ±64 and ±127. The mapping reads every carry 0.31 to 1.09 mV low against
+       decisions on two samples, so only the smallest carry is printed, and the largest is
+       withheld, which is open.
+     - ``carry_step`` (open) and ``carry_step_monotonic``, 30 samples at every corner.
+   * - W2
+     - A reduced code set missed the largest step, a carry into bit 2 near full scale.
+     - Serious
+     - slicer_dac reads the highest and lowest instance of every carry type on each sign and an
+       interior one, which must lie within their bounds, and prints the residual of twelve
+       check codes against a cubic of the summed bit weights.
+     - ``threshold_step`` and ``threshold_monotonic`` at every corner.
+   * - W3
+     - 150 mV of reach after trim does not clear a data level of 170 to 180 mV on every die, and
+       a ±10 % gain spread does not fit the step limit.
+     - Serious
+     - Open. The raw offset is mostly the latch PMOS pair's length spread (61 % of the variance)
+       and the clocked tails (28 %). Equal switch density a unit cut the largest step from 1.67
+       to 1.29 times the gain but raised the offset and made the threshold benches lose codes,
+       so it is not adopted.
+     - ``reach_after_trim_up`` (200 mV) and ``reach_after_trim_down`` (150 mV) on
+       ``slicer_offset`` at every corner.
+   * - W4
+     - A replica sized by the pair's area alone leaves the reference near 4.5 % σ.
+     - Serious
+     - As V1. The drawn reference budgets each contributor beside its devices (about 1.3 % σ a
+       slicer at typical).
+     - ``dref_spread`` on ``bias_mismatch``.
+   * - W5
+     - A 485 Ω source does not reproduce the lane's kickback on the slicers.
+     - Serious
+     - As V4, open.
+     - ``error_slicer_share``.

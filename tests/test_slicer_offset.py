@@ -12,7 +12,20 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "slicer_offset.sp"
 STANDIN = ROOT / "tests" / "cases" / "slicer_dac_standin.sp"
-FIGURES = {"trim_code", "raw_offset_mv", "trimmed_offset_mv"}
+FIGURES = {
+    "trim_code",
+    "raw_offset_mv",
+    "trimmed_offset_mv",
+    "threshold_p64_mv",
+    "threshold_m64_mv",
+    "threshold_p127_mv",
+    "threshold_m127_mv",
+    "dac_gain_mv",
+    "reach_after_trim_up_mv",
+    "reach_after_trim_down_mv",
+    "carry_reset_max_mv",
+    "carry_step_min_mv",
+}
 
 sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("slicer_offset_post", ROOT / "benches" / "slicer_offset.py")
@@ -22,14 +35,19 @@ from slicer_dac import read_log  # noqa: E402
 
 RAW_HALF_MV = post.RAW_RESOLUTION_UV / 2000
 TRIMMED_HALF_MV = post.TRIMMED_RESOLUTION_UV / 2000
+REACH_HALF_MV = post.REACH_RESOLUTION_UV / 2000
 
 
-def law_threshold_mv(code):
-    """Threshold of the stand-in's linear law at a signed code."""
+def law_threshold_mv(code, law=0):
+    """Threshold of the stand-in's law at a signed code."""
+    if law == 1:
+        return 2.0 * code + 0.8e-4 * code**3
+    if law == 2:
+        return 2.5 * code - (6.0 if code > 63.5 else 0.0)
     return 2.5 * code - 0.3
 
 
-def expected(input_offset_mv, memory_mv=0.0):
+def expected(input_offset_mv, memory_mv=0.0, law=0):
     """Trim, raw offset and trimmed offset of a stand-in whose input carries an offset.
 
     The trim search runs at zero input, and a bench threshold is read after a 0, which moves
@@ -38,11 +56,11 @@ def expected(input_offset_mv, memory_mv=0.0):
     search = 0
     for bit in range(7, -1, -1):
         trial = search + 2**bit
-        if input_offset_mv > law_threshold_mv(max(-127, trial - 128)):
+        if input_offset_mv > law_threshold_mv(max(-127, trial - 128), law):
             search = trial
     trim = max(-127, search - 128)
-    raw = law_threshold_mv(0) - memory_mv - input_offset_mv
-    trimmed = law_threshold_mv(trim) - memory_mv - input_offset_mv
+    raw = law_threshold_mv(0, law) - memory_mv - input_offset_mv
+    trimmed = law_threshold_mv(trim, law) - memory_mv - input_offset_mv
     return trim, abs(raw), abs(trimmed)
 
 
@@ -61,7 +79,7 @@ def standin_deck(input_offset, drop_output=False, cycles=None, stop_ns=None, **s
     bench = BENCH.read_text()
     control = bench[bench.index("\n.control") + 1 : bench.index("\n.endc") + len("\n.endc")]
     if stop_ns is not None:
-        control, count = re.subn(r"\btran 20p 132n\b", f"tran 20p {stop_ns}n", control)
+        control, count = re.subn(r"\btran 20p 400n\b", f"tran 20p {stop_ns}n", control)
         assert count == 1
     return f"{standin}\n{control.replace('$ROOT', str(ROOT))}\n.end\n"
 
@@ -78,12 +96,12 @@ def run_offset(folder, input_offset, **options):
         cwd=folder,
         capture_output=True,
         text=True,
-        timeout=60,
+        timeout=120,
     )
     log = completed.stdout + completed.stderr
     (folder / "run.log").write_text(log)
     try:
-        figures = post.figures(read_log(log))
+        figures = post.figures(read_log(log), log)
     except post.TrackerError as error:
         print(f"no figures: {error}")
         figures = {}
@@ -137,6 +155,52 @@ def test_search_reads_back_known_offsets(tmp_path, input_offset_mv):
     assert figures["trimmed_offset_mv"] == pytest.approx(trimmed, abs=TRIMMED_HALF_MV + 0.01)
 
 
+def test_reach_and_gain_follow_the_law(tmp_path):
+    figures, log = run_offset(tmp_path, "24.6m")
+    trim, _, _ = expected(24.6)
+    assert FIGURES <= set(figures), log[-2000:]
+    for code, name in ((64, "p64"), (-64, "m64"), (127, "p127"), (-127, "m127")):
+        assert figures[f"threshold_{name}_mv"] == pytest.approx(law_threshold_mv(code) - 24.6, abs=REACH_HALF_MV + 0.01)
+    assert figures["dac_gain_mv"] == pytest.approx(2.5, abs=0.01)
+
+    # The reach is counted from the bracket ends that give the least of it.
+    up = 2.5 * (127 - trim)
+    down = 2.5 * (trim + 127)
+    assert up - 2 * REACH_HALF_MV - 2 * TRIMMED_HALF_MV - 0.01 <= figures["reach_after_trim_up_mv"] <= up + 0.01
+    assert down - 2 * REACH_HALF_MV - 2 * TRIMMED_HALF_MV - 0.01 <= figures["reach_after_trim_down_mv"] <= down + 0.01
+
+
+def test_reach_up_and_down_are_not_swapped(tmp_path):
+    figures, _ = run_offset(tmp_path, "-61.7m")
+    assert figures["trim_code"] < -20
+    assert figures["reach_after_trim_up_mv"] > figures["reach_after_trim_down_mv"] + 90
+
+
+def test_linear_carries_read_the_law_step(tmp_path):
+    figures, log = run_offset(tmp_path, "5.12m")
+    assert FIGURES <= set(figures), log[-2000:]
+    for name in ("carry_reset_m63_64_mv", "carry_reset_m15_16_mv", "carry_reset_p31_32_mv", "carry_reset_max_mv", "carry_step_min_mv"):
+        assert figures[name] == pytest.approx(2.5, abs=0.02), name
+
+
+def test_carries_follow_the_pair_curvature(tmp_path):
+    figures, log = run_offset(tmp_path, "5.12m", law=1)
+    assert FIGURES <= set(figures), log[-2000:]
+    for low, name in ((15, "carry_reset_p15_16_mv"), (31, "carry_reset_p31_32_mv"), (63, "carry_reset_p63_64_mv")):
+        step = law_threshold_mv(low + 1, law=1) - law_threshold_mv(low, law=1)
+        assert figures[name] == pytest.approx(step, abs=0.05), name
+    assert figures["carry_reset_max_mv"] == pytest.approx(2.0 + 0.8e-4 * (64**3 - 63**3), abs=0.05)
+    assert figures["carry_step_min_mv"] == pytest.approx(2.0 + 0.8e-4 * (16**3 - 15**3), abs=0.05)
+
+
+def test_falling_carry_gives_a_negative_minimum(tmp_path):
+    figures, log = run_offset(tmp_path, "5.12m", law=2, drains=1)
+    assert FIGURES <= set(figures), log[-2000:]
+    assert figures["carry_reset_p63_64_mv"] == pytest.approx(-3.5, abs=0.05)
+    assert figures["carry_step_min_mv"] == pytest.approx(-3.5, abs=0.05)
+    assert figures["carry_reset_max_mv"] == pytest.approx(2.5, abs=0.05)
+
+
 def test_raw_and_trimmed_offsets_are_not_swapped(tmp_path):
     figures, _ = run_offset(tmp_path, "-7.33m")
     assert figures["raw_offset_mv"] > 6
@@ -160,13 +224,46 @@ def test_offset_figures_are_printed_by_name(tmp_path, capsys, good_log):
     assert FIGURES | {"cpu_s"} <= set(figures)
 
 
-def test_carry_steps_are_withheld_with_a_reason(tmp_path, capsys, good_log):
+def test_largest_carry_is_withheld_with_a_reason(tmp_path, capsys, good_log):
     path = tmp_path / "run.log"
     path.write_text(good_log)
     assert post.main(["slicer_offset.py", str(path)]) == 0
     printed = capsys.readouterr().out
-    assert "carry steps not read" in printed
-    assert "carry_step" not in " ".join(re.findall(r"^(\w+) = ", printed, re.M))
+    assert "carry_step_max_mv withheld: the carries mapped from the drains in reset read" in printed
+    assert "carry_step_max_mv" not in re.findall(r"^(\w+) = ", printed, re.M)
+    assert "carry_step_min_mv" in re.findall(r"^(\w+) = ", printed, re.M)
+
+
+# worst carry in either order
+
+
+def linear_reset(excess=None, pair=None):
+    """Drain differences falling by 300 uV a code, with one carry's step changed by a factor."""
+    differences = {code: -300.0 * code for code in post.RESET_CODES}
+    if pair is not None:
+        low, high = pair
+        shift = -300.0 * (excess - 1)
+        for code in differences:
+            if code >= high:
+                differences[code] += shift
+    return differences
+
+
+LINEAR_THRESHOLDS = {code: 2500.0 * code for code in post.LAW_CODES}
+
+
+@pytest.mark.parametrize("pair", [(-64, -63), (63, 64)], ids=["first", "last"])
+def test_largest_carry_is_found_in_either_place(pair):
+    steps = post.carry_steps(linear_reset(1.4, pair), LINEAR_THRESHOLDS)
+    assert max(steps, key=steps.get) == pair
+    assert steps[pair] > 1.2 * 2500
+
+
+@pytest.mark.parametrize("pair", [(-64, -63), (63, 64)], ids=["first", "last"])
+def test_smallest_carry_is_found_in_either_place(pair):
+    steps = post.carry_steps(linear_reset(-0.5, pair), LINEAR_THRESHOLDS)
+    assert min(steps, key=steps.get) == pair
+    assert steps[pair] < 0
 
 
 # refusals of the bench
@@ -191,7 +288,7 @@ def test_missing_escape_gives_no_figures(tmp_path):
 
 
 def test_offset_beyond_the_search_gives_no_figures(tmp_path):
-    figures, log = run_offset(tmp_path, "-250m")
+    figures, log = run_offset(tmp_path, "-480m")
     assert figures == {}
     assert "no threshold within" in log
 
@@ -221,13 +318,33 @@ def test_garbled_log_is_refused(tmp_path, capsys, good_log):
     assert "unparsed reading line" in refusal(tmp_path, capsys, log)
 
 
+def test_garbled_reset_line_is_refused(tmp_path, capsys, good_log):
+    log = re.sub(r"^reset drains code 16 clock (\S+) difference", r"reset drains code 16 clock \1 diff", good_log, flags=re.M)
+    assert "unparsed reset line" in refusal(tmp_path, capsys, log)
+
+
+def test_missing_reset_reading_is_refused(tmp_path, capsys, good_log):
+    log = re.sub(r"^reset drains code 31 .*$", "", good_log, flags=re.M)
+    assert "codes without a reset reading: [31]" in refusal(tmp_path, capsys, log)
+
+
+def test_unfinished_reset_readings_are_refused(tmp_path, capsys, good_log):
+    log = re.sub(r"^reset readings finished$", "", good_log, flags=re.M)
+    assert "before the reset readings were finished" in refusal(tmp_path, capsys, log)
+
+
+def test_reset_reading_with_the_clock_high_is_refused(tmp_path, capsys, good_log):
+    log = re.sub(r"^reset drains code 63 clock \S+", "reset drains code 63 clock 1.2", good_log, flags=re.M)
+    assert "while the drains were read at code 63" in refusal(tmp_path, capsys, log)
+
+
 def test_truncated_log_is_refused(tmp_path, capsys, good_log):
     log = good_log[: re.search(r"^trim code ", good_log, re.M).start()]
-    assert "the log ends before the trimmed threshold was read" in refusal(tmp_path, capsys, log)
+    assert "the log ends before every threshold was read" in refusal(tmp_path, capsys, log)
 
 
 def test_lost_reading_is_refused(tmp_path, capsys, good_log):
-    log = good_log.replace("readings finished", "threshold reading lost code -3: 40 cycles used\nreadings finished")
+    log = re.sub(r"^readings finished$", "threshold reading lost code -3: 40 cycles used\nreadings finished", good_log, flags=re.M)
     assert "40 cycles used" in refusal(tmp_path, capsys, log)
 
 
@@ -254,8 +371,9 @@ def test_decision_after_a_one_is_refused(tmp_path, capsys, good_log):
         ("raw", "0", {"level": 20000}, "disagree"),
         ("trimmed", "1", {"level": 1000}, "is bracketed to"),
         ("trimmed", "0", {"latch": "1", "escape": "none"}, "did not decide as q"),
+        ("search", "1", {"level": 3000}, "is bracketed to"),
     ],
-    ids=["decisions that disagree", "wide bracket", "latch against q"],
+    ids=["decisions that disagree", "wide bracket", "latch against q", "wide reach bracket"],
 )
 def test_edited_decisions_are_refused(tmp_path, capsys, good_log, kind, decision, change, message):
     def edit(fields):
@@ -273,6 +391,12 @@ def test_one_sided_decisions_are_refused(tmp_path, capsys, good_log):
     assert "do not bracket" in refusal(tmp_path, capsys, edited(good_log, "trimmed", lowered))
 
 
+def test_unread_reach_code_is_refused(tmp_path, capsys, good_log):
+    def moved(fields):
+        if fields["code"] == "-127":
+            fields["code"] = "-126"
+
+    assert "do not bracket" in refusal(tmp_path, capsys, edited(good_log, "search", moved))
 
 
 def test_decision_at_another_code_is_refused(tmp_path, capsys, good_log):

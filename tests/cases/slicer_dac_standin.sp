@@ -3,15 +3,17 @@ slicer dac test fixture: behavioural slicer of known thresholds for the threshol
 * This deck is a test fixture, not a circuit. It has the nets and sources that the threshold
 * benches' control sections drive and read, and a behavioural slicer whose threshold follows one
 * law of the code (law 0 linear, 1 superlinear, 2 one negative step at 63 to 64, 3 reversed
-* sign). While the clock is high its latch outputs outp and outn part as a regenerating latch's
+* sign, 4 bit 0 reversed). While the clock is high its latch outputs outp and outn part as a regenerating latch's
 * would, passing half the supply apart 30 ps*ln(0.785 V/d) after the rising clock for a distance
 * d of the input from the threshold (shape 0) or of a copy of it that wanders about it by 30 %
 * with a period of 2 mV (shape 1), plus a fixed delay (late) that stands for a slow latch. They
 * part along a straight ramp, so a reading interpolated between time points is exact. With
 * event=0 they never part. Output 0 is the decision, 1 holds q
 * low and 2 toggles q every cycle whatever the input. The code reaches the law through a time
-* constant (lag), and the threshold moves by memory, up after a 1 and down after a 0.
-.param vdd=1.2 offset=32m law=0 output=0 lag=1p memory=0 shape=0 event=1 late=0
+* constant (lag), and the threshold moves by memory, up after a 1 and down after a 0. The drain
+* difference dn - dp falls by 300 uV a code (drains=0) or by 0.12 times the law's threshold
+* (drains=1).
+.param vdd=1.2 offset=32m law=0 output=0 lag=1p memory=0 shape=0 event=1 late=0 drains=0
 
 vsup vdd 0 {vdd}
 voffset bench_offset_uv 0 {1e6*offset}
@@ -57,9 +59,17 @@ bcode signed_code vss v = (1 - 2*(v(sgn) > {vdd/2}))*((v(m0) > {vdd/2}) + 2*(v(m
 + + 64*(v(m6) > {vdd/2}))
 rlag signed_code settled_code 1k
 clag settled_code vss {lag/1k}
+bbit0 signed_bit0 vss v = (1 - 2*(v(sgn) > {vdd/2}))*(v(m0) > {vdd/2})
+rlag0 signed_bit0 settled_bit0 1k
+clag0 settled_bit0 vss {lag/1k}
 blaw law_threshold vss v = {memory}*(2*v(previous) - 1) + ({law} == 0 ? 2.5m*v(settled_code) - 0.3m :
 + {law} == 1 ? 2m*v(settled_code) + 0.8e-7*v(settled_code)*v(settled_code)*v(settled_code) :
-+ {law} == 2 ? 2.5m*v(settled_code) - (v(settled_code) > 63.5 ? 6m : 0) : -2.5m*v(settled_code) - 0.3m)
++ {law} == 2 ? 2.5m*v(settled_code) - (v(settled_code) > 63.5 ? 6m : 0) :
++ {law} == 3 ? -2.5m*v(settled_code) - 0.3m : 2.5m*(v(settled_code) - 2*v(settled_bit0)) - 0.3m)
+
+* drains in reset
+bdp dp vss v = 0.9
+bdn dn vss v = 0.9 - ({drains} == 0 ? 300e-6*v(settled_code) : 0.12*v(law_threshold))
 
 * Time the evaluation from the clock's rising crossing at 0.97 ns, and part the latch outputs at
 * the escape time.
