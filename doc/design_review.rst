@@ -475,10 +475,9 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
        prints that step. With the fault it stops at code −126 at typical and slow with −2.17 and
        −2.94 mV in about 150 CPU s. At fast the faulted cell loses code −127, so the row gives no
        value there, and in the clean-clone run on e9d463c the sign-off tool did not count the
-       fault as caught. The fault is out of the configuration and listed as ``fault_dac_sign``
-       until the bench reads the faulted cell at fast. Open.
-     - Stand-in tests of a falling step and a reversed sign; the fault ``dac_sign`` on
-       ``threshold_monotonic`` once it is configured again.
+       fault as caught. The fault is now aimed at the short bench ``dac_bit0`` (review item V3).
+     - Stand-in tests of a falling step and a reversed sign, and the fault ``dac_sign`` on the
+       own row ``dac_bit0_weight``.
    * - S6
      - Found in the offset samples. The raw offset is about 16 mV rms at typical and 19 mV at fast
        over 30 samples, against the plan's 8 mV. The pair alone gives about 3.6 mV, so most of it is
@@ -518,7 +517,8 @@ marked open is in ``signoff/pending`` with its best figure.
        full-scale replica on the slicer's own devices, its input the bench current across an
        rppd, meets 5.17 % at worst and holds every typical sample's gain within 1.80 to
        1.99 mV a code, but its current follows the rppd, so the present slicer's largest step
-       at slow reads 4.28 mV. It is described in the design notes and not yet in the cell.
+       at slow reads 4.28 mV. It is described in the design notes and not yet in the cell. In
+       the clean-clone run on 7ef7c88 the worst reach after trim is 115.9 mV up and 53.0 mV down.
      - The own row ``dref_spread`` on ``bias_mismatch``, and ``reach_after_trim_up`` and
        ``reach_after_trim_down`` on ``slicer_offset``, 30 samples at every corner.
    * - V2
@@ -527,8 +527,9 @@ marked open is in ``signoff/pending`` with its best figure.
      - Serious
      - slicer_dac reads the codes that decide its rows (every carry's lowest, highest and an
        interior instance on each sign, ±64, ±127 and twelve check codes) at reltol 1e-3 with a
-       2 ps step, which agrees with reltol 1e-4 and a 1 ps step within 43 µV. About 450 to
-       620 CPU s a corner, over the 360 planned, which is open.
+       2 ps step, which agrees with reltol 1e-4 and a 1 ps step within 43 µV. It took 510, 640
+       and 553 CPU s at typical, slow and fast in the clean-clone run on 7ef7c88, over the 360
+       planned, which is open. That run took 62 minutes on 8 cores.
      - Each bench's CPU in the sign-off report, and the listed item ``bench_cpu_budgets``.
    * - V3
      - The DAC sign fault gave no value at fast on the full sweep, so it was out of the

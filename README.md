@@ -46,12 +46,11 @@ cases.
 Every figure below is from the schematic (hand-written netlists with the PDK's junction areas and
 estimated wire loads) or from the model built on the schematic's block runs, as the last column
 says; nothing is drawn or extracted yet. Each comes from the clean-clone run of `.ci/run` on
-commit e9d463c, which took 82 minutes on 8 cores. Its spec check ended OPEN, with every failing
-row on the open list, but the run ended SIGNOFF FAIL, because the planted `dac_sign` fault gave no
-value at fast, which the sign-off tool does not count as caught. That fault has since been taken
-out of the configuration and listed. The lane bench carries 200 PRBS7 bits with the PRBS9
-aggressor running and compares 184 to 192 of them, which proves no low error rate. The
-statistical eye gives the estimate. It assumes 0.01 UI rms of random jitter, the deterministic
+commit 7ef7c88, which took 62 minutes on 8 cores and ended SIGNOFF OPEN: every failing row is on
+the open list, and the three planted faults (`mm_sign`, `ctle_degeneration` and `dac_sign`) were
+caught. Energy is a row at typical only, so slow and fast are shown in brackets. The lane bench
+carries 200 PRBS7 bits with the PRBS9 aggressor running and compares 184 to 192 of them, which
+proves no low error rate. The statistical eye gives the estimate. It assumes 0.01 UI rms of random jitter, the deterministic
 jitter in its row, and the noise of the block runs: the front end's `.noise` integrated to 10 GHz
 with the slicer's input-referred estimate.
 
@@ -72,11 +71,15 @@ with the slicer's input-referred estimate.
 | 1 mV decisions wrong or erased (own row `slicer_decision_lost`) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, slicer_timing |
 | 10 mV decision at −40 / 125 °C (own row `slicer_decision_10mv`) | ≤ 400 ps | 271 / 298 ps | 367 / 387 ps | 214 / 241 ps | schematic, slicer_timing |
 | Fastest decision, 350 mV, at −40 / 125 °C (printed for the demultiplexer's hold) | | 185 / 208 ps | 241 / 265 ps | 149 / 169 ps | schematic, slicer_timing |
-| Threshold reach up and down after trim (`threshold_reach_up`, `threshold_reach_down`) | ≥ 150 mV | 229.2, 255.7 mV | 265.8, 289.1 mV | 210.0, 234.9 mV | schematic, slicer_dac |
-| Largest and smallest threshold step (`threshold_step`, `threshold_monotonic`) | ≤ 4, ≥ 0 mV | 3.12, 1.53 mV | 3.74, 1.81 mV | 3.18, 1.22 mV | schematic, slicer_dac |
-| Threshold after a large 1 less after a large 0 (own row `slicer_memory`) | ≤ 0.2 mV | 0.67 mV, open | 2.49 mV, open | 1.03 mV, open | schematic, slicer_dac |
+| Threshold reach up and down after trim (`threshold_reach_up`, `threshold_reach_down`) | ≥ 150 mV | 228.2, 256.4 mV | 265.1, 289.2 mV | 208.2, 236.8 mV | schematic, slicer_dac |
+| Largest and smallest threshold step (`threshold_step`, `threshold_monotonic`) | ≤ 4, ≥ 0 mV | 3.11, 1.51 mV | 3.69, 1.81 mV | 3.21, 1.21 mV | schematic, slicer_dac |
+| Threshold after a large 1 less after a large 0 (own row `slicer_memory`) | ≤ 0.2 mV | 0.68 mV, open | 2.49 mV, open | 1.04 mV, open | schematic, slicer_dac |
 | Data-slicer offset after trim, worst of 30 samples (`slicer_offset`) | ≤ 12 mV | 2.38 mV | 3.38 mV | 2.38 mV | schematic, slicer_offset |
-| Carry steps after each sample's trim, largest and smallest (own rows `carry_step`, `carry_step_monotonic`) | ≤ 4, ≥ 0 mV | not read, open | not read, open | not read, open | schematic, slicer_offset |
+| Threshold reach after each sample's own trim toward +127, worst of 30 (own row `reach_after_trim_up`) | ≥ 200 mV | 134.9 mV, open | 185.1 mV, open | 115.9 mV, open | schematic, slicer_offset |
+| Threshold reach after each sample's own trim toward −127, worst of 30 (own row `reach_after_trim_down`) | ≥ 150 mV | 77.3 mV, open | 134.1 mV, open | 53.0 mV, open | schematic, slicer_offset |
+| Carry steps after each sample's trim, largest and smallest (own rows `carry_step`, `carry_step_monotonic`) | ≤ 4, ≥ 0 mV | withheld, 0.63 mV | withheld, 0.79 mV | withheld, 0.54 mV | schematic, slicer_offset |
+| DAC reference spread from nominal, bias cell alone, worst of 30 (own row `dref_spread`) | ≤ 6 % | 55.2 %, open | 46.9 %, open | 55.2 %, open | schematic, bias_mismatch |
+| Bit 0's smaller weight either side of code 0 after trim (own row `dac_bit0_weight`) | ≥ 0.5 mV | 1.51 mV | | | schematic, dac_bit0 |
 | Return loss at the pad, 10 MHz to 1 GHz (`return_loss`) | ≥ 16 dB | 26.0 dB | 25.0 dB | 25.3 dB | schematic, return_loss |
 | Interpolator largest step (`pi_step`) | ≤ 20 ps | 16.05 ps | 18.47 ps | 16.66 ps | schematic, interpolator |
 | Interpolator smallest step (`pi_monotonic`) | ≥ 0 ps | 2.24 ps | 1.19 ps | 1.31 ps | schematic, interpolator |
@@ -90,23 +93,34 @@ The slicer is a double-tail latch whose DAC steers each bit's two halves between
 drains, and whose units sit on its own reference. It decides 10 mV within 400 ps and 1 mV within
 600 ps at every corner and at −40 and 125 °C. The threshold benches read the time at which the
 latch escapes to a 0, which follows a logarithmic law of the input's distance from the threshold
-and lies within about 0.1 mV of bisected decisions at typical. At slow the latch escapes late, so
-slicer_dac reads 5 to 8 mV below the threshold there, where the law's zero lies 0.36 to 0.52 mV
-below the threshold that `q` gives, which is open. At reltol 1e-4 with a 1 ps step limit, where
-the reading converges, slicer_dac reads all 255 codes in about 35 CPU minutes a corner against 6
-planned. With the DAC references cut to a sixth of the replica's current, the DAC reaches at least
-210 mV either way, is monotonic, and its largest step stays under 4 mV at every corner. The step
+and lies within about 0.1 mV of bisected decisions at typical. slicer_dac reads the trim, the
+lowest, highest and an interior instance of every carry on each sign, ±64, ±127 and twelve check
+codes fitted to a law of summed bit weights, 76 codes at reltol 1e-3 with a 2 ps step limit, which
+agrees with reltol 1e-4 and a 1 ps step within 43 µV. It takes 510 to 640 CPU s a corner against
+6 minutes planned. At slow the latch escapes late, and the escape law's zero there lies 0.36 to
+0.52 mV below the threshold that `q` gives, which is open. The nominal DAC reaches at least
+208 mV either way, is monotonic, and its largest step stays under 4 mV at every corner. The step
 at mid-scale is 1.84 to 2.17 mV, under the 2.5 mV that the specification names. The threshold's
-memory of the previous decision (0.67 to 2.49 mV, held on the DAC's half nodes) is open after
-three attempts. slicer_offset trims as the logic does and bisects the offsets by decisions, so it
-gives the trimmed offset in every sample, but it does not read the carry steps, which would need
-about 4 CPU minutes a sample. Energy is a row at typical only, so slow and fast are shown in
-brackets.
+memory of the previous decision (0.68 to 2.49 mV, held on the DAC's half nodes) is open after
+three attempts.
+
+On a die the DAC is not yet as good as the nominal cell. The four references come from one
+replica driven by 40 mV, which spreads them up to 55 % from nominal over 30 samples, so
+slicer_offset, which trims each sample as the logic does and reads its thresholds at ±64 and ±127
+by decisions, finds samples that keep only 116 mV of reach toward +127 and 53 mV toward −127
+after their own trim. A reference from a full-scale replica is designed and meets the 6 % row,
+with every typical sample's reach then above 204 mV, but it follows its input resistor over
+corners and takes the present slicer's largest step at slow to 4.28 mV, so it is not in the cell
+yet (design notes). The carries after trim are mapped from the drains in reset, which reads them
+low against decisions, so the largest is withheld and only the smallest is judged. The DAC sign
+fault is aimed at the short bench dac_bit0, which reads bit 0's weight on each side of code 0.
 
 The logic reaches RUN on the model at every corner, and the transistor lane carries PRBS7 without
-error on its codes. The lane's error slicers read 8 to 36 points away from the model's share of
+error on its codes. The lane's error slicers read 11 to 36 points away from the model's share of
 ones on sent 1s, as if the model's error threshold sat a few millivolts off the signal, with
-opposite signs at slow and fast. That is open and not traced. The lane and model benches stay
+opposite signs at slow and fast. Model decks that drive the slicers from a transistor CTLE stage
+with all four slicers moved the error thresholds by most of that gap at slow and half of it at
+fast, but cost about 4,500 CPU s a corner, so they are not in the model yet (design notes). The lane and model benches stay
 above their budgets. The open list, `signoff/pending`, has every row, cell and fault not yet met,
 with its best figure.
 
@@ -138,6 +152,7 @@ them.
 | `make lane CORNER=slow` | the trained transistor lane at one corner |
 | `make model CORNER=slow` | the block runs, the logic on the model and the statistical eye at one corner |
 | `make logic` | the logic bench in cocotb and Icarus |
+| `make carry-check CORNER=typ` | slicer_offset's 30 samples, then samples 14 and 26 again at converged settings with their carries read by decisions, against the carries mapped from the drains in reset |
 | `make model-case` | regenerates `tests/cases/model_typ.json` from the model bench at typical |
 | `make plots` | the channel loss, the CTLE eye, the statistical eye and the training trace from the last runs |
 
