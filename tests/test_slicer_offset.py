@@ -318,39 +318,27 @@ def test_garbled_log_is_refused(tmp_path, capsys, good_log):
     assert "unparsed reading line" in refusal(tmp_path, capsys, log)
 
 
-def test_garbled_reset_line_is_refused(tmp_path, capsys, good_log):
-    log = re.sub(r"^reset drains code 16 clock (\S+) difference", r"reset drains code 16 clock \1 diff", good_log, flags=re.M)
-    assert "unparsed reset line" in refusal(tmp_path, capsys, log)
+# log edits and the refusal each must give
+EDITED_LOGS = [
+    (r"^reset drains code 16 clock (\S+) difference", r"reset drains code 16 clock \1 diff", "unparsed reset line"),
+    (r"^reset drains code 31 .*$", "", "codes without a reset reading: [31]"),
+    (r"^reset readings finished$", "", "before the reset readings were finished"),
+    (r"^reset drains code 63 clock \S+", "reset drains code 63 clock 1.2", "while the drains were read at code 63"),
+    (r"^readings finished$", "threshold reading lost code -3: 40 cycles used\nreadings finished", "40 cycles used"),
+    (r"^trim code -?\d+$", "", "no trim line"),
+]
 
 
-def test_missing_reset_reading_is_refused(tmp_path, capsys, good_log):
-    log = re.sub(r"^reset drains code 31 .*$", "", good_log, flags=re.M)
-    assert "codes without a reset reading: [31]" in refusal(tmp_path, capsys, log)
-
-
-def test_unfinished_reset_readings_are_refused(tmp_path, capsys, good_log):
-    log = re.sub(r"^reset readings finished$", "", good_log, flags=re.M)
-    assert "before the reset readings were finished" in refusal(tmp_path, capsys, log)
-
-
-def test_reset_reading_with_the_clock_high_is_refused(tmp_path, capsys, good_log):
-    log = re.sub(r"^reset drains code 63 clock \S+", "reset drains code 63 clock 1.2", good_log, flags=re.M)
-    assert "while the drains were read at code 63" in refusal(tmp_path, capsys, log)
+@pytest.mark.parametrize("pattern, replacement, message", EDITED_LOGS)
+def test_edited_log_is_refused(tmp_path, capsys, good_log, pattern, replacement, message):
+    log = re.sub(pattern, replacement, good_log, flags=re.M)
+    assert log != good_log
+    assert message in refusal(tmp_path, capsys, log)
 
 
 def test_truncated_log_is_refused(tmp_path, capsys, good_log):
     log = good_log[: re.search(r"^trim code ", good_log, re.M).start()]
     assert "the log ends before every threshold was read" in refusal(tmp_path, capsys, log)
-
-
-def test_lost_reading_is_refused(tmp_path, capsys, good_log):
-    log = re.sub(r"^readings finished$", "threshold reading lost code -3: 40 cycles used\nreadings finished", good_log, flags=re.M)
-    assert "40 cycles used" in refusal(tmp_path, capsys, log)
-
-
-def test_log_without_trim_line_is_refused(tmp_path, capsys, good_log):
-    log = re.sub(r"^trim code -?\d+$", "", good_log, flags=re.M)
-    assert "no trim line" in refusal(tmp_path, capsys, log)
 
 
 def test_trim_that_does_not_follow_its_decisions_is_refused(tmp_path, capsys, good_log):
