@@ -37,7 +37,7 @@ def figures(log):
         raise TrackerError("no trim line in the log")
     cycles = log["cycles"]
     check_trim(cycles, log["trim"])
-    accepted, extras = readings(cycles)
+    accepted, extras = readings(cycles, log["missed"])
     missing = [code for code in CODES if code not in accepted]
     if missing:
         raise TrackerError(f"codes without a reading: {missing}")

@@ -57,6 +57,10 @@ TRIM_LINE = re.compile(r"^trim code (-?\d+)$")
 OFFSET_LINE = re.compile(rf"^input offset ({NUMBER}) uV$")
 CPU_LINE = re.compile(rf"^simulator cpu ({NUMBER}) s$")
 STOP_LINE = re.compile(rf"^readings stopped at code (-?\d+): its threshold lies ({NUMBER}) uV below that of code (-?\d+)$")
+MISSED_LINE = re.compile(
+    r"^threshold check missed at code (-?\d+): a decision \d+ uV (below|above) the threshold of the readings came out ([01]) "
+    r"and the margin is now (\d+) uV$"
+)
 KINDS = {"settle", "trim", "search", "force", "seek", "raw", "trimmed", "read", "gain"}
 KINDS |= {"below", "above", "one", "after_one", "zero", "after_zero"}
 
@@ -74,6 +78,7 @@ def read_log(text):
     trim = offset = cpu = stop = None
     finished = False
     lost = []
+    missed = []
     for raw in HALT_NOTE.sub("", text).splitlines():
         line = raw.strip()
         if line.startswith("cycle "):
@@ -95,6 +100,11 @@ def read_log(text):
             )
         elif line.startswith("threshold reading"):
             lost.append(line)
+        elif line.startswith("threshold check missed"):
+            match = MISSED_LINE.match(line)
+            if not match or int(match.group(3)) != (match.group(2) == "below"):
+                raise TrackerError(f"unparsed check line: {line!r}")
+            missed.append({"code": int(match.group(1)), "kind": match.group(2), "index": len(cycles)})
         elif line == "readings finished":
             finished = True
         elif line.startswith("readings stopped"):
@@ -115,6 +125,7 @@ def read_log(text):
         "finished": finished,
         "stop": stop,
         "lost": lost,
+        "missed": missed,
         "cpu_s": cpu,
     }
 
@@ -233,7 +244,38 @@ def fit_law(code, group):
     return Law(tau, base)
 
 
-def readings(cycles):
+def check_misses(cycles, missed):
+    """Raise unless every check against the readings came out as they predict, or was missed once and read again.
+
+    Where a decision beside a gain code's threshold goes the wrong way, the bench halves its margin
+    and reads that code again, once. Such a check counts only with its line in the log, directly
+    after it, and a later accepted reading of its code.
+    """
+    codes = [miss["code"] for miss in missed]
+    for code in set(codes):
+        if codes.count(code) > 1:
+            raise TrackerError(f"{codes.count(code)} missed checks at code {code}, where the bench reads a code again once")
+    for index, cycle in enumerate(cycles):
+        if cycle["kind"] not in ("below", "above") or cycle["decision"] == (cycle["kind"] == "above"):
+            continue
+        excused = [
+            miss for miss in missed if miss["index"] == index + 1 and miss["code"] == cycle["code"] and miss["kind"] == cycle["kind"]
+        ]
+        read_again = any(
+            later["kind"] == "read" and later["code"] == cycle["code"] and later["decision"] == 0 and later["latch"] is not None
+            for later in cycles[index + 1 :]
+        )
+        if not excused or not read_again:
+            raise TrackerError(
+                f"the decision {cycle['kind']} the reading's threshold of code {cycle['code']} came out {cycle['decision']}"
+            )
+    for miss in missed:
+        before = cycles[miss["index"] - 1] if 0 < miss["index"] <= len(cycles) else None
+        if before is None or before["kind"] != miss["kind"] or before["code"] != miss["code"]:
+            raise TrackerError(f"a missed check line for code {miss['code']} follows no such check")
+
+
+def readings(cycles, missed=()):
     """Return the accepted reading of every code and the extra readings at the gain codes."""
     accepted = {}
     extras = {}
@@ -253,11 +295,7 @@ def readings(cycles):
         else:
             after(cycles, index, 1 if kind == "after_one" else 0)
             extras[(code, kind)] = [cycle]
-    for cycle in cycles:
-        if cycle["kind"] in ("below", "above") and cycle["decision"] != (cycle["kind"] == "above"):
-            raise TrackerError(
-                f"the decision {cycle['kind']} the reading's threshold of code {cycle['code']} came out {cycle['decision']}"
-            )
+    check_misses(cycles, missed)
     for code, (index, cycle) in accepted.items():
         after(cycles, index, 0)
     return {code: cycle for code, (index, cycle) in accepted.items()}, extras
@@ -305,7 +343,7 @@ def falling_step(log, bench="slicer_dac"):
         raise TrackerError("no trim line in the log")
     cycles = log["cycles"]
     check_trim(cycles, log["trim"])
-    accepted, extras = readings(cycles)
+    accepted, extras = readings(cycles, log["missed"])
     code = stop["code"]
     for needed in (code - 1, code):
         if needed not in accepted:
@@ -461,7 +499,7 @@ def figures(log):
             raise TrackerError(f"no {name.replace('_uv', '')} line in the log")
     cycles, trim = log["cycles"], log["trim"]
     check_trim(cycles, trim)
-    accepted, extras = readings(cycles)
+    accepted, extras = readings(cycles, log["missed"])
     low, high = reach_codes(trim)
     needed = carry_codes() | set(CHECK_CODES) | set(GAIN_CODES) | {low, high}
     missing = sorted(needed - set(accepted))

@@ -111,6 +111,23 @@ let carry_settle_cycles = 2
 let late_escape = 480
 let margin_start = margin
 let margin_limit = 12000
+* Where the decisions either side of a gain code's threshold disagree with its readings, the
+* escape law has been extrapolated too far. At ff, 1.26 V and 125 C its zero at -127 lay about
+* 0.4 mV below the decisions from readings 1.9 to 4.9 mV below, and about 0.2 mV above them from
+* readings 1 to 3 mV below. The code is then read again, once, with the margin and the tolerance
+* halved, and the codes after it are read at the margin before.
+let narrowed = 0
+let wide_margin = margin
+let wide_tolerance = tolerance
+* A code whose readings on the law of the gain code before decide 1 twice after one of them
+* decided 0, or do not settle in four, gets its own law from three readings below the last 0,
+* once. At ff, 1.26 V and 125 C the law of code -127 put code 0's threshold
+* 3 to 8 mV too high.
+let reseek = 0
+let reseeked = 0
+let zero_known = 0
+let last_zero = 0
+let memory_level = 0
 * The sweep stops at the first threshold that lies this far below the code before it.
 let fall_limit = 1000
 
@@ -424,6 +441,12 @@ while phase lt 3
           end
         end
 
+        * After the forced 0 far below, the threshold can lie lower than the bracket's 0 put it,
+        * so a skipped cycle of the seek that does not escape to 0 reads further below too.
+        if ((task eq 15) or (task eq 14)) and (decision or (latch eq 2))
+          let overdue = 1
+        end
+
         * Every cycle of a reading must decide 0 with the latch, and its q must agree.
         let reading = (task eq 15) or (task eq 14) or (task eq 8) or (task eq 9) or (task eq 10) or (task eq 2) or (task eq 3) or (task eq 13) or (task eq 5) or (task eq 7)
         if (task eq 0) and (decision eq 0) and (latch ne 2)
@@ -539,7 +562,13 @@ while phase lt 3
                 let input_uv = input_uv - force
                 let task = 1
                 set kind = force
+                if (rereads ge 2) and (reseeked eq 0) and zero_known
+                  let reseeked = 1
+                  let reseek = 1
+                end
               else
+                let zero_known = 1
+                let last_zero = input_uv
                 let estimate = input_uv + 1000*exp((base - escape)/tau)
                 if abs(estimate) gt 500000
                   echo threshold reading lost code $&code: the reading puts the threshold at $&estimate uV, outside the input range
@@ -549,6 +578,15 @@ while phase lt 3
                 if (abs(input_uv - estimate + margin) gt tolerance) or (abs(input_uv - previous_input) gt steady)
                   let rereads = rereads + 1
                   let input_uv = floor(estimate - margin)
+                  if (rereads ge 4) and (reseeked eq 0)
+                    echo reading code $&code from below with its own escape law
+                    let reseeked = 1
+                    let rereads = 0
+                    let input_uv = last_zero
+                    let low = last_zero + margin
+                    let task = 15
+                    set kind = seek
+                  end
                 else
                   let accepted = input_uv
                   let accepted_escape = escape
@@ -579,6 +617,16 @@ while phase lt 3
                 let input_uv = pending
                 let task = 0
                 set kind = read
+                if reseek
+                  * Fit the code's own law from below, as for the first code.
+                  echo reading code $&code from below with its own escape law
+                  let reseek = 0
+                  let rereads = 0
+                  let input_uv = last_zero
+                  let low = last_zero + margin
+                  let task = 15
+                  set kind = seek
+                end
               else
                 if task eq 2
                   let middle_escape = escape
@@ -613,23 +661,58 @@ while phase lt 3
                       if task eq 11
                         * decisions just either side of the threshold that the readings give
                         if decision
-                          echo threshold reading lost code $&code: a decision $&check_distance uV below the reading's threshold came out 1
-                          let lost = 1
-                          let phase = 3
+                          if narrowed
+                            echo threshold reading lost code $&code: a decision $&check_distance uV below the reading's threshold came out 1
+                            let lost = 1
+                            let phase = 3
+                          else
+                            let narrowed = 1
+                            let wide_margin = margin
+                            let wide_tolerance = tolerance
+                            let margin = floor(margin/2)
+                            let tolerance = floor(margin/2)
+                            echo threshold check missed at code $&code: a decision $&check_distance uV below the threshold of the readings came out 1 and the margin is now $&margin uV
+                            let rereads = 0
+                            let pending = floor(thresholds[index] - check_distance - 2*margin)
+                            let input_uv = input_uv - force
+                            let task = 1
+                            set kind = force
+                          end
+                        else
+                          let input_uv = floor(thresholds[index] + check_distance)
+                          let task = 12
+                          set kind = above
                         end
-                        let input_uv = floor(thresholds[index] + check_distance)
-                        let task = 12
-                        set kind = above
                       else
                         if task eq 12
                           if decision eq 0
-                            echo threshold reading lost code $&code: a decision $&check_distance uV above the reading's threshold came out 0
-                            let lost = 1
-                            let phase = 3
+                            if narrowed
+                              echo threshold reading lost code $&code: a decision $&check_distance uV above the reading's threshold came out 0
+                              let lost = 1
+                              let phase = 3
+                            else
+                              let narrowed = 1
+                              let wide_margin = margin
+                              let wide_tolerance = tolerance
+                              let margin = floor(margin/2)
+                              let tolerance = floor(margin/2)
+                              echo threshold check missed at code $&code: a decision $&check_distance uV above the threshold of the readings came out 0 and the margin is now $&margin uV
+                              let rereads = 0
+                              let input_uv = floor(thresholds[index] + check_distance - margin)
+                              let task = 0
+                              set kind = read
+                            end
+                          else
+                            * Read the memory at the margin before, because a narrowed reading
+                            * lies closer to the threshold than the memory moves it.
+                            let memory_level = accepted
+                            if narrowed
+                              let memory_level = floor(thresholds[index] - wide_margin)
+                            end
+                            let input_uv = floor(thresholds[index] + large)
+                            let task = 4
+                            set kind = one
                           end
-                          let input_uv = floor(thresholds[index] + large)
-                          let task = 4
-                          set kind = one
                         else
                           if task eq 4
                             if decision eq 0
@@ -637,7 +720,7 @@ while phase lt 3
                               let lost = 1
                               let phase = 3
                             end
-                            let input_uv = accepted
+                            let input_uv = memory_level
                             let task = 5
                             set kind = after_one
                           else
@@ -652,7 +735,7 @@ while phase lt 3
                                   let lost = 1
                                   let phase = 3
                                 end
-                                let input_uv = accepted
+                                let input_uv = memory_level
                                 let task = 7
                                 set kind = after_zero
                               else
@@ -676,6 +759,14 @@ while phase lt 3
       * record the threshold and its bit weight
       if (advance eq 1) and (phase eq 2)
         let known[$&index] = 1
+        let reseeked = 0
+        let zero_known = 0
+        if narrowed
+          let narrowed = 0
+          let margin = wide_margin
+          let tolerance = wide_tolerance
+          echo margin back to $&margin uV after code $&code
+        end
         let magnitude = abs(code)
         let count = 0
         let power = 0

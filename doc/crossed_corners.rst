@@ -3,8 +3,9 @@ Crossed corners
 
 The locked corners move process, supply, temperature and passives together (typ; ss at 1.14 V,
 125 °C with wcs passives; ff at 1.26 V, −40 °C with bcs passives). The specification's ranges also
-allow their crossings, so each block's shortest bench was run once outside CI at four more points.
-The locked corners stay as they are, and none of these runs is part of CI.
+allow their crossings, so each block's shortest bench was run once outside CI at four more points,
+and slicer_dac at a fifth. The locked corners stay as they are. Of these runs only slicer_dac at
+the fifth point, fast hot high, is also part of CI, through the own row ``threshold_step_fast_hot``.
 
 The slicer runs under "Slicer" and "Divider and demultiplexer" are of the StrongARM slicer with its
 shared ``dbias`` line, which the double-tail slicer has replaced, except the table "Double-tail
@@ -23,6 +24,10 @@ slicer" below.
    * - fast hot low
      - ff, 1.14 V, 125 °C, res, cap and hbt bcs
      - ``signoff sim CONFIG BENCH --corner fast --at temp=125 --at vdd=1.14``
+   * - fast hot high
+     - ff, 1.26 V, 125 °C, res, cap and hbt bcs
+     - ``signoff sim CONFIG BENCH --corner fast --at temp=125``; slicer_dac only, and CI's own row
+       ``threshold_step_fast_hot``
    * - ss with fast passives
      - ss, 1.14 V, 125 °C, res, cap and hbt bcs
      - ``signoff sim PRIVATE BENCH --corner ss_rcfast``
@@ -151,6 +156,38 @@ run by CI. Nothing failed.
      - 0
      - 472.9
      - 33.57
+
+Threshold DAC at fast hot high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+slicer_dac ran at ff, 1.26 V and 125 °C with bcs passives, on the cell of the clean-clone run on
+7ef7c88 (run folder ``base_dac_ffhot``) and on the present cell, whose units of bits 0 and 1 are
+wider (run folder ``e3c_ffhot``), both with the present bench. The point failed on the first:
+its carries into bits 2 to 4 read up to 4.79 mV against the 4 mV of ``threshold_step``. CI now
+runs the point through the own row ``threshold_step_fast_hot``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 22 12 16
+
+   * - Cell
+     - Largest step (mV)
+     - Smallest step (mV)
+     - Reach up, down (mV)
+     - Memory (mV)
+     - Failed
+   * - 7ef7c88
+     - 4.79
+     - 1.22
+     - 267.5, 295.0
+     - 1.08
+     - largest step, carry 123 to 124
+   * - present
+     - 3.80
+     - 1.74
+     - 268.4, 297.3
+     - 1.08
+     - nothing
 
 Earlier StrongARM slicer
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -165,11 +165,14 @@ def test_linear_track_figures():
     assert result["gain_0"] == pytest.approx(TAU_PS / 2, rel=1e-3)
 
 
-def test_cpu_is_the_simulator_and_the_script(tmp_path, capsys):
+def test_cpu_is_the_simulator_and_the_script(tmp_path):
+    # a process of its own, as under signoff, so that the script's CPU is its own and not the tests'
     log = tmp_path / "run.log"
     log.write_text(make_log(law_track()))
-    assert post.main(["slicer_dac.py", str(log)]) == 0
-    cpu = float(re.search(r"^cpu_s = (\S+)$", capsys.readouterr().out, re.M).group(1))
+    run = subprocess.run(["python3", str(ROOT / "benches" / "slicer_dac.py"), str(log)],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    cpu = float(re.search(r"^cpu_s = (\S+)$", run.stdout, re.M).group(1))
     assert 12.5 <= cpu < 20
 
 
@@ -372,6 +375,56 @@ def test_decision_above_the_reading_threshold_must_be_1():
         post.figures(post.read_log(broken))
 
 
+MISSED = "threshold check missed at code 64: a decision 500 uV above the threshold of the readings came out 0 and the margin is now 750 uV"
+
+
+def missed_check_log(read_again=True, line=MISSED):
+    """A log whose check above code 64 came out 0, with the bench's line and, if asked, the code read again."""
+    lines = make_log(law_track()).splitlines()
+    block = [index for index, text in enumerate(lines) if re.search(r" (read|gain|below|above|one|after_one|zero|after_zero) code 64 ", text)]
+    above = next(index for index in block if " above code 64 " in lines[index])
+    repeat = [lines[index] for index in block]
+    lines[above] = lines[above].replace("decision 1 latch 1 escape none", "decision 0 latch 0 escape 480.0000")
+    lines[above + 1 : above + 1] = [line] + (repeat if read_again else [])
+    return "\n".join(renumber(lines)) + "\n"
+
+
+def test_missed_check_read_again_passes():
+    parsed = post.read_log(missed_check_log())
+    assert parsed["missed"] == [{"code": 64, "kind": "above", "index": parsed["missed"][0]["index"]}]
+    assert post.figures(parsed)["step_max_mv"] == pytest.approx(2.5)
+
+
+def test_missed_check_not_read_again_fails():
+    with pytest.raises(post.TrackerError, match="above the reading's threshold of code 64"):
+        post.figures(post.read_log(missed_check_log(read_again=False)))
+
+
+def test_missed_check_of_another_code_fails():
+    with pytest.raises(post.TrackerError, match="code 64"):
+        post.figures(post.read_log(missed_check_log(line=MISSED.replace("code 64", "code -64"))))
+
+
+def test_two_missed_checks_fail():
+    text = missed_check_log()
+    doubled = text.replace(MISSED + "\n", MISSED + "\n" + MISSED + "\n")
+    with pytest.raises(post.TrackerError, match="2 missed checks at code 64"):
+        post.figures(post.read_log(doubled))
+
+
+@pytest.mark.parametrize(
+    "garble",
+    [
+        lambda line: line.replace("came out 0", "came out 1"),
+        lambda line: line.replace("750 uV", "uV"),
+        lambda line: line.replace("above", "beside"),
+    ],
+)
+def test_garbled_missed_check_fails(garble):
+    with pytest.raises(post.TrackerError):
+        post.figures(post.read_log(missed_check_log(line=garble(MISSED))))
+
+
 def test_trim_decision_against_the_readings_fails():
     text = make_log(law_track())
     broken = re.sub(r"(trim code 64 level 0 decision) 0", r"\1 1", text, count=1)
@@ -540,6 +593,39 @@ def test_bench_reads_a_slow_latch_further_below(tmp_path):
     assert result["memory_mv"] == pytest.approx(0, abs=0.02)
 
 
+def test_bench_reads_again_closer_where_the_law_misses(tmp_path):
+    # With sag 0.15 the law through readings 1.9 to 4.9 mV below puts its zero about 0.6 mV under
+    # the decisions, and through readings 0.75 to 3.75 mV below about 0.2 mV under.
+    log = run_bench(standin_deck(tmp_path, sag="0.15"))
+    parsed = post.read_log(log)
+    assert parsed["missed"] and not parsed["lost"]
+    assert "margin back to 1500 uV" in log
+    result = post.figures(parsed)
+    assert result["step_max_mv"] == pytest.approx(2.5, abs=0.1)
+    assert result["step_min_mv"] == pytest.approx(2.5, abs=0.1)
+    assert result["threshold_p64_mv"] == pytest.approx(159.7, abs=0.5)
+
+
+def test_bench_reads_a_code_from_below_where_the_law_before_misplaces_it(tmp_path):
+    # The escape comes 40 ps later at |code| 127 than at code 0, so on the law of code -127 a
+    # reading of code 0 lies about 4 mV above its threshold.
+    log = run_bench(standin_deck(tmp_path, lean="40p"))
+    parsed = post.read_log(log)
+    assert "reading code 0 from below with its own escape law" in log and not parsed["lost"]
+    result = post.figures(parsed)
+    assert result["step_max_mv"] == pytest.approx(2.5, abs=0.1)
+    assert result["step_min_mv"] == pytest.approx(2.5, abs=0.1)
+    assert result["threshold_0_mv"] == pytest.approx(-0.3, abs=0.1)
+
+
+def test_bench_loses_a_code_whose_law_misses_twice(tmp_path):
+    log = run_bench(standin_deck(tmp_path, sag="0.3"))
+    parsed = post.read_log(log)
+    assert [miss["code"] for miss in parsed["missed"]] == [-127] and parsed["lost"]
+    with pytest.raises(post.TrackerError, match="lost code -127"):
+        post.figures(parsed)
+
+
 def test_bench_reads_the_memory(tmp_path):
     # The code settles with 20 ps and the threshold moves 0.4 mV each way with the previous decision.
     log = run_bench(standin_deck(tmp_path, lag="20p", memory="0.4m"))
@@ -552,7 +638,7 @@ def test_bench_reads_the_memory(tmp_path):
 def test_bench_refuses_an_unsettled_code(tmp_path):
     # A code that settles with 1 ns is still 10 % short of its threshold at the first reading.
     log = run_bench(standin_deck(tmp_path, lag="1n"))
-    with pytest.raises(post.TrackerError, match="collinearity|above the reading"):
+    with pytest.raises(post.TrackerError, match="collinearity|above the reading|lost code"):
         post.figures(post.read_log(log))
 
 

@@ -99,7 +99,8 @@ codes fitted to a law of summed bit weights, 76 codes at reltol 1e-3 with a 2 ps
 agrees with reltol 1e-4 and a 1 ps step within 43 µV. It takes 510 to 640 CPU s a corner against
 6 minutes planned. At slow the latch escapes late, and the escape law's zero there lies 0.36 to
 0.52 mV below the threshold that `q` gives, which is open. The nominal DAC reaches at least
-208 mV either way, is monotonic, and its largest step stays under 4 mV at every corner. The step
+208 mV either way, is monotonic, and its largest step stays under 4 mV at every corner and at
+ff, 1.26 V and 125 °C, where the DAC's gain is highest (own row `threshold_step_fast_hot`). The step
 at mid-scale is 1.84 to 2.17 mV, under the 2.5 mV that the specification names. The threshold's
 memory of the previous decision (0.68 to 2.49 mV, held on the DAC's half nodes) is open after
 three attempts.
