@@ -57,12 +57,6 @@ xsgp sgnb sgn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ static
 * and to dp for sgn = 1. The units conduct at every code, and the switches only cascode them.
 * The switches and the inverters that drive their gates scale with the units, because dp and dn
 * kick the switch gates, and a kick that is not the same for every unit bends the DAC law.
-* In evaluation the drains fall below the half nodes, which give their charge back to the drains.
-* A finger that carries fewer units holds its half node higher and gives back more, so bits 0
-* and 1 (one and two units a finger, against four) have wider units: at 1 um they weighed 0.61 and
-* 0.86 of a unit at ff, 1.26 V and 125 C, and the carries into bits 2 to 4 read up to 4.8 mV.
-* Wider still, they would carry so much more current than they weigh that the carries that
-* slicer_offset maps from the drains in reset would fall below zero.
 
 * bit 0
 xsa0n1 sela0 m0 mida0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ static, minimum size
@@ -81,8 +75,8 @@ xib0n bdp0 selb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ scales with the 
 xib0p bdp0 selb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ scales with the switches it drives
 xjb0n bdn0 bdp0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ scales with the switches it drives
 xjb0p bdn0 bdp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ scales with the switches it drives
-xunit0a half0a dref vss vss sg13_lv_nmos w=1.2u l=10u ng=1 m=1 $ 1.2 um: a lone unit's finger gives back the most half-node charge
-xunit0b half0b dref vss vss sg13_lv_nmos w=1.2u l=10u ng=1 m=1 $ matched to xunit0a
+xunit0a half0a dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=1 $ long for matching, W of 1 um for the width spread
+xunit0b half0b dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=1 $ matched to xunit0a
 xsteer0ap dp adp0 half0a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ cascode of one unit, below the others' density
 xsteer0an dn adn0 half0a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ matched to xsteer0ap
 xsteer0bp dp bdp0 half0b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ matched to xsteer0ap
@@ -105,8 +99,8 @@ xib1n bdp1 selb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ scales with the 
 xib1p bdp1 selb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ scales with the switches it drives
 xjb1n bdn1 bdp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ scales with the switches it drives
 xjb1p bdn1 bdp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ scales with the switches it drives
-xunit1a half1a dref vss vss sg13_lv_nmos w=1.08u l=10u ng=1 m=2 $ 1.08 um: two units a finger give back less than one, more than four
-xunit1b half1b dref vss vss sg13_lv_nmos w=1.08u l=10u ng=1 m=2 $ matched to xunit1a
+xunit1a half1a dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=2 $ matched to xunit0a
+xunit1b half1b dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=2 $ matched to xunit0a
 xsteer1ap dp adp1 half1a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ cascode of 2 units, below the others' density
 xsteer1an dn adn1 half1a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ matched to xsteer1ap
 xsteer1bp dp bdp1 half1b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ matched to xsteer1ap
@@ -129,8 +123,8 @@ xib2n bdp2 selb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ scales with the 
 xib2p bdp2 selb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ scales with the switches it drives
 xjb2n bdn2 bdp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ scales with the switches it drives
 xjb2p bdn2 bdp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ scales with the switches it drives
-xunit2a half2a dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=4 $ the unit: long for matching, W of 1 um for the width spread
-xunit2b half2b dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=4 $ matched to xunit2a
+xunit2a half2a dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=4 $ matched to xunit0a
+xunit2b half2b dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=4 $ matched to xunit0a
 xsteer2ap dp adp2 half2a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ cascode of 4 units
 xsteer2an dn adn2 half2a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ matched to xsteer2ap
 xsteer2bp dp bdp2 half2b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 $ matched to xsteer2ap
@@ -153,8 +147,8 @@ xib3n bdp3 selb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 $ scales with the 
 xib3p bdp3 selb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=2 $ scales with the switches it drives
 xjb3n bdn3 bdp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 $ scales with the switches it drives
 xjb3p bdn3 bdp3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=2 $ scales with the switches it drives
-xunit3a half3a dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=8 $ matched to xunit2a
-xunit3b half3b dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=8 $ matched to xunit2a
+xunit3a half3a dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=8 $ matched to xunit0a
+xunit3b half3b dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=8 $ matched to xunit0a
 xsteer3ap dp adp3 half3a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ cascode of 8 units
 xsteer3an dn adn3 half3a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ matched to xsteer3ap
 xsteer3bp dp bdp3 half3b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 $ matched to xsteer3ap
@@ -177,8 +171,8 @@ xib4n bdp4 selb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 $ scales with the 
 xib4p bdp4 selb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=4 $ scales with the switches it drives
 xjb4n bdn4 bdp4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 $ scales with the switches it drives
 xjb4p bdn4 bdp4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=4 $ scales with the switches it drives
-xunit4a half4a dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=16 $ matched to xunit2a
-xunit4b half4b dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=16 $ matched to xunit2a
+xunit4a half4a dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=16 $ matched to xunit0a
+xunit4b half4b dref vss vss sg13_lv_nmos w=1u l=10u ng=1 m=16 $ matched to xunit0a
 xsteer4ap dp adp4 half4a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ cascode of 16 units
 xsteer4an dn adn4 half4a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ matched to xsteer4ap
 xsteer4bp dp bdp4 half4b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 $ matched to xsteer4ap

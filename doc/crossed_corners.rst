@@ -160,11 +160,12 @@ run by CI. Nothing failed.
 Threshold DAC at fast hot high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-slicer_dac ran at ff, 1.26 V and 125 °C with bcs passives, on the cell of the clean-clone run on
-7ef7c88 (run folder ``base_dac_ffhot``) and on the present cell, whose units of bits 0 and 1 are
-wider (run folder ``e3c_ffhot``), both with the present bench. The point failed on the first:
-its carries into bits 2 to 4 read up to 4.79 mV against the 4 mV of ``threshold_step``. CI now
-runs the point through the own row ``threshold_step_fast_hot``.
+slicer_dac ran at ff, 1.26 V and 125 °C with bcs passives, with the present bench, on the
+present cell, which is that of the clean-clone run on 7ef7c88 (run folder ``base_dac_ffhot``), and
+on the trial cell whose units of bits 0 and 1 are 1.2 and 1.08 µm wide (run folder
+``e3c_ffhot``). The present cell fails there: its carries into bits 2 to 4 read up to 4.79 mV
+against the 4 mV of ``threshold_step``. CI runs the point through the own row
+``threshold_step_fast_hot``, which is open; the trial cell is not adopted (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -176,18 +177,18 @@ runs the point through the own row ``threshold_step_fast_hot``.
      - Reach up, down (mV)
      - Memory (mV)
      - Failed
-   * - 7ef7c88
+   * - present
      - 4.79
      - 1.22
      - 267.5, 295.0
      - 1.08
      - largest step, carry 123 to 124
-   * - present
+   * - trial, bits 0 and 1 wider
      - 3.80
      - 1.74
      - 268.4, 297.3
      - 1.08
-     - nothing
+     - nothing here
 
 Earlier StrongARM slicer
 ~~~~~~~~~~~~~~~~~~~~~~~~

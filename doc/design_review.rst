@@ -404,8 +404,8 @@ demultiplexer's part of Q4) are taken with the clock path and capture. A row mar
      - A bit at 0 split between two switches puts their mismatch on every carry.
      - Serious
      - Each bit's units are two equal halves, each always switched wholly to one drain, so the
-       zero rests on unit matching. The units are 1 µm by 10 µm, those of bits 0 and 1 1.2 and
-       1.08 µm wide (X1). The trimmed offset is at most about 3 mV in 30 samples at each corner. The carries after trim need escape-time readings
+       zero rests on unit matching. The units are 1 µm by 10 µm. The trimmed offset is at most
+       about 3 mV in 30 samples at each corner. The carries after trim need escape-time readings
        at about 4 CPU minutes a sample and are not read, so both carry rows are open.
      - The own rows ``carry_step`` and ``carry_step_monotonic`` on ``slicer_offset``.
    * - Q3
@@ -609,8 +609,8 @@ marked open is in ``signoff/pending`` with its best figure.
      - As V4, open.
      - ``error_slicer_share``.
    * - X1
-     - At ff, 1.26 V, 125 °C the largest threshold step was 4.79 mV; bits 0 and 1 weighed 0.61
+     - At ff, 1.26 V, 125 °C the largest threshold step is 4.79 mV; bits 0 and 1 weigh 0.61
        and 0.86 units.
      - Moderate
-     - Bits 0 and 1 units widened to 1.2 and 1.08 µm.
+     - Open: each fix tried worsened another row or listed miss (design notes).
      - Own row ``threshold_step_fast_hot``.

@@ -73,6 +73,7 @@ with the slicer's input-referred estimate.
 | Fastest decision, 350 mV, at −40 / 125 °C (printed for the demultiplexer's hold) | | 185 / 208 ps | 241 / 265 ps | 149 / 169 ps | schematic, slicer_timing |
 | Threshold reach up and down after trim (`threshold_reach_up`, `threshold_reach_down`) | ≥ 150 mV | 228.2, 256.4 mV | 265.1, 289.2 mV | 208.2, 236.8 mV | schematic, slicer_dac |
 | Largest and smallest threshold step (`threshold_step`, `threshold_monotonic`) | ≤ 4, ≥ 0 mV | 3.11, 1.51 mV | 3.69, 1.81 mV | 3.21, 1.21 mV | schematic, slicer_dac |
+| Largest threshold step at ff, 1.26 V, 125 °C (own row `threshold_step_fast_hot`) | ≤ 4 mV | | | 4.79 mV, open (hand run of `signoff sim`, not the clean-clone run) | schematic, slicer_dac |
 | Threshold after a large 1 less after a large 0 (own row `slicer_memory`) | ≤ 0.2 mV | 0.68 mV, open | 2.49 mV, open | 1.04 mV, open | schematic, slicer_dac |
 | Data-slicer offset after trim, worst of 30 samples (`slicer_offset`) | ≤ 12 mV | 2.38 mV | 3.38 mV | 2.38 mV | schematic, slicer_offset |
 | Threshold reach after each sample's own trim toward +127, worst of 30 (own row `reach_after_trim_up`) | ≥ 200 mV | 134.9 mV, open | 185.1 mV, open | 115.9 mV, open | schematic, slicer_offset |
@@ -99,8 +100,9 @@ codes fitted to a law of summed bit weights, 76 codes at reltol 1e-3 with a 2 ps
 agrees with reltol 1e-4 and a 1 ps step within 43 µV. It takes 510 to 640 CPU s a corner against
 6 minutes planned. At slow the latch escapes late, and the escape law's zero there lies 0.36 to
 0.52 mV below the threshold that `q` gives, which is open. The nominal DAC reaches at least
-208 mV either way, is monotonic, and its largest step stays under 4 mV at every corner and at
-ff, 1.26 V and 125 °C, where the DAC's gain is highest (own row `threshold_step_fast_hot`). The step
+208 mV either way, is monotonic, and its largest step stays under 4 mV at every locked corner, but
+the step limit is missed at ff, 1.26 V and 125 °C, where the DAC's gain is highest: 4.79 mV (own
+row `threshold_step_fast_hot`, open; the fixes tried are in the design notes). The step
 at mid-scale is 1.84 to 2.17 mV, under the 2.5 mV that the specification names. The threshold's
 memory of the previous decision (0.68 to 2.49 mV, held on the DAC's half nodes) is open after
 three attempts.
