@@ -114,8 +114,9 @@ let margin_limit = 12000
 * Where the decisions either side of a gain code's threshold disagree with its readings, the
 * escape law has been extrapolated too far. At ff, 1.26 V and 125 C its zero at -127 lay about
 * 0.4 mV below the decisions from readings 1.9 to 4.9 mV below, and about 0.2 mV above them from
-* readings 1 to 3 mV below. The code is then read again, once, with the margin and the tolerance
-* halved, and the codes after it are read at the margin before.
+* readings 1 to 3 mV below. The code is then read again, once, with the margin halved and the
+* tolerance at half the new margin (750 and 375 uV from the first margin), and the codes after it
+* are read at the margin and tolerance before.
 let narrowed = 0
 let wide_margin = margin
 let wide_tolerance = tolerance
