@@ -35,12 +35,46 @@ xdiv clk_div clkb_div clk500 clk250 vdd_cells vss divider
 chalf_wire clk500 0 10f  $ wire to the four demultiplexers beyond the cell's own, estimate
 cquarter_wire clk250 0 15f  $ logic clock input and wire beyond the cell's own, estimate
 
-* Slicer inputs: PRBS4 bits, each stream rotated, at a small and a large amplitude
-* Bits change half a clock period away from the slicers' sampling edges, behind the CTLE's 300 ohm.
-vbits_even2 bits_even2 0 pwl(0 0  1n 0  1.04n 0  2n 0  2.04n 0  3n 0  3.04n 1  4n 1  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 1  7n 1  7.04n 1  8n 1  8.04n 0  9n 0  9.04n 1  10n 1  10.04n 0  11n 0  11.04n 1  12n 1  12.04n 1  13n 1  13.04n 1  14n 1  14.04n 1  15n 1) r=0 td=0.1n
-vbits_even300 bits_even300 0 pwl(0 0  1n 0  1.04n 0  2n 0  2.04n 1  3n 1  3.04n 1  4n 1  4.04n 0  5n 0  5.04n 1  6n 1  6.04n 0  7n 0  7.04n 1  8n 1  8.04n 1  9n 1  9.04n 1  10n 1  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 0  13n 0  13.04n 0  14n 0  14.04n 1  15n 1) r=0 td=0.1n
-vbits_odd2 bits_odd2 0 pwl(0 0  1n 0  1.04n 1  2n 1  2.04n 0  3n 0  3.04n 1  4n 1  4.04n 1  5n 1  5.04n 1  6n 1  6.04n 1  7n 1  7.04n 0  8n 0  8.04n 0  9n 0  9.04n 0  10n 0  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 0  13n 0  13.04n 1  14n 1  14.04n 1  15n 1) r=0 td=0.6n
-vbits_odd300 bits_odd300 0 pwl(0 1  1n 1  1.04n 1  2n 1  2.04n 1  3n 1  3.04n 0  4n 0  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 1  7n 1  7.04n 0  8n 0  8.04n 0  9n 0  9.04n 1  10n 1  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 1  13n 1  13.04n 0  14n 0  14.04n 1  15n 1) r=0 td=0.6n
+* Slicer inputs: PRBS4 bits, each stream rotated, at a small and a large amplitude, behind the
+* CTLE's 300 ohm
+* Each stream's pattern is launched on the rising edge of the other clock, so its bits change half
+* a period from the slicer's sampling edge at every corner, as a centred receiver's would. With
+* fixed delays they changed 84 to 123 ps after the sampling edge at ss, 1.14 V and -40 C, inside
+* the slicer's integration, and 9 bits came out as the next bit. The patterns change between
+* 0.1 and 0.14 ns (even) and 0.6 and 0.64 ns (odd) after each whole nanosecond, at least 120 ps
+* from the launching edges seen over the corners (clkb at 0.26 to 0.54 ns, clk at 0.76 to 1.02 ns).
+* A master tracks the pattern while the launching clock is low and a slave copies it while that
+* clock is high; the slave's 2.9 kohm and 10 fF give 40 ps edges from 20 to 80 %, as the lane's driver.
+.model launch_switch sw vt={vdd/2} vh=0.05 ron=1k roff=1e12
+.model shape_switch sw vt={vdd/2} vh=0.05 ron=2.9k roff=1e12
+vpattern_even2 pattern_even2 0 pwl(0 0  1n 0  1.04n 0  2n 0  2.04n 0  3n 0  3.04n 1  4n 1  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 1  7n 1  7.04n 1  8n 1  8.04n 0  9n 0  9.04n 1  10n 1  10.04n 0  11n 0  11.04n 1  12n 1  12.04n 1  13n 1  13.04n 1  14n 1  14.04n 1  15n 1) r=0 td=0.1n
+blaunch_low_even2 launch_low_even2 0 v = {vdd} - v(clkb)
+smaster_even2 pattern_even2 master_even2 launch_low_even2 0 launch_switch
+cmaster_even2 master_even2 0 10f
+bcopy_even2 copy_even2 0 v = v(master_even2)
+sslave_even2 copy_even2 bits_even2 clkb 0 shape_switch
+cslave_even2 bits_even2 0 10f
+vpattern_even300 pattern_even300 0 pwl(0 0  1n 0  1.04n 0  2n 0  2.04n 1  3n 1  3.04n 1  4n 1  4.04n 0  5n 0  5.04n 1  6n 1  6.04n 0  7n 0  7.04n 1  8n 1  8.04n 1  9n 1  9.04n 1  10n 1  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 0  13n 0  13.04n 0  14n 0  14.04n 1  15n 1) r=0 td=0.1n
+blaunch_low_even300 launch_low_even300 0 v = {vdd} - v(clkb)
+smaster_even300 pattern_even300 master_even300 launch_low_even300 0 launch_switch
+cmaster_even300 master_even300 0 10f
+bcopy_even300 copy_even300 0 v = v(master_even300)
+sslave_even300 copy_even300 bits_even300 clkb 0 shape_switch
+cslave_even300 bits_even300 0 10f
+vpattern_odd2 pattern_odd2 0 pwl(0 0  1n 0  1.04n 1  2n 1  2.04n 0  3n 0  3.04n 1  4n 1  4.04n 1  5n 1  5.04n 1  6n 1  6.04n 1  7n 1  7.04n 0  8n 0  8.04n 0  9n 0  9.04n 0  10n 0  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 0  13n 0  13.04n 1  14n 1  14.04n 1  15n 1) r=0 td=0.6n
+blaunch_low_odd2 launch_low_odd2 0 v = {vdd} - v(clk)
+smaster_odd2 pattern_odd2 master_odd2 launch_low_odd2 0 launch_switch
+cmaster_odd2 master_odd2 0 10f
+bcopy_odd2 copy_odd2 0 v = v(master_odd2)
+sslave_odd2 copy_odd2 bits_odd2 clk 0 shape_switch
+cslave_odd2 bits_odd2 0 10f
+vpattern_odd300 pattern_odd300 0 pwl(0 1  1n 1  1.04n 1  2n 1  2.04n 1  3n 1  3.04n 0  4n 0  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 1  7n 1  7.04n 0  8n 0  8.04n 0  9n 0  9.04n 1  10n 1  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 1  13n 1  13.04n 0  14n 0  14.04n 1  15n 1) r=0 td=0.6n
+blaunch_low_odd300 launch_low_odd300 0 v = {vdd} - v(clk)
+smaster_odd300 pattern_odd300 master_odd300 launch_low_odd300 0 launch_switch
+cmaster_odd300 master_odd300 0 10f
+bcopy_odd300 copy_odd300 0 v = v(master_odd300)
+sslave_odd300 copy_odd300 bits_odd300 clk 0 shape_switch
+cslave_odd300 bits_odd300 0 10f
 
 * even2: slicer on clk, 2m peak to peak, then its demultiplexer
 bpos_even2 sp_even2 0 v = (v(ctlep) + v(ctlen))/2 + 2m*(v(bits_even2) - 0.5)/2
@@ -209,17 +243,19 @@ foreach tag even2 even300 odd2 odd300
   let newest = floor((edges[0] - first)/1n) - best_latency
   let latency_{$tag} = (edges[0] - first - newest*1n)/1p
   let demux_errors = demux_errors + best_errors
+  let errors_{$tag} = best_errors
   let words_checked = words_checked + edge_count
 end
 
 * Measure every capture point from its data crossings
 * A margin is the time between a data crossing and the capture clock crossing, both at half
-* supply, with no setup or hold time of the flop taken off.
+* supply, with no setup or hold time of the flop taken off. Each word flop is read on the node
+* that the cell loads: tap3, tap2_s, tap1_s and tap0_s.
 compose setup_worst values 1 1 1 1 1 1 1
 compose hold_worst values 1 1 1 1 1 1 1
 foreach tag even2 even300 odd2 odd300
   echo "measuring capture points of x{$tag}"
-  set data = ( d_pin_{$tag} x{$tag}.tap0 x{$tag}.tap1 x{$tag}.tap2 clk250 x{$tag}.phase x{$tag}.tap3 x{$tag}.tap2_s x{$tag}.tap1 x{$tag}.tap0_s q0_{$tag} q1_{$tag} q2_{$tag} q3_{$tag} )
+  set data = ( d_pin_{$tag} x{$tag}.tap0 x{$tag}.tap1 x{$tag}.tap2 clk250 x{$tag}.phase x{$tag}.tap3 x{$tag}.tap2_s x{$tag}.tap1_s x{$tag}.tap0_s q0_{$tag} q1_{$tag} q2_{$tag} q3_{$tag} )
   set capture = ( x{$tag}.sample_b x{$tag}.clock_b x{$tag}.clock_b x{$tag}.clock_b clk500 clk_pin_{$tag} x{$tag}.load x{$tag}.load x{$tag}.load x{$tag}.load clk250 clk250 clk250 clk250 )
   compose period values 1n 1n 1n 1n 2n 1n 4n 4n 4n 4n 4n 4n 4n 4n
   compose group values 0 1 1 1 2 3 4 4 4 4 5 5 5 5
@@ -228,8 +264,17 @@ foreach tag even2 even300 odd2 odd300
   while point lt 14
     let slot = point + 1
     let g = group[point]
+    * Count the data crossings from 12 ns that leave a capture edge before the run ends, so that
+    * a stream with few transitions or a crossing late in the run measures no edge that is not
+    * there. At ss, 1.14 V and -40 C the twelfth crossing of tap0 came at 43.9 ns.
+    let limit = time[length(time) - 1] - period[point]
+    let high = v($data[$&slot]) gt half_supply
+    let points = length(high)
+    let inside = (time[1,points - 1] gt 12n) * (time[1,points - 1] lt limit)
+    let flips = abs(high[1,points - 1] - high[0,points - 2])*inside
+    let available = floor(mean(flips)*length(flips) + 0.5)
     let c = 1
-    while c le crossings[point]
+    while c le min(crossings[point], available)
       meas tran data_time when v($data[$&slot])=$&half_supply cross=$&c td=12n
       let search_from = data_time - period[point]
       meas tran capture_before when v($capture[$&slot])=$&half_supply rise=1 td=$&search_from
@@ -325,6 +370,10 @@ let demux_clk500_cap = pin_cap[4]
 let demux_clk250_cap = pin_cap[5]
 let demux_d_cap = pin_cap[6]
 echo "demux_errors = $&demux_errors"
+echo "errors_even2 = $&errors_even2"
+echo "errors_even300 = $&errors_even300"
+echo "errors_odd2 = $&errors_odd2"
+echo "errors_odd300 = $&errors_odd300"
 echo "words_checked = $&words_checked"
 echo "setup_margin_ps = $&demux_setup"
 echo "hold_margin_ps = $&demux_hold"

@@ -142,8 +142,10 @@ croute6 c6 0 50f
 
 .control
 set num_threads=1
-* The divider's clocked inverters float at DC, so every node gets a 1 Gohm shunt.
-option trtol=20 rshunt=1e9
+* The divider's clocked inverters float at DC, so every node gets a shunt. With 1 Gohm the
+* operating point did not converge at ss, 1.14 V and 125 C with bcs passives (gmin and source
+* stepping both failed); 100 Mohm draws at most 13 nA, against microamperes in every biased branch.
+option trtol=20 rshunt=1e8
 tran 10p 106n 0 25p
 
 * Write the clocks and the code steps, which benches/clock_path.py counts after the run.

@@ -448,6 +448,14 @@ while phase lt 3
           let overdue = 1
         end
 
+        * A check whose q decides as expected while its latch has not split by the window's end
+        * decided as the clock fell. At ss, 1.14 V and -40 C a decision 3 mV above the threshold of
+        * code -127 split the latch 3 ps after the window, so the code is read again further below
+        * and checked at the new margin.
+        if (latch eq 2) and (((task eq 11) and (decision eq 0)) or ((task eq 12) and decision))
+          let overdue = 1
+        end
+
         * Every cycle of a reading must decide 0 with the latch, and its q must agree.
         let reading = (task eq 15) or (task eq 14) or (task eq 8) or (task eq 9) or (task eq 10) or (task eq 2) or (task eq 3) or (task eq 13) or (task eq 5) or (task eq 7)
         if (task eq 0) and (decision eq 0) and (latch ne 2)
@@ -506,7 +514,8 @@ while phase lt 3
         let lost = 1
         let phase = 3
       else
-        * Read further below, from the bracket in the seek and from the last reading in the sweep.
+        * Read further below, from the bracket in the seek, from the last reading in the sweep and
+        * from the readings' threshold after a check.
         let margin = 2*margin
         let check_distance = margin
         let spread = max(spread, floor(margin/3))
@@ -518,7 +527,12 @@ while phase lt 3
             let input_uv = floor(input_uv - margin)
           end
         else
-          let input_uv = low - margin
+          if (task eq 11) or (task eq 12)
+            let input_uv = floor(thresholds[index] - margin)
+            set kind = seek
+          else
+            let input_uv = low - margin
+          end
           let task = 14
         end
       end

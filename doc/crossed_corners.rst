@@ -3,42 +3,496 @@ Crossed corners
 
 The locked corners move process, supply, temperature and passives together (typ; ss at 1.14 V,
 125 °C with wcs passives; ff at 1.26 V, −40 °C with bcs passives). The specification's ranges also
-allow their crossings, so each block's shortest bench was run once outside CI at four more points,
-and slicer_dac at a fifth. The locked corners stay as they are. Of these runs only slicer_dac at
-the fifth point, fast hot high, is also part of CI, through the own row ``threshold_step_fast_hot``.
-
-The slicer runs under "Slicer" and "Divider and demultiplexer" are of the StrongARM slicer with its
-shared ``dbias`` line, which the double-tail slicer has replaced, except the table "Double-tail
-slicer" below.
+allow their crossings, so each block's shortest bench was run once outside CI at six more points,
+and slicer_dac at a seventh. The locked corners stay as they are. Of these points only fast hot
+high is also part of CI, through the own row ``threshold_step_fast_hot`` on slicer_dac, and slow
+cold for slicer_timing, whose own rows run at −40 °C at every corner's supply.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 50 30
+   :widths: 22 48 30
 
    * - Name
      - Process, supply, temperature, passives
-     - How it was run
+     - Configuration corner
    * - slow cold
      - ss, 1.14 V, −40 °C, res, cap and hbt wcs
-     - ``signoff sim CONFIG BENCH --corner slow --at temp=-40``
+     - ``slow_cold``
    * - fast hot low
      - ff, 1.14 V, 125 °C, res, cap and hbt bcs
-     - ``signoff sim CONFIG BENCH --corner fast --at temp=125 --at vdd=1.14``
-   * - fast hot high
-     - ff, 1.26 V, 125 °C, res, cap and hbt bcs
-     - ``signoff sim CONFIG BENCH --corner fast --at temp=125``; slicer_dac only, and CI's own row
-       ``threshold_step_fast_hot``
+     - ``fast_hot_low``
    * - ss with fast passives
      - ss, 1.14 V, 125 °C, res, cap and hbt bcs
-     - ``signoff sim PRIVATE BENCH --corner ss_rcfast``
+     - ``ss_rcfast``
    * - ff with slow passives
      - ff, 1.26 V, −40 °C, res, cap and hbt wcs
-     - ``signoff sim PRIVATE BENCH --corner ff_rcslow``
+     - ``ff_rcslow``
+   * - ss cold with fast passives
+     - ss, 1.14 V, −40 °C, res, cap and hbt bcs
+     - ``ss_cold_rcfast``
+   * - ff hot low with slow passives
+     - ff, 1.14 V, 125 °C, res, cap and hbt wcs
+     - ``ff_hot_low_rcslow``
+   * - fast hot high
+     - ff, 1.26 V, 125 °C, res, cap and hbt bcs
+     - ``fast_hot_high``; slicer_dac only, and CI's own row ``threshold_step_fast_hot``
 
-CONFIG is a copy of ``signoff/devis.toml``. PRIVATE is a configuration of kind models that holds
-the same cells and benches, no rows, and the corners ``ss_rcfast`` and ``ff_rcslow`` of the table.
-Every run used ``-j 1``. Every figure below comes from the schematic, with the cells as they stood
-during the run, and is recorded as printed.
+Each run is ``signoff sim PRIVATE BENCH --corner POINT --schematic`` in a copy of the project of its
+own, one ngspice thread a run. PRIVATE is a configuration of kind models that holds the cells and
+benches of ``signoff/devis.toml``, no rows, and the seven points of the table as its corners.
+Every figure below comes from the schematic and is recorded as printed. Run folders are named
+``BENCH_POINT`` and are not committed.
+
+Runs on the present cells
+-------------------------
+
+These runs, on 23 December, used the cells of d521955, which the clean-clone run of that landing
+signed off as OPEN. Three benches failed at a crossed point in a way that was the bench's, and were
+mended (see "What failed"); their runs below are of the mended benches, and the mended
+pi_crossing and divider_demux were also run at the three locked corners. A bench of a block whose
+cells have not changed since an earlier record is named with that record.
+
+Front end
+~~~~~~~~~
+
+return_loss, cm_settling, ctle_ac, ctle_pulse and ctle_range ran at all six points. Nothing failed
+against a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 10 10 10 12
+
+   * - Point
+     - Return loss to 1 GHz (dB)
+     - Common mode settled (ms)
+     - CTLE output common mode (V)
+     - gm·RL, stage 1
+     - Peaking, stage 1 (dB)
+     - Zero, stage 1 (MHz)
+     - Output pole, stage 2 (GHz)
+   * - slow cold
+     - 23.85
+     - 7.76
+     - 0.943
+     - 1.81
+     - 6.10
+     - 207
+     - 1.78
+   * - fast hot low
+     - 23.65
+     - 3.30
+     - 0.867
+     - 1.66
+     - 5.90
+     - 295
+     - 2.02
+   * - ss with fast passives
+     - 23.69
+     - 3.30
+     - 0.911
+     - 1.54
+     - 5.42
+     - 298
+     - 2.20
+   * - ff with slow passives
+     - 23.71
+     - 7.92
+     - 0.973
+     - 2.17
+     - 6.97
+     - 210
+     - 1.58
+   * - ss cold with fast passives
+     - 25.35
+     - 4.81
+     - 0.946
+     - 1.71
+     - 5.69
+     - 302
+     - 2.20
+   * - ff hot low with slow passives
+     - 24.94
+     - 5.43
+     - 0.858
+     - 1.75
+     - 6.33
+     - 203
+     - 1.61
+
+``return_loss`` (at least 16 dB) and ``cm_settle_before_cal`` (at most 10 ms) hold at every point.
+The CTLE's output common mode falls under its 0.90 V window at fast and hot with 1.14 V, to 0.867 V
+with bcs passives and 0.858 V with wcs, because the tail reference follows the supply through an
+rppd and the hot fast NMOS moves it the same way. gm·RL stays under the plan's 2.1 at every point
+but ff with slow passives. None of these is a row: the lane's eye rows judge the CTLE.
+
+Slicer
+~~~~~~
+
+slicer_timing ran at the five points other than slow cold, where CI runs it through the own rows at
+−40 °C. Nothing failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 10 10 12
+
+   * - Point
+     - 1 mV decision (ps)
+     - 10 mV decision (ps)
+     - 350 mV decision (ps)
+     - Lost
+     - Energy (fJ)
+     - Clock pin (fF)
+   * - fast hot low
+     - 312.5
+     - 267.9
+     - 188.2
+     - 0
+     - 635.4
+     - 38.30
+   * - ss with fast passives
+     - 460.2
+     - 384.7
+     - 263.2
+     - 0
+     - 459.9
+     - 33.59
+   * - ff with slow passives
+     - 256.5
+     - 215.2
+     - 150.0
+     - 0
+     - 810.3
+     - 39.66
+   * - ss cold with fast passives
+     - 505.4
+     - 362.5
+     - 239.2
+     - 0
+     - 442.9
+     - 34.42
+   * - ff hot low with slow passives
+     - 314.0
+     - 269.8
+     - 190.0
+     - 0
+     - 635.2
+     - 38.29
+
+The 10 mV decision at ss with fast passives, 384.7 ps, is 15 ps inside the 400 ps of
+``slicer_decision_10mv``; the 1 mV decision at ss cold with fast passives, 505.4 ps, is 95 ps inside
+600 ps.
+
+slicer_dac ran at all six points (fast hot high is in the record below, "Threshold DAC at fast hot
+high"). The limits are those of the locked rows: largest step at most 4 mV, smallest at least 0,
+reach at least 150 mV each way, memory at most 0.2 mV (``slicer_memory``, listed as open at every
+corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 18 10 10 16
+
+   * - Point
+     - Largest step (mV)
+     - Smallest step (mV)
+     - Reach up, down (mV)
+     - Mid-scale step (mV)
+     - Memory (mV)
+     - Failed
+   * - slow cold
+     - 2.68 (−124 to −123)
+     - 1.68
+     - 218.7, 250.2
+     - 1.89
+     - 1.15
+     - memory; first run lost code −127 (bench, mended)
+   * - fast hot low
+     - 4.35 (123 to 124)
+     - 1.40
+     - 257.6, 284.9
+     - 2.16
+     - 1.11
+     - largest step, memory
+   * - ss with fast passives
+     - 3.38 (−124 to −123)
+     - 1.67
+     - 241.5, 265.7
+     - 2.00
+     - 2.50
+     - memory
+   * - ff with slow passives
+     - 3.56 (119 to 120)
+     - 1.34
+     - 234.6, 262.6
+     - 2.03
+     - 1.11
+     - memory
+   * - ss cold with fast passives
+     - 2.35 (123 to 124)
+     - 1.48
+     - 189.1, 220.4
+     - 1.66
+     - 1.16
+     - memory; first run lost code −127 (bench, mended)
+   * - ff hot low with slow passives
+     - none
+     - none
+     - none
+     - none
+     - none
+     - the bench lost code 0, no figures
+
+At slow cold and at ss cold with fast passives the mended bench doubled its reading margin to
+6 mV from code −127, and at slow cold to 12 mV from −111, because the latch escapes late there;
+readings that far below the threshold carry the uncertainty described under
+``threshold_reading_slow`` in the open list.
+
+At fast hot low the carry from 123 to 124 reads 4.35 mV, the fault of ``threshold_step_fast_hot``
+at 1.14 V: the DAC's half nodes give charge back to the drains in evaluation, and bits 0 and 1,
+with fewer units a switch finger, weigh less than their share when the silicon is fast and hot
+(design notes, "Threshold step over 4 mV at fast silicon when hot"). At ff hot low with slow
+passives the bench lost code 0: the escape law from readings 1.3 to 4.4 mV below the threshold put
+it about 1 mV too high, the check 0.5 mV below it decided 1, and the reading again at half the
+margin did not settle in seven cycles. Decisions in the same run put the threshold between −33.55
+and −32.36 mV on the bench's input. This is the misplaced escape law of the design notes at fast
+silicon when hot; the slicer decided every cycle.
+
+Bias cell
+~~~~~~~~~
+
+bias_mismatch ran without mismatch at all six points, which gives each DAC reference's nominal
+current: 1.29, 1.75, 1.18, 2.28, 1.24 and 1.72 µA in the order of the first table, at 0.27 to
+0.43 mW. The spread row needs the 30 mismatch samples of CI and was not run at the crossed points.
+
+Clock path
+~~~~~~~~~~
+
+pi_crossing ran at all six points; its first run at ss with fast passives stopped in the operating
+point and was run again after the bench's shunt was lowered (see "What failed"). clkbuf ran at all
+six. The interpolator's cells, bench and post script have not changed since its record below
+("Clock path"), which stands for the first four points; it was not run at the two new ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 10 10 10
+
+   * - Point
+     - pi_crossing edges lost or added
+     - pi_crossing period error (ps)
+     - clkbuf split error (ps)
+     - Split mean (ps)
+     - ctl (V)
+     - Slowest edge (ps)
+     - Clock buffer (mW)
+   * - slow cold
+     - 0
+     - 25.49
+     - 14.15
+     - 507.8
+     - 0.566
+     - 69.4
+     - 0.843
+   * - fast hot low
+     - 0
+     - 17.77
+     - 9.06
+     - 491.8
+     - 0.331
+     - 53.4
+     - 0.960
+   * - ss with fast passives
+     - 0
+     - 26.39
+     - 4.36
+     - 498.6
+     - 0.498
+     - 72.6
+     - 0.882
+   * - ff with slow passives
+     - 0
+     - 17.16
+     - 3.57
+     - 502.7
+     - 0.431
+     - 40.3
+     - 1.111
+   * - ss cold with fast passives
+     - 0
+     - 29.63
+     - 9.91
+     - 505.8
+     - 0.565
+     - 69.7
+     - 0.865
+   * - ff hot low with slow passives
+     - 0
+     - 21.65
+     - 4.69
+     - 496.3
+     - 0.324
+     - 54.4
+     - 0.927
+
+``pi_crossing_edges`` and ``clk_split`` hold at every point, the split by 0.85 ps at slow cold.
+The settled control lies between 0.32 and 0.57 V. At slow cold it settles 16 mV above the level,
+about 0.55 V, under which the buffer loses ``clkb`` (K7 below), and divider_demux, which starts it
+at 0.5 V, saw the first rising ``clkb`` only at 4.7 ns there and at 3.8 ns at ss cold with fast
+passives. The slowest edge is over the block's 60 ps at the ss points (69 to 73 ps); none of these is a
+row. The period error is the largest deviation of a clock period from 1 ns while the code walks,
+printed by the bench and not a row.
+
+Divider and demultiplexer
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+demux_startup recovered from all 17 forced states at all six points. divider_demux ran at all six
+points and at the three locked corners with the mended bench, whose bits now change half a period
+from each slicer's sampling edge. The margins are the time between a data crossing and the capture
+clock's crossing at half supply, with no setup or hold of the flop taken off; the plan asks 150 ps
+beyond the flops' own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 13 13 13 13 13 13
+
+   * - Point
+     - Bit errors (stream)
+     - Sample setup / hold (ps)
+     - Shift setup / hold (ps)
+     - Load setup / hold (ps)
+     - Word setup / hold (ps)
+     - Divider hold (ps)
+     - 2 mV decision even / odd (ps)
+   * - slow cold
+     - 1 in 28 words (odd2)
+     - 149 / 470
+     - 247 / 219
+     - 39 / 367
+     - 293 / 244
+     - 314
+     - 495 / 529
+   * - fast hot low
+     - 0 in 28 words
+     - 338 / 506
+     - 665 / 254
+     - 230 / 231
+     - 336 / 389
+     - 218
+     - 310 / 276
+   * - ss with fast passives
+     - 0 in 24 words
+     - 284 / 515
+     - 578 / 343
+     - 86 / 374
+     - 385 / 299
+     - 333
+     - 450 / 423
+   * - ff with slow passives
+     - 0 in 24 words
+     - 376 / 521
+     - 793 / 158
+     - 300 / 184
+     - 434 / 403
+     - 166
+     - 235 / 222
+   * - ss cold with fast passives
+     - 1 in 28 words (even2)
+     - 158 / 511
+     - 646 / 269
+     - 93 / 367
+     - 476 / 293
+     - 313
+     - 490 / 525
+   * - ff hot low with slow passives
+     - 0 in 28 words
+     - 320 / 492
+     - 665 / 255
+     - 216 / 231
+     - 322 / 390
+     - 218
+     - 311 / 278
+   * - typ (locked)
+     - 0 in 24 words
+     - 331 / 522
+     - 720 / 228
+     - 216 / 258
+     - 427 / 375
+     - 229
+     - 332 / 310
+   * - slow (locked)
+     - 0 in 24 words
+     - 285 / 519
+     - 578 / 343
+     - 89 / 373
+     - 382 / 301
+     - 333
+     - 451 / 424
+   * - fast (locked)
+     - 0 in 24 words
+     - 378 / 520
+     - 794 / 158
+     - 300 / 184
+     - 434 / 414
+     - 166
+     - 234 / 222
+
+What failed, and what was mended
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the six crossed points, on the cells of d521955:
+
+- Mended, bench: slicer_dac lost code −127 at slow cold and at ss cold with fast passives with the
+  same message. At slow cold, where it was probed, a check 3 mV above the threshold split the latch
+  3 ps after the bench's 500 ps window while q took the right decision. Such a check now reads its code again with the margin doubled (design notes,
+  "Check decided as the clock fell at slow cold"); slow cold then read every figure.
+- Mended, bench: divider_demux changed its bits 84 to 123 ps after the sampling edge at slow cold,
+  inside the slicer's integration, and read 9 bits in 28 words as the next bit; at three points a
+  measure found no capture edge after a crossing near the run's end; word 2 was read on a node that
+  the cell does not load. Each stream is now launched on the other clock's rising edge, the
+  crossings are counted first, word 2 is read on ``tap1_s`` (design notes, "Bits inside the
+  slicer's integration at slow cold").
+- Mended, bench: pi_crossing's operating point did not converge at ss with fast passives; its
+  shunt is now 100 MΩ (design notes, "Crossing bench stopped in its operating point at ss with fast
+  passives"). The mended pi_crossing counted no edge lost or added at typ, slow and fast (run
+  folders ``pi_crossing_typ_main``, ``pi_crossing_slow_main``, ``pi_crossing_fast_main``).
+- Open, listed: the largest threshold step is 4.35 mV at fast hot low (123 to 124), the fault of
+  ``threshold_step_fast_hot`` at 1.14 V.
+- Open, listed: slicer_dac gives no figures at ff hot low with slow passives, because the escape
+  law of code 0 put its threshold about 1 mV too high.
+- Open, listed: with its bits centred, divider_demux still loses one bit in 28 words at slow cold
+  (odd 2 mV stream) and at ss cold with fast passives (even 2 mV stream). The first flop's master
+  closes 100 to 150 ps after the 2 mV decision reaches ``d``, less than its own setup there, and is
+  left at mid-supply (design notes, "First flop's setup at ss and −40 °C"); the odd cells' retimed
+  load phase also has only 39 ps of setup at slow cold. The plan's fix (T5: capture on the next
+  rising edge of the slicer's clock, the odd cells taking the even cells' load through one flop on
+  ``clkb``) belongs to the clock path and capture work, with the own rows ``demux_errors`` and
+  ``demux_margin``.
+- Open, listed: from its control at 0.5 V the clock buffer gives no ``clkb`` edge until 4.7 ns at
+  slow cold and 3.8 ns at ss cold with fast passives (K7); the split settles within ``clk_split``
+  at every point, by 0.85 ps at slow cold.
+- Open, listed, not a row: the CTLE's output common mode is 0.858 to 0.867 V at fast, hot and
+  1.14 V, under its 0.90 V window.
+- Not run at a crossed point: the interpolator at the two new points (its cells have not changed
+  since its four-point record), the mismatch benches (slicer_offset, bias_mismatch with samples)
+  and the lane.
+
+The waveforms looked at: at slow cold, the slicer_dac deck of the failing run with the latch nodes
+written (``outp``, ``outn``, the drains, ``setn``, ``q``) at cycles 27, 44 and 45, which show the
+late split and q rising to 0.68 V at 530 ps; and the divider_demux deck with every node written,
+before and after the bench's fix, which shows the clocks at the slicers (``clk`` rising about
+0.02 ns after each whole nanosecond, ``clkb`` drifting from 0.47 to 0.54 ns as the duty loop
+settles, its first edge at 4.7 ns), every 2 mV decision 490 to 535 ps after its edge with the
+bits centred (up to 610 ps before), each demultiplexer's sampling edge 640 to 770 ps after it, the
+first flop's master and slave nodes left at mid-supply in the two lost bits, and the words against
+the decisions. The CTLE output was read through ctle_ac and ctle_pulse's printed figures only.
+
+Earlier records
+---------------
+
+The runs below were made before 23 December, on the cells of their day. The slicer runs under
+"Slicer" and "Divider and demultiplexer" are of the StrongARM slicer with its shared ``dbias``
+line, which the double-tail slicer has replaced, except the tables "Double-tail slicer" and
+"Threshold DAC at fast hot high". They used CONFIG, a copy of ``signoff/devis.toml`` with
+``--at temp`` and ``--at vdd``, for the first points, and a private configuration for the points
+with crossed passives, all with ``-j 1``.
 
 The slicer and the bias cell changed twice on 21 December, so each run names the version it used.
 
@@ -63,7 +517,7 @@ The slicer and the bias cell changed twice on 21 December, so each run names the
        the clocks with capacitors and uses no slicer)
 
 Front end
----------
+~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -107,10 +561,10 @@ reference current follows the supply through an rppd and the hot rppd and fast N
 way. None of these CTLE figures is a specification row. The lane's eye rows judge the CTLE's effect.
 
 Slicer
-------
+~~~~~~
 
 Double-tail slicer
-~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^
 
 The double-tail slicer with its latch stage resized for the 10 mV decision ran slicer_timing once at
 each crossed point (``signoff sim`` with a private configuration of the three crossed corners, run
@@ -158,7 +612,7 @@ run by CI. Nothing failed.
      - 33.57
 
 Threshold DAC at fast hot high
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 slicer_dac ran at ff, 1.26 V and 125 °C with bcs passives, with the present bench, on the
 present cell, which is that of the clean-clone run on 7ef7c88 (run folder ``base_dac_ffhot``), and
@@ -191,7 +645,7 @@ against the 4 mV of ``threshold_step``. CI runs the point through the own row
      - nothing here
 
 Earlier StrongARM slicer
-~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^
 
 The slicer_timing testbench drives one slicer through 300 Ω a side with real clock edges and loads
 it with a demultiplexer. It ran at the four points with the slicer and bias cell of the precharged trial,
@@ -290,7 +744,7 @@ decides 50 mV in 494 ps instead of 580 ps, and still does not resolve 2 mV, so t
 whole cause. Its offset of 2.1 mV is again the smallest input that resolves in the window.
 
 Clock buffer
-------------
+~~~~~~~~~~~~
 
 The clkbuf testbench drives the clock buffer from the interpolator at code 16 and loads it with four
 slicers, the divider and the demultiplexer pins. It runs 80 ns from the operating point and judges
@@ -350,7 +804,7 @@ the block's 60 ps target at both ss points (85 and 88 ps) and just above it at f
 (62.8 ps). None of these edges is a row.
 
 Earlier clock buffer runs
-~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^
 
 These runs used the slicer before 21 December. The committed cell's figures are superseded by the
 table above, and the withdrawn versions A and B are kept as the record of what was tried. The table
@@ -469,7 +923,7 @@ output move with it, in opposite directions, so it comes from the interpolator, 
 on clk250. It is inside the 15 ps row, but takes a third of it.
 
 Divider and demultiplexer
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 divider_demux drives the clock buffer with a square wave and loads it with four slicers, their
 demultiplexers and the divider. Two slicers on each clock see PRBS4 bits at 2 mV and at 300 mV peak
@@ -541,7 +995,7 @@ slicer's aperture of 74 to 107 ps. Each slicer therefore integrates a part of th
 new one, and at 2 mV and ss that leaves too little time to resolve.
 
 Earlier divider and demultiplexer runs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 These runs used the slicer before 21 December and are superseded by the table above. They are kept
 as they were recorded.
@@ -609,7 +1063,7 @@ figures that rest on a failed measurement are the values of an earlier one, so r
 and not as margins.
 
 Clock path
-----------
+~~~~~~~~~~
 
 The interpolator testbench sweeps the 128 codes and the wrap, 2 ns a code, with the clock buffer and
 the divider behind the interpolator and the slicers and demultiplexers as capacitors on the clocks.
@@ -670,8 +1124,8 @@ slow, and it gives the largest step at ss with fast passives, 96 to 97, the same
 18.1 ps at slow. At fast hot low the steps follow the mixing curve instead, 11 to 13.5 ps at the
 start of each quadrant and 5.5 to 7 ps towards its end.
 
-What failed and what is open
-----------------------------
+What failed in the earlier records
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - slicer_timing at slow cold and at ss with fast passives: the 2 mV decision is never made. The
   latch is still resolving when the clock falls (37 and 72 mV between outp and outn) and the reset

@@ -614,3 +614,75 @@ marked open is in ``signoff/pending`` with its best figure.
      - Moderate
      - Open: each fix tried worsened another row or listed miss (design notes).
      - Own row ``threshold_step_fast_hot``.
+
+Crossed corners on the present cells
+------------------------------------
+
+Each block's shortest bench ran once outside CI at the six crossed points of the specification's
+ranges, on the cells of d521955 (the crossed-corner record, "Runs on the present cells"). The
+rows below are what failed there. A row marked open is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - slicer_dac lost code −127 at ss, 1.14 V, −40 °C (and at ss, −40 °C with fast passives): a
+       check 3 mV above the threshold decided 1, but the latch split 3 ps after the bench's window.
+     - Minor
+     - A check whose q decides as expected while its latch has not split is read again with the
+       margin doubled. slicer_dac then read every figure at slow cold (largest step 2.68 mV).
+     - Stand-in test ``test_bench_reads_a_late_check_further_below``; the crossed-corner record.
+   * - Y2
+     - slicer_dac lost code 0 at ff, 1.14 V, 125 °C with wcs passives: its escape law put the
+       threshold about 1 mV too high.
+     - Moderate
+     - Open; the bench has no reading that does not rest on the escape law.
+     - The crossed-corner record.
+   * - Y3
+     - At ff, 1.14 V, 125 °C with bcs passives the largest threshold step is 4.35 mV (123 to 124),
+       the fault of X1 at the low supply.
+     - Moderate
+     - Open, as X1.
+     - Own row ``threshold_step_fast_hot`` at 1.26 V; the crossed-corner record at 1.14 V.
+   * - Y4
+     - divider_demux changed its bits 84 to 123 ps after the sampling edge at ss, 1.14 V, −40 °C,
+       inside the slicer's integration, and read 9 bits in 28 words as the next bit; a twelfth data
+       crossing near the run's end left measures with nothing to find at three points; word 2 was
+       read on a node that the cell does not load.
+     - Serious
+     - Each stream is launched on the other clock's rising edge, the crossings that leave a capture
+       edge are counted first, word 2 is read on ``tap1_s``, and errors are printed by stream.
+     - divider_demux at every corner and at the crossed points.
+   * - Y5
+     - With the bits centred, divider_demux loses one bit in 28 words at ss, 1.14 V, −40 °C and at
+       the same point with fast passives: the first flop's master closes 100 to 150 ps after the
+       2 mV decision reaches ``d`` and is left at mid-supply. The odd cells' retimed load phase has
+       39 ps of setup there.
+     - Serious
+     - Open. The plan's fix (T5), capturing ``q`` on the next rising edge of the slicer's clock and
+       the odd cells taking the even cells' load through one flop on ``clkb``, belongs to the
+       clock path and capture work.
+     - The crossed-corner record.
+   * - Y6
+     - pi_crossing stopped in its operating point at ss, 1.14 V, 125 °C with bcs passives.
+     - Minor
+     - A 100 MΩ shunt on every node in place of 1 GΩ.
+     - ``pi_crossing_edges`` at every corner; the crossed-corner record.
+   * - Y7
+     - From its control at 0.5 V the clock buffer gave no ``clkb`` edge until 4.7 ns at ss,
+       1.14 V, −40 °C and 3.8 ns with fast passives: K7 seen again in divider_demux.
+     - Moderate
+     - Open, as K7; the duty loop's start is the clock path work's (T6).
+     - The crossed-corner record.
+   * - Y8
+     - The CTLE's output common mode is 0.858 V at ff, 1.14 V, 125 °C with wcs passives and
+       0.867 V with bcs, under its 0.90 V window.
+     - Minor
+     - Open; not a row, the lane's eye rows judge the CTLE.
+     - The crossed-corner record.

@@ -593,6 +593,21 @@ def test_bench_reads_a_slow_latch_further_below(tmp_path):
     assert result["memory_mv"] == pytest.approx(0, abs=0.02)
 
 
+def test_bench_reads_a_late_check_further_below(tmp_path):
+    # A 1 parts the latch 300 ps later than a 0 at the same distance, so the check 0.5 mV above
+    # the first threshold parts after the clock falls while q takes the 1; with the margin
+    # doubled the check at 3 mV parts in time, and the law still gives the thresholds.
+    log = run_bench(standin_deck(tmp_path, rise="300p"))
+    parsed = post.read_log(log)
+    assert not parsed["lost"] and not parsed["missed"]
+    assert "reading margin 3000 uV from code -127" in log and "reading margin 6000 uV" not in log
+    result = post.figures(parsed)
+    assert result["step_max_mv"] == pytest.approx(2.5, abs=0.1)
+    assert result["step_min_mv"] == pytest.approx(2.5, abs=0.1)
+    assert result["trim_code"] == logic_trim(0)
+    assert result["threshold_p64_mv"] == pytest.approx(159.7, abs=0.1)
+
+
 def test_bench_reads_again_closer_where_the_law_misses(tmp_path):
     # With sag 0.15 the law through readings 1.9 to 4.9 mV below puts its zero about 0.6 mV under
     # the decisions, and through readings 0.75 to 3.75 mV below about 0.2 mV under.

@@ -9,14 +9,15 @@ slicer dac test fixture: behavioural slicer of known thresholds for the threshol
 * with a period of 2 mV (shape 1), plus a fixed delay (late) that stands for a slow latch. With
 * sag above 0 the distance that sets the escape is d/(1 + sag*d/1 mV), so the law fitted through
 * readings a few millivolts below puts its zero below the decisions, further the further they lie.
-* The escape also comes lean*|code|/127 later, so a law read at one code misplaces another. They
-* part along a straight ramp, so a reading interpolated between time points is exact. With
-* event=0 they never part. Output 0 is the decision, 1 holds q
+* The escape also comes lean*|code|/127 later, so a law read at one code misplaces another, and
+* rise later on the side of a 1, so a decision of 1 near the threshold can part only after the
+* clock falls while q still takes it. They part along a straight ramp, so a reading interpolated
+* between time points is exact. With event=0 they never part. Output 0 is the decision, 1 holds q
 * low and 2 toggles q every cycle whatever the input. The code reaches the law through a time
 * constant (lag), and the threshold moves by memory, up after a 1 and down after a 0. The drain
 * difference dn - dp falls by 300 uV a code (drains=0) or by 0.12 times the law's threshold
 * (drains=1).
-.param vdd=1.2 offset=32m law=0 output=0 lag=1p memory=0 shape=0 event=1 late=0 drains=0 sag=0 lean=0
+.param vdd=1.2 offset=32m law=0 output=0 lag=1p memory=0 shape=0 event=1 late=0 drains=0 sag=0 lean=0 rise=0
 
 vsup vdd 0 {vdd}
 voffset bench_offset_uv 0 {1e6*offset}
@@ -79,7 +80,8 @@ bdn dn vss v = 0.9 - ({drains} == 0 ? 300e-6*v(settled_code) : 0.12*v(law_thresh
 btimer timer vss v = 1e9*(time - 0.97e-9 - 1e-9*floor((time - 0.97e-9)/1e-9))
 bdistance distance vss v = v(inp) - v(inn) - v(law_threshold)
 bbent bent vss v = v(distance)*(1 + {shape}*0.3*sin(3.1416e3*v(distance)))/(1 + {sag}*abs(v(distance))/1m)
-besc escape_at vss v = {late} + {lean}*abs(v(settled_code))/127 + 30e-12*ln(0.7847/max(abs(v(bent)), 1e-9))
+besc escape_at vss v = {late} + {lean}*abs(v(settled_code))/127 + {rise}*(v(bent) > 0 ? 1 : 0)
++ + 30e-12*ln(0.7847/max(abs(v(bent)), 1e-9))
 bsplit split vss v = {event}*(v(clk) > {vdd/2} ? 1 : 0)*(v(bent) > 0 ? 1 : -1)*min({vdd}, max(0, {vdd/2} + (v(timer)*1e-9 - v(escape_at))*{vdd/2}/100e-12))
 bhigh high vss v = (v(clk) > {vdd/2} ? {vdd/2} : 0)
 boutp outp vss v = v(high) + 0.5*v(split)

@@ -127,6 +127,20 @@ fast, but cost about 4,500 CPU s a corner, so they are not in the model yet (des
 above their budgets. The open list, `signoff/pending`, has every row, cell and fault not yet met,
 with its best figure.
 
+Outside CI, each block's shortest bench ran once at the six crossings of the specification's
+ranges (slow cold, fast hot at 1.14 V, and the passives against the transistors, both ways and at
+both temperatures; schematic, runs on d521955 named in `doc/crossed_corners.rst`). The front end,
+slicer_timing, pi_crossing, clkbuf and demux_startup held every row there. Three bench faults were
+found and mended: slicer_dac took a late 1 at slow cold for a lost reading, divider_demux changed
+its bits inside the slicer's integration at slow cold, and pi_crossing's operating point did not
+converge at ss with fast passives. Still open: the largest threshold step is 4.35 mV at ff,
+1.14 V, 125 °C; slicer_dac cannot read code 0 at ff, 1.14 V, 125 °C with slow passives; with its
+bits centred, divider_demux loses one bit in 28 words at ss, 1.14 V, −40 °C with either set of
+passives, because its first flop closes 100 to 150 ps after a 2 mV decision arrives, less than the
+flop's own setup there (the plan's capture on the next clock edge is the fix, with the clock path
+work); the clock buffer gives no `clkb` edge for the first 4.7 ns from its control at 0.5 V there;
+and the CTLE's output common mode falls to 0.86 V at fast, hot and 1.14 V.
+
 The training trace below is the bring-up at typical on the model from the model bench of that run:
 the loop locks, centring sweeps both phases' eyes, and the code settles while `dlev` rises to the
 data level. The statistical eye is the model's at slow about the codes the logic reached, from the
