@@ -269,7 +269,35 @@ Clock path
 pi_crossing ran at all six points; its first run at ss with fast passives stopped in the operating
 point and was run again after the bench's shunt was lowered (see "What failed"). clkbuf ran at all
 six. The interpolator's cells, bench and post script have not changed since its record below
-("Clock path"), which stands for the first four points; it was not run at the two new ones.
+("Clock path"), which stands for the first four points, so it ran at the two new ones only:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 14 12 14 16
+
+   * - Point
+     - Largest step (ps)
+     - Smallest step (ps)
+     - Span (ps)
+     - Repeat error (ps)
+     - Quadrant edges 31, 63, 95 and wrap (ps)
+   * - ss cold with fast passives
+     - 19.86 (96 to 97)
+     - 0.30
+     - 1000
+     - 3.50
+     - 3.06, 3.58, 3.31, 3.19
+   * - ff hot low with slow passives
+     - 13.19
+     - 0.72
+     - 999.2
+     - 0.81
+     - 0.84, 0.88, 0.72, 1.58
+
+At ss cold with fast passives the step from 96 to 97 reads 19.86 ps, 0.14 ps inside ``pi_step``. It
+is the step that the register clock's feedthrough widens at ss (19.11 ps at ss with fast passives in
+the record below, 18.47 ps at slow in CI). This margin has not been shown to hold at tighter
+tolerances, so the point is recorded as met by the run and listed as open.
 
 .. list-table::
    :header-rows: 1
@@ -470,9 +498,10 @@ At the six crossed points, on the cells of d521955:
   at every point, by 0.85 ps at slow cold.
 - Open, listed, not a row: the CTLE's output common mode is 0.858 to 0.867 V at fast, hot and
   1.14 V, under its 0.90 V window.
-- Not run at a crossed point: the interpolator at the two new points (its cells have not changed
-  since its four-point record), the mismatch benches (slicer_offset, bias_mismatch with samples)
-  and the lane.
+- Open, listed: the interpolator's step from 96 to 97 reads 19.86 ps at ss cold with fast
+  passives, 0.14 ps inside ``pi_step``, not shown to hold at tighter tolerances.
+- Not run at a crossed point: the mismatch benches (slicer_offset, bias_mismatch with samples) and
+  the lane.
 
 The waveforms looked at: at slow cold, the slicer_dac deck of the failing run with the latch nodes
 written (``outp``, ``outn``, the drains, ``setn``, ``q``) at cycles 27, 44 and 45, which show the

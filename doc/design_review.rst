@@ -620,7 +620,8 @@ Crossed corners on the present cells
 
 Each block's shortest bench ran once outside CI at the six crossed points of the specification's
 ranges, on the cells of d521955 (the crossed-corner record, "Runs on the present cells"). The
-rows below are what failed there. A row marked open is in ``signoff/pending``.
+rows below are what failed or came within a picosecond there. A row marked open is in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -685,4 +686,10 @@ rows below are what failed there. A row marked open is in ``signoff/pending``.
        0.867 V with bcs, under its 0.90 V window.
      - Minor
      - Open; not a row, the lane's eye rows judge the CTLE.
+     - The crossed-corner record.
+   * - Y9
+     - The interpolator's step from 96 to 97 reads 19.86 ps at ss, 1.14 V, −40 °C with fast
+       passives, 0.14 ps inside ``pi_step``, where the register clock's feedthrough widens it (K8).
+     - Moderate
+     - Open; the registers leave the cell with the clock path work (T10).
      - The crossed-corner record.
