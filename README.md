@@ -129,7 +129,7 @@ with its best figure.
 
 Outside CI, each block's shortest bench ran once at the six crossings of the specification's
 ranges (slow cold, fast hot at 1.14 V, and the passives against the transistors, both ways and at
-both temperatures; schematic, runs on d521955 named in `doc/crossed_corners.rst`). The front end,
+both temperatures; schematic, runs on d521955 named in the crossed-corner record). The front end,
 slicer_timing, pi_crossing, clkbuf and demux_startup held every row there, and the interpolator
 held `pi_step` by 0.14 ps (19.86 ps) at ss, 1.14 V, −40 °C with fast passives, a margin not shown
 to hold at tighter tolerances. Three bench faults were
