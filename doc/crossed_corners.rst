@@ -296,8 +296,11 @@ six. The interpolator's cells, bench and post script have not changed since its 
 
 At ss cold with fast passives the step from 96 to 97 reads 19.86 ps, 0.14 ps inside ``pi_step``. It
 is the step that the register clock's feedthrough widens at ss (19.11 ps at ss with fast passives in
-the record below, 18.47 ps at slow in CI). This margin has not been shown to hold at tighter
-tolerances, so the point is recorded as met by the run and listed as open.
+the record below, 18.47 ps at slow in CI). The bench's own deck run by hand at that point with
+tighter settings read the same step 16.80 ps with trtol 7 and a 10 ps step cap (run folder
+``probe_pi_a``) and 16.45 ps with reltol 1e-4 and a 5 ps cap (``probe_pi_b``), so the bench's
+settings (trtol 20, a 25 ps cap) read it about 3.4 ps high, and the converged step is about 3.5 ps
+inside the row.
 
 .. list-table::
    :header-rows: 1
@@ -498,8 +501,10 @@ At the six crossed points, on the cells of d521955:
   at every point, by 0.85 ps at slow cold.
 - Open, listed, not a row: the CTLE's output common mode is 0.858 to 0.867 V at fast, hot and
   1.14 V, under its 0.90 V window.
-- Open, listed: the interpolator's step from 96 to 97 reads 19.86 ps at ss cold with fast
-  passives, 0.14 ps inside ``pi_step``, not shown to hold at tighter tolerances.
+- Held, by less than the bench's tolerance moves it: the interpolator's step from 96 to 97 reads
+  19.86 ps at ss cold with fast passives, 0.14 ps inside ``pi_step``, and 16.45 ps at reltol 1e-4
+  with a 5 ps step cap; the bench's settings read it about 3.4 ps high (listed with the register
+  clock's feedthrough).
 - Not run at a crossed point: the mismatch benches (slicer_offset, bias_mismatch with samples) and
   the lane.
 

@@ -689,7 +689,9 @@ rows below are what failed or came within a picosecond there. A row marked open 
      - The crossed-corner record.
    * - Y9
      - The interpolator's step from 96 to 97 reads 19.86 ps at ss, 1.14 V, −40 °C with fast
-       passives, 0.14 ps inside ``pi_step``, where the register clock's feedthrough widens it (K8).
-     - Moderate
-     - Open; the registers leave the cell with the clock path work (T10).
+       passives, 0.14 ps inside ``pi_step``, where the register clock's feedthrough widens it (K8);
+       at reltol 1e-4 with a 5 ps step cap it reads 16.45 ps, so the bench's settings read it
+       about 3.4 ps high.
+     - Minor
+     - Open with K8; the registers leave the cell with the clock path work (T10).
      - The crossed-corner record.

@@ -130,9 +130,10 @@ with its best figure.
 Outside CI, each block's shortest bench ran once at the six crossings of the specification's
 ranges (slow cold, fast hot at 1.14 V, and the passives against the transistors, both ways and at
 both temperatures; schematic, runs on d521955 named in the crossed-corner record). The front end,
-slicer_timing, pi_crossing, clkbuf and demux_startup held every row there, and the interpolator
-held `pi_step` by 0.14 ps (19.86 ps) at ss, 1.14 V, −40 °C with fast passives, a margin not shown
-to hold at tighter tolerances. Three bench faults were
+slicer_timing, pi_crossing, clkbuf and demux_startup held every row there. The interpolator read
+19.86 ps against the 20 ps of `pi_step` at ss, 1.14 V, −40 °C with fast passives, and 16.45 ps
+for the same step at reltol 1e-4 with a 5 ps step cap, so its bench's settings read that step
+about 3.4 ps high. Three bench faults were
 found and mended: slicer_dac took a late 1 at slow cold for a lost reading, divider_demux changed
 its bits inside the slicer's integration at slow cold, and pi_crossing's operating point did not
 converge at ss with fast passives. Still open: the largest threshold step is 4.35 mV at ff,
