@@ -504,7 +504,11 @@ while phase lt 3
     if (cycle_phase eq 2) and (phase eq 2) and overdue
       let advance = 0
       if margin ge margin_limit
-        echo threshold reading lost code $&code: no escape to 0 by $&late_escape ps with the input $&margin uV below the threshold
+        if (task eq 11) or (task eq 12)
+          echo threshold reading lost code $&code: a check $&check_distance uV from the threshold did not split the latch before the clock fell
+        else
+          echo threshold reading lost code $&code: no escape to 0 by $&late_escape ps with the input $&margin uV below the threshold
+        end
         let lost = 1
         let phase = 3
       else

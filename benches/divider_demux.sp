@@ -47,34 +47,22 @@ cquarter_wire clk250 0 15f  $ logic clock input and wire beyond the cell's own, 
 * clock is high; the slave's 2.9 kohm and 10 fF give 40 ps edges from 20 to 80 %, as the lane's driver.
 .model launch_switch sw vt={vdd/2} vh=0.05 ron=1k roff=1e12
 .model shape_switch sw vt={vdd/2} vh=0.05 ron=2.9k roff=1e12
+.subckt bench_launch pattern launch bits vdd
+blaunch_low launch_low 0 v = v(vdd) - v(launch)
+smaster pattern master launch_low 0 launch_switch
+cmaster master 0 10f
+bcopy copy 0 v = v(master)
+sslave copy bits launch 0 shape_switch
+cslave bits 0 10f
+.ends bench_launch
 vpattern_even2 pattern_even2 0 pwl(0 0  1n 0  1.04n 0  2n 0  2.04n 0  3n 0  3.04n 1  4n 1  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 1  7n 1  7.04n 1  8n 1  8.04n 0  9n 0  9.04n 1  10n 1  10.04n 0  11n 0  11.04n 1  12n 1  12.04n 1  13n 1  13.04n 1  14n 1  14.04n 1  15n 1) r=0 td=0.1n
-blaunch_low_even2 launch_low_even2 0 v = {vdd} - v(clkb)
-smaster_even2 pattern_even2 master_even2 launch_low_even2 0 launch_switch
-cmaster_even2 master_even2 0 10f
-bcopy_even2 copy_even2 0 v = v(master_even2)
-sslave_even2 copy_even2 bits_even2 clkb 0 shape_switch
-cslave_even2 bits_even2 0 10f
+xlaunch_even2 pattern_even2 clkb bits_even2 vdd bench_launch
 vpattern_even300 pattern_even300 0 pwl(0 0  1n 0  1.04n 0  2n 0  2.04n 1  3n 1  3.04n 1  4n 1  4.04n 0  5n 0  5.04n 1  6n 1  6.04n 0  7n 0  7.04n 1  8n 1  8.04n 1  9n 1  9.04n 1  10n 1  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 0  13n 0  13.04n 0  14n 0  14.04n 1  15n 1) r=0 td=0.1n
-blaunch_low_even300 launch_low_even300 0 v = {vdd} - v(clkb)
-smaster_even300 pattern_even300 master_even300 launch_low_even300 0 launch_switch
-cmaster_even300 master_even300 0 10f
-bcopy_even300 copy_even300 0 v = v(master_even300)
-sslave_even300 copy_even300 bits_even300 clkb 0 shape_switch
-cslave_even300 bits_even300 0 10f
+xlaunch_even300 pattern_even300 clkb bits_even300 vdd bench_launch
 vpattern_odd2 pattern_odd2 0 pwl(0 0  1n 0  1.04n 1  2n 1  2.04n 0  3n 0  3.04n 1  4n 1  4.04n 1  5n 1  5.04n 1  6n 1  6.04n 1  7n 1  7.04n 0  8n 0  8.04n 0  9n 0  9.04n 0  10n 0  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 0  13n 0  13.04n 1  14n 1  14.04n 1  15n 1) r=0 td=0.6n
-blaunch_low_odd2 launch_low_odd2 0 v = {vdd} - v(clk)
-smaster_odd2 pattern_odd2 master_odd2 launch_low_odd2 0 launch_switch
-cmaster_odd2 master_odd2 0 10f
-bcopy_odd2 copy_odd2 0 v = v(master_odd2)
-sslave_odd2 copy_odd2 bits_odd2 clk 0 shape_switch
-cslave_odd2 bits_odd2 0 10f
+xlaunch_odd2 pattern_odd2 clk bits_odd2 vdd bench_launch
 vpattern_odd300 pattern_odd300 0 pwl(0 1  1n 1  1.04n 1  2n 1  2.04n 1  3n 1  3.04n 0  4n 0  4.04n 0  5n 0  5.04n 0  6n 0  6.04n 1  7n 1  7.04n 0  8n 0  8.04n 0  9n 0  9.04n 1  10n 1  10.04n 1  11n 1  11.04n 0  12n 0  12.04n 1  13n 1  13.04n 0  14n 0  14.04n 1  15n 1) r=0 td=0.6n
-blaunch_low_odd300 launch_low_odd300 0 v = {vdd} - v(clk)
-smaster_odd300 pattern_odd300 master_odd300 launch_low_odd300 0 launch_switch
-cmaster_odd300 master_odd300 0 10f
-bcopy_odd300 copy_odd300 0 v = v(master_odd300)
-sslave_odd300 copy_odd300 bits_odd300 clk 0 shape_switch
-cslave_odd300 bits_odd300 0 10f
+xlaunch_odd300 pattern_odd300 clk bits_odd300 vdd bench_launch
 
 * even2: slicer on clk, 2m peak to peak, then its demultiplexer
 bpos_even2 sp_even2 0 v = (v(ctlep) + v(ctlen))/2 + 2m*(v(bits_even2) - 0.5)/2

@@ -608,6 +608,17 @@ def test_bench_reads_a_late_check_further_below(tmp_path):
     assert result["threshold_p64_mv"] == pytest.approx(159.7, abs=0.1)
 
 
+def test_bench_loses_a_check_that_never_splits_in_time(tmp_path):
+    # With 1s parting 420 ps late, a check above the threshold splits after the clock falls even
+    # at 12 mV, so the reading is lost at the margin limit and says why.
+    log = run_bench(standin_deck(tmp_path, rise="420p"))
+    parsed = post.read_log(log)
+    assert parsed["lost"]
+    assert "did not split the latch before the clock fell" in parsed["lost"][0]
+    with pytest.raises(post.TrackerError, match="lost code -127"):
+        post.figures(parsed)
+
+
 def test_bench_reads_again_closer_where_the_law_misses(tmp_path):
     # With sag 0.15 the law through readings 1.9 to 4.9 mV below puts its zero about 0.6 mV under
     # the decisions, and through readings 0.75 to 3.75 mV below about 0.2 mV under.
